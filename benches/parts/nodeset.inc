@@ -1,0 +1,12 @@
+* OPERATING POINT HINTS
+* The loop can rest at zero and the shifters are latches, so these steer an operating point to the working state.
+.nodeset v(vref)=1.2 v(xdut.xcore.g)=2.1 v(xdut.xcore.x)=1.03 v(xdut.b)=0.61 v(xdut.xcore.tap)=0.61
++ v(xdut.c)=0.52 v(xdut.xcore.z)=0.63 v(xdut.xcore.run)={vdd} v(xdut.xcore.run_n)=0
++ v(xdut.hold)=0 v(xdut.hold_n)={vdd}
++ v(xdut.s4)={vdd*bit(trim,4)} v(xdut.s3)={vdd*bit(trim,3)} v(xdut.s2)={vdd*bit(trim,2)}
++ v(xdut.s1)={vdd*bit(trim,1)} v(xdut.s0)={vdd*bit(trim,0)}
++ v(xdut.s4_n)={vdd*(1-bit(trim,4))} v(xdut.s3_n)={vdd*(1-bit(trim,3))} v(xdut.s2_n)={vdd*(1-bit(trim,2))}
++ v(xdut.s1_n)={vdd*(1-bit(trim,1))} v(xdut.s0_n)={vdd*(1-bit(trim,0))}
++ v(xdut.en)={vdd*enable} v(xdut.en_n)={vdd*(1-enable)}
++ v(xdut.sel1_h)={vdd*bit(select,1)} v(xdut.sel1_hn)={vdd*(1-bit(select,1))}
++ v(xdut.sel0_h)={vdd*bit(select,0)} v(xdut.sel0_hn)={vdd*(1-bit(select,0))}

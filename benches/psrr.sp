@@ -1,0 +1,23 @@
+CRIVET supply rejection at the loaded output
+.lib cornerMOShv.lib mos_tt
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.lib cornerHBT.lib hbt_typ
+.include sg13g2_stdcell.spice
+.include ../build/cells/all.spice
+.param vdd=3.3 vddd=1.2
+.include parts/board.inc
+.include parts/pins.inc
+.include parts/nodeset.inc
+.control
+alter VDDS acmag=1
+op
+let vref_v = v(vref)
+print vref_v
+ac dec 10 10 10meg
+meas ac gain_1k find vdb(vref) at=1k
+let psrr_1k_db = -gain_1k
+print psrr_1k_db
+.endc
+.end

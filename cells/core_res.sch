@@ -1,0 +1,58 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {VREF to X, scales the core voltage to 1.200 V} 60 -240 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 100 -120 0 0 {name=RTOP w=1e-6 l=123.4e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 100 -150 0 0 {name=l1 lab=VREF}
+C {lab_pin.sym} 100 -90 0 0 {name=l2 lab=X}
+T {31.8k, carries both legs, so it adds PTAT} 60 -220 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 300 -120 0 0 {name=RBOT w=1e-6 l=776e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 300 -150 0 0 {name=l3 lab=X}
+C {lab_pin.sym} 300 -90 0 0 {name=l4 lab=VSS}
+T {200k, 5 uA keeps RTOP small} 260 -220 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 500 -120 0 0 {name=RA w=1e-6 l=268.3e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 500 -150 0 0 {name=l5 lab=X}
+C {lab_pin.sym} 500 -90 0 0 {name=l6 lab=TOP}
+T {leg A above the trim string, 4 uA} 460 -220 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 700 -120 0 0 {name=RB w=1e-6 l=1093e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 700 -150 0 0 {name=l7 lab=X}
+C {lab_pin.sym} 700 -90 0 0 {name=l8 lab=B}
+T {leg B, 1 uA, four times leg A's resistance} 660 -220 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 900 -120 0 0 {name=R1 w=1e-6 l=379.3e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 900 -150 0 0 {name=l9 lab=B}
+C {lab_pin.sym} 900 -90 0 0 {name=l10 lab=C}
+T {delta-V_BE over 1 uA} 860 -220 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 1100 -120 0 0 {name=RC w=0.5e-6 l=3880e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1100 -150 0 0 {name=l11 lab=B}
+C {lab_pin.sym} 1100 -90 0 0 {name=l12 lab=Z}
+T {2M, curvature term, set from a temperature sweep} 1060 -220 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1300 -120 0 0 {name=CFF model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1300 -150 0 0 {name=l13 lab=X}
+C {lab_pin.sym} 1300 -90 0 0 {name=l14 lab=B}
+T {2 pF across RB lifts the pole of the pair's gate load on B} 1260 -220 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 100 100 0 0 {name=CW1 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 100 70 0 0 {name=l15 lab=X}
+C {lab_pin.sym} 100 130 0 0 {name=l16 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 300 100 0 0 {name=CW2 model=cparasitic C=15f spiceprefix=X}
+C {lab_pin.sym} 300 70 0 0 {name=l17 lab=B}
+C {lab_pin.sym} 300 130 0 0 {name=l18 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 500 100 0 0 {name=CW3 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 500 70 0 0 {name=l19 lab=C}
+C {lab_pin.sym} 500 130 0 0 {name=l20 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 700 100 0 0 {name=CW4 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 700 70 0 0 {name=l21 lab=Z}
+C {lab_pin.sym} 700 130 0 0 {name=l22 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 900 100 0 0 {name=CW5 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 900 70 0 0 {name=l23 lab=TOP}
+C {lab_pin.sym} 900 130 0 0 {name=l24 lab=VSS}
+T {estimated wire loads} 60 40 0 0 0.15 0.15 {}
+C {iopin.sym} 1500 -150 0 0 {name=p1 lab=VREF}
+C {iopin.sym} 1500 -120 0 0 {name=p2 lab=X}
+C {iopin.sym} 1500 -90 0 0 {name=p3 lab=TOP}
+C {iopin.sym} 1500 -60 0 0 {name=p4 lab=B}
+C {iopin.sym} 1500 -30 0 0 {name=p5 lab=C}
+C {iopin.sym} 1500 0 0 0 {name=p6 lab=Z}
+C {iopin.sym} 1500 30 0 0 {name=p7 lab=VSS}

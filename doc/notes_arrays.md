@@ -1,0 +1,99 @@
+# Regular arrays: npn array, trim string and trim mux
+
+The three regular cells of the core are typed out by `cells/make_arrays.py`, which is plain Python 3 with the standard library. It writes `npn_array.sch`, `trim_string.sch` and `trim_mux.sch` beside itself, and every file carries a text line saying that it is generated. We edit the generator and rerun it from the project root:
+
+```
+python3 cells/make_arrays.py
+make build/cells/npn_array.spice build/cells/trim_string.spice build/cells/trim_mux.spice
+```
+
+The output is deterministic. Two runs gave identical files.
+
+## npn array
+
+The array holds the diode-connected npn13G2 devices of the core. Collector and base of each device are tied to its node, and emitter and substrate go to VSS. Every device is a unit instance (Nx=1) with no m=, because the kit draws the area factor of each instance separately with a 10% sigma and only separate instances average.
+
+| Port | Devices | Role |
+|---|---|---|
+| A | Q1, 32 units | bottom of the trim string |
+| C | Q2, 256 units | bottom of R1 |
+| Z | Q4, 16 units | curvature transistor |
+| VSS | 96 dummies, all emitters and substrates | ground |
+
+The planned placement is the comment block at the top of the generator, and the generator reads it from there to place the schematic, so the schematic and the plan cannot drift apart. The plan is a 20 x 20 grid at one device pitch:
+
+- The inner 18 x 18 holds the 304 active devices and 20 dummies. It is mirrored about both centre lines, so Q1, Q2 and Q4 each have their centroid at the array centre. The generator checks the counts and the centroids every time it runs.
+- The 20 inner dummies cut off the corners of the active area (five per corner), where stress and etch gradients are worst.
+- Q1 and Q4 are spread over the array so that their second moments are close to those of Q2. The mean squared distance from the centre line is 23.3 (Q1), 23.8 (Q4) and 24.8 (Q2) pitches squared.
+- A ring of 76 dummies surrounds the grid.
+
+Instance names give the place in the grid (`Q1_4_1` is row 4, column 1), which the layout can use directly.
+
+### Wire load
+
+We estimated the routing of each net from the grid. Each row that contains a net gets a Metal2 track from its first to its last device of that net, the row tracks are joined by one trunk, and each device has a 4 um strap to its track. The pitch was taken as 8 um (the kit's npn13G2 cell is 6.7 x 7.1 um) and the capacitance as 0.1 fF/um. That figure lies between a 0.3 um Metal2 line over field (0.075 fF/um) and over Metal1 (0.12 fF/um), both from the area and fringe coefficients of the kit's Magic extraction rules.
+
+| Net | Estimated length | Wire load |
+|---|---|---|
+| A | 1320 um | 132 fF |
+| C | 3416 um | 342 fF |
+| Z | 728 um | 73 fF |
+
+These loads are several times larger than a first guess of a few tens of fF, because the common-centroid spread makes every net cross the whole array. The poles they make with the emitter resistances (6.6 kOhm on A, 26 kOhm on C) are above 15 MHz, well clear of the loop's crossover near 250 kHz.
+
+A quick operating point of the array alone (hbt_typ, 27 C, 4 uA into A and Z, 1 uA into C) gave A - C = 91.7 mV, against the 91.3 mV that NF(T) V_T ln 32 predicts without emitter resistance.
+
+## Trim string
+
+The string is 32 rppd segments in series. Segment k (k = 1 to 31) runs from T(k-1) up to Tk, and segment 32 runs from T31 to TOP. T0 is node A of the core.
+
+| Port | Connection |
+|---|---|
+| TOP | top of segment 32, towards Ra |
+| T31 ... T0 | taps, T0 at the bottom |
+| VSS | rppd body |
+
+The target resistance of every segment is the list `SEGMENT_OHMS` in the generator, now 105 ohm for all 32. The length is solved from R = 260 l / (w + 6 nm) + 2 x 35e-6 / w, which is the kit's own value expression, and snapped to the 5 nm grid. The width starts at 10 um and is raised in 0.5 um steps only if the length would fall below 2.4 um. Every segment is now w = 10 um, l = 3.77 um. Each tap carries a 1 fF wire load.
+
+We checked one segment in ngspice (res_typ, 27 C, operating point at 1 mV and at 0.1 V across it). The kit's model gives 104.90 ohm against the 105 ohm target, 0.1% low, of which 0.04 ohm is the snap to the grid. The offset is the same in every segment, so it does not affect the ratio of steps.
+
+Note that at 10 um width the two contact heads are 7 ohm, which is 6.7% of a 105 ohm segment. The architecture states that 10 um keeps the heads under 5%. That needs about 13.3 um at 105 ohm (14.6 um at 96 ohm). We kept 10 um, and the model must include the heads in any case.
+
+## Trim mux
+
+The mux is a binary tree of 62 sg13_hv_nmos pass gates (w = 1 um, l = 0.45 um, bulk on VSS) that connects T(code) to TAP, with code = S4 ... S0 and S0 the least significant bit. The first level has 16 pairs switched by S0 and S0_N, and the levels above are switched by S1 to S4. The taps sit between 0.40 and 0.95 V and the gates are driven from VDD, so NMOS alone conducts. TAP only drives the gate of the error amplifier's input, so no DC current flows and the on-resistance matters only for settling. The gates are kept small to keep the load on the select lines and the leakage low.
+
+| Port | Direction | Description |
+|---|---|---|
+| T0 ... T31 | input | taps of the trim string |
+| TAP | output | selected tap, to the error amplifier |
+| S4, S4_N ... S0, S0_N | input | code and its complement, VDD levels |
+| VSS | ground | bulk of every pass gate |
+
+Every inner node has a wire load that grows with the span of its level, 1 fF plus 0.1 fF/um over 6 um per tap: 2, 3, 4 and 6 fF on levels 1 to 4 and 11 fF on TAP.
+
+### Testbench
+
+`benches/trim_mux.sp` drives the taps from an rppd ladder (33 segments of about 1 kOhm between a 0.95 V and a 0.40 V source, so the taps run from 0.417 to 0.933 V). The select lines are pulse sources at VDD levels with 10 ns edges through 1 kOhm, and TAP is loaded with one side of the amplifier's input pair (sg13_hv_pmos 80/20 um in four fingers, channel inverted). Each code is held for 10 us and TAP is compared with its tap 100 ns before the next code. A code is wrong when the two differ by more than 1 mV. A measure that finds nothing leaves its error at 1 V, so it counts as a wrong code.
+
+The committed bench was run with plain ngspice from `build/run/trim_mux` (`PDK=ihp-sg13g2 ngspice -b /work/main/benches/trim_mux.sp`), and through `signoff sim` at the three corners from a scratch configuration that lists only this bench. Both gave the same figures at tt.
+
+| Corner | wrong_codes | worst_error_uv |
+|---|---|---|
+| tt, 3.3 V, 27 C | 0 | 3.8e-5 |
+| ss_cold, 2.7 V, -40 C | 0 | 8.1e-6 |
+| ff_hot, 3.6 V, 125 C | 0 | 0.0032 |
+| tt, 3.3 V, 125 C (scratch copy with `.temp 125`) | 0 | 0.0040 |
+
+The leakage error at 125 C is below 4 nV at every code, with the junction areas that the kit's MOS subcircuit computes from w. It is negligible against a trim step. The error grows steadily from code 0 to code 31.
+
+TAP settles to within 1 mV of its tap at most 340 ns after a select edge at tt and 260 ns at ss_cold (scratch copies with a settling measure). The worst error is so small that a limit set in uV may flag it as a missing unit prefix, and the figure then belongs in the bench's `as_printed`. Each code's measure is also printed as `tap_error_v`, which `signoff sim` lists as a range.
+
+Three checks of the bench itself were also run in scratch copies. With S0 and S0_N swapped at the mux it reported 32 wrong codes, and with one first-level gate moved to the wrong select line it reported the two affected codes. With the sample times moved past the end of the run, every measure failed and it reported 32 wrong codes and a worst error of 1e6 uV.
+
+## Not done
+
+- No corner or mismatch run of the string, and no check of the graded segment values, which the core's trim sweep will set.
+- The array, string and mux have not been simulated inside the core.
+- Symbols for the three cells were not drawn.
+- The wire loads are estimates and will be replaced by extraction once the cells are drawn.

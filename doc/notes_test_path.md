@@ -1,0 +1,135 @@
+# Test path: logic, level shifters, VDDD monitor, decoder and switches
+
+The test path lets a tester route one inner node of the core to ATEST. A serial frame on VDDD sets a 2-bit select and an enable in crivet_test_ctrl. Three level shifters carry them into the VDD domain, the decoder turns them into four one-hot gate pairs, and one of four sg13_hv transmission gates joins node A (V_BE), node B (R1 top), node C (R1 bottom) or VREF to the follower input. The VDDD monitor holds every shifter in its default state while VDDD is low or absent. Everything after the shifters uses sg13_hv devices only.
+
+## Tester sequence
+
+A frame is 16 bits on TST_SDI, sampled on TST_SCK rising edges while TST_CSB is low, MSB first. The upper 12 bits are the key 0xC5A and the low 4 bits the command.
+
+| Command | Frame | Gate that closes | sel | test_en after the sequence |
+|---|---|---|---|---|
+| 0 | 0xC5A0 | none | 0 | 0 |
+| 1 | 0xC5A1 | node A (V_BE) | 0 | 1 |
+| 2 | 0xC5A2 | node B (R1 top) | 1 | 1 |
+| 3 | 0xC5A3 | node C (R1 bottom) | 2 | 1 |
+| 4 | 0xC5A4 | VREF | 3 | 1 |
+
+The logic has no clock of its own, so the tester clocks the change through:
+
+1. Pull TST_CSB low, send the 16 bits on 16 TST_SCK rising edges, then return TST_CSB high.
+2. Send exactly three more TST_SCK rising edges with TST_CSB high. The first drops test_en, the second loads sel, and the third raises test_en again (it stays low for command 0).
+3. Wait for the follower to settle before reading ATEST.
+
+TST_SDI must be stable around each rising edge, and TST_CSB must change only while TST_SCK is low, at least 100 ns from any rising edge. The benches use a 500 ns clock period, 5 ns edges and at least 150 ns between TST_CSB and the next rising edge.
+
+Because sel only changes on an edge where test_en is already low, and test_en rises one edge later, the gates break before they make. The decoder ANDs every gate with the enable, so at most one gate can conduct even while sel moves.
+
+## Frames that change nothing
+
+- A wrong key, a command from 5 to 15, or any count other than exactly 16 edges between the fall and the rise of TST_CSB.
+- A low pulse on TST_CSB with no clock edge at all. The pin clears a frame-start flag asynchronously, so a frame broken by TST_CSB never merges with the next one, even when no closing edge comes between them.
+- Closing edges beyond the third.
+
+A frame starts at its first TST_SCK rising edge with TST_CSB low. If that happens before the three closing edges of an earlier accepted frame are done, the pending change is dropped. test_en, which the first closing edge has already pulled low, stays low, and sel keeps whatever the interrupted sequence reached. A later frame with its own three edges restores test mode. A frame that was accepted but not yet followed by any closing edge is simply lost, and test_en keeps its value.
+
+RST_N low clears the shift register, the edge count, the pending sequence, test_en and sel at once, also in the middle of a frame. Bits sent after the release start a new frame.
+
+## Level shifter
+
+The shifter is a cross-coupled sg13_hv PMOS latch with sg13_hv NMOS pull-downs, fed by a core-device inverter on VDDD. The latch PMOS are 0.3/4 um, so a 1.08 V input with 0.4 V of overdrive on a 2/0.45 um NMOS wins even at ss, -40 C and VDD 3.6 V. Both pull-downs share one foot switch that is opened by HOLD, and a small NMOS then pulls the OUT_N side of the latch low. That forces OUT low and OUT_N high whatever IN and VDDD do, with no current through the latch. A 10 fF MIM capacitor from the OUT side of the latch to VDD makes the latch start in the held state during a VDD ramp before HOLD has any drive. Without it, the ff and ss corners left a switch with 0.35 to 0.48 V of gate drive for a few hundred ns early in the ramp.
+
+| Port | Direction | Meaning |
+|---|---|---|
+| IN | input | logic level on VDDD |
+| OUT | output | IN in the VDD domain, low in hold |
+| OUT_N | output | complement of OUT, high in hold |
+| HOLD | input | VDD domain, high forces the default |
+| VDD | supply | 2.7 to 3.6 V |
+| VDDD | supply | 1.08 to 1.32 V, may be absent |
+| VSS | ground | |
+
+Eight shifters are used: test_en, sel[1:0] and the five trim bits. The default trim code is 16, so trim bit 4 needs a high default. For that bit the integrator feeds an inverted input and takes OUT_N. A cleaner alternative is a second cell in which the hold NMOS pulls the other latch node, so that OUT is high in hold and the bit needs no inverter on VDDD. We kept one cell for now.
+
+## VDDD monitor
+
+An sg13_hv NMOS (0.3/8 um) with its gate on VDDD pulls a sense node against a stack of five long sg13_hv PMOS with their gates on VSS, about 0.15 uA at 3.3 V. The trip sits at the NMOS threshold plus the overdrive that this current needs. The threshold falls with temperature while the overdrive grows with VDD, so the slow cold corner at 2.7 V and the fast hot corner at 3.6 V land close together. In hold, a PMOS shorts the top tenth of the stack, which raises the load current and gives the hysteresis. A 54 fF MIM capacitor from the sense node to VDD keeps HOLD high during a VDD ramp with VDDD at 0, without any bias of its own. Two inverters give HOLD_N and HOLD, the first with 2 um channels to limit its current while the sense node crosses.
+
+| Port | Direction | Meaning |
+|---|---|---|
+| VDDD | input | the core supply that is watched |
+| HOLD | output | high while VDDD is below the trip |
+| HOLD_N | output | complement of HOLD |
+| VDD | supply | 2.7 to 3.6 V |
+| VSS | ground | |
+
+With VDDD at 0 the sense NMOS is off and the monitor draws only leakage. With VDDD present it draws the stack current.
+
+## Select decoder and transmission gate
+
+The decoder is static sg13_hv CMOS: two input inverters, one NAND3 and one inverter for each gate, and two inverters for the follower enable (FEN = EN). The inverters that drive G0 to G3 have an NMOS twice the width of their PMOS, so the switches stay open while a VDD ramp is still too low to define the decoder inputs.
+
+| Port | Direction | Meaning |
+|---|---|---|
+| EN | input | test_en from its shifter OUT |
+| SEL1, SEL0 | input | sel from the shifter OUT |
+| G0, G0_N | output | node A switch, high and low when closed |
+| G1, G1_N | output | node B switch |
+| G2, G2_N | output | node C switch |
+| G3, G3_N | output | VREF switch |
+| FEN, FEN_N | output | follower enable and its complement |
+| VDD, VSS | supply | |
+
+The transmission gate is a 0.3/0.55 um sg13_hv NMOS beside a 0.6/0.55 um sg13_hv PMOS, small enough for low leakage and still within 5 to 20 kOhm from 0.4 to 1.3 V.
+
+| Port | Direction | Meaning |
+|---|---|---|
+| A | analog | core node |
+| B | analog | follower input |
+| G | input | NMOS gate, high to close |
+| G_N | input | PMOS gate, low to close |
+| VDD | supply | PMOS bulk |
+| VSS | ground | NMOS bulk |
+
+## Results
+
+The Icarus testbench (benches/logic, run by tests/test_logic.py) wraps the logic with a reference model written from the frame rules above and compares both after every clock edge. It covers every command, wrong keys, 15 and 17 edges, commands 5 to 15, a frame split by TST_CSB with no edge between the halves, RST_N in mid-frame, interruptions after zero, one and two closing edges, extra closing edges and 400 random frames. Every rising edge is also checked for break before make (test_en low before and after any change of sel).
+
+| Figure | Value |
+|---|---|
+| checks | 16882 |
+| failures | 0 |
+| unknown_outputs (after each reset) | 0 |
+
+benches/test_logic_path.sp runs the logic in Icarus through d_cosim. The deck compiles the RTL into its run folder itself, so a hand run needs ROOT set to the project root in the environment. Its outputs drive sg13g2_buf_1 cells on VDDD, three level shifters, the decoder and four switches into a 300 fF follower input. It ramps VDD in 10 us and VDDD from 14 to 24 us, releases RST_N at 25 us and sends commands 1, 2, 3 and 4, a wrong key, command 5, command 2 and command 0. A second copy of the VDD domain ramps VDD with VDDD held at 0. A switch counts as conducting once one of its devices has 0.35 V of gate drive, and a wrong state must last 15 ns to count.
+
+| Figure | tt, 3.3 V, 1.2 V, 27 C | ss, 2.7 V, 1.08 V, -40 C | ff, 3.6 V, 1.32 V, 125 C | Meaning |
+|---|---|---|---|---|
+| commands_ok | 6 | 6 | 6 | of 6: expected switch alone closed, ATEST input within 1 mV of the node, FEN right |
+| ignored_ok | 2 | 2 | 2 | of 2: wrong key and command 5 left the state alone |
+| wrong_gate_on | 0 | 0 | 0 | two switches closed, or one closed with FEN low |
+| ramp_gate_samples | 0 | 0 | 0 | samples with any switch conducting, VDDD absent |
+| ramp_shifters_wrong | 0 | 0 | 0 | shifters not in default after the ramp, VDDD absent |
+| ramp_hold_low | 0 | 0 | 0 | HOLD low after the ramp, VDDD absent |
+| hold_release_vddd | 1.06 V | 1.08 V | 0.98 V | VDDD when HOLD fell on the 10 us VDDD ramp |
+| idle_current_ua | 0.15 uA | 0.11 uA | 0.15 uA | VDD current after command 0, monitor included |
+
+The ss and ff columns come from copies of the deck with that corner's model sections, supplies and temperature. At ss, HOLD fell only after VDDD had reached its final 1.08 V.
+
+hold_release_vddd lies above the static trip because the sense node slews slowly near the trip, about 1 us on this ramp.
+
+Block figures from scratch runs at the corners (not benches of the project):
+
+| Figure | tt, 3.3 V, 27 C | ss, 2.7 V, -40 C | ff, 3.6 V, 125 C |
+|---|---|---|---|
+| Monitor trip, VDDD rising | 0.92 V | 0.96 V | 0.80 V |
+| Monitor trip, VDDD falling | 0.86 V | 0.91 V | 0.74 V |
+| Monitor current, VDDD at 1.3 V | 0.15 uA | 0.11 uA | 0.15 uA |
+| Switch on-resistance, 0.4 to 1.3 V | 6.6 to 10.8 kOhm | 6.6 to 19.4 kOhm | 7.7 to 11.2 kOhm |
+| Switch off-leakage, 1.2 V to 0.4 V | below 0.1 pA | below 0.1 pA | 11 pA |
+
+The monitor trips came from the cell netlist with a triangle on VDDD of 4.3 mV/us, HOLD loaded with 60 fF. The shifter switched with VDDD at 1.08 V, ss, -40 C and VDD 3.6 V, and with VDDD at 1.32 V, ff, 125 C and VDD 2.7 V, with HOLD from the monitor. From the input of an sg13g2_buf_1 to OUT (10 fF load) it took 1.2 to 1.9 ns rising and 6.8 to 10.1 ns falling, and the VDD current in either state was the monitor's alone. The off-leakage at ff and 125 C (11 pA, 4.5 pA at tt and 125 C) loads a core node through each open switch.
+
+## Open points
+
+- The monitor meets its window at the three corners but not at every crossing of the specification's ranges. At ss, -40 C and VDD 3.6 V it releases at 1.06 V rising (0.02 V of margin), and at ff, 125 C and VDD 2.7 V it holds only below 0.64 V falling, under the 0.7 V that it should hold at. The trip follows VDD through the load current, and a trip that is flat in both VDD and temperature needs a reference, which the bias-free cell does not have.
+- Mismatch, the run with each latch preset wrong, and the removal of VDDD while VREF is selected have not been simulated.
