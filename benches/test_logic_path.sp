@@ -32,6 +32,7 @@ rr node_vref_source node_vref 1k
 * The clock runs only inside each window, which covers 16 frame edges and the three closing edges.
 vrst rst_n_source 0 pwl(0 0 25u 0 25.005u {vddd})
 vsck_clock sck_clock 0 pulse(0 {vddd} 0 5n 5n 245n 500n)
+* The PWL lines of vtst_csb, vsck_window and vtst_sdi are typed by benches/make_test_logic_stimulus.py.
 vtst_csb tst_csb_source 0 pwl(0 0 24u 0 24.005u {vddd} 30.1u {vddd} 30.105u 0 38.35u 0 38.355u {vddd}
 + 42.1u {vddd} 42.105u 0 50.35u 0 50.355u {vddd} 54.1u {vddd} 54.105u 0 62.35u 0 62.355u {vddd}
 + 66.1u {vddd} 66.105u 0 74.35u 0 74.355u {vddd} 78.1u {vddd} 78.105u 0 86.35u 0 86.355u {vddd}

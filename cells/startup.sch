@@ -5,13 +5,13 @@ V {}
 S {}
 E {}
 T {release comparator: QA against QB x8, threshold V_BE + 2 I R2, about 1.0 V} 60 -340 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 100 0 0 0 {name=QA model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 100 0 0 0 {name=QA model=npn13G2 spiceprefix=X Nx="1 selft=0"}
 C {lab_pin.sym} 120 -30 0 1 {name=l1 lab=CQA}
 C {lab_pin.sym} 80 0 0 0 {name=l2 lab=VREF}
 C {lab_pin.sym} 120 30 0 1 {name=l3 lab=E}
 C {lab_pin.sym} 120 0 0 1 {name=l4 lab=VSS}
-T {unit emitter, 50 nA at the threshold} 60 -60 0 0 0.15 0.15 {}
-C {sg13g2_pr/npn13G2.sym} 300 0 0 0 {name=QB model=npn13G2 spiceprefix=X Nx=8}
+T {unit emitter, 50 nA at the threshold, selft=0 as in the array} 60 -60 0 0 0.15 0.15 {}
+C {sg13g2_pr/npn13G2.sym} 300 0 0 0 {name=QB model=npn13G2 spiceprefix=X Nx="8 selft=0"}
 C {lab_pin.sym} 320 -30 0 1 {name=l5 lab=CQB}
 C {lab_pin.sym} 280 0 0 0 {name=l6 lab=VREF}
 C {lab_pin.sym} 320 30 0 1 {name=l7 lab=EB}
@@ -101,7 +101,7 @@ C {lab_pin.sym} 620 120 0 1 {name=l65 lab=CA}
 C {lab_pin.sym} 580 150 0 0 {name=l66 lab=G}
 C {lab_pin.sym} 620 180 0 1 {name=l67 lab=CQA}
 C {lab_pin.sym} 620 150 0 1 {name=l68 lab=VSS}
-T {cascodes on G keep both npn under 1.5 V collector-emitter} 560 220 0 0 0.15 0.15 {}
+T {cascodes on G keep both npn under 1.5 V collector-emitter, and blind the comparator while G is low} 560 220 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 150 0 0 {name=MCB l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 120 0 1 {name=l69 lab=GOOD}
 C {lab_pin.sym} 780 150 0 0 {name=l70 lab=G}
@@ -113,9 +113,48 @@ C {lab_pin.sym} 700 530 0 0 {name=l74 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 800 500 0 0 {name=CW8 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 800 470 0 0 {name=l75 lab=CQB}
 C {lab_pin.sym} 800 530 0 0 {name=l76 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 -300 0 0 {name=MPL l=100u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 -330 0 1 {name=l77 lab=VDD}
+C {lab_pin.sym} 980 -300 0 0 {name=l78 lab=VSS}
+C {lab_pin.sym} 1020 -270 0 1 {name=l79 lab=N1}
+C {lab_pin.sym} 1020 -300 0 1 {name=l80 lab=VDD}
+T {about 50 nA from VDD alone, times the I4 release} 1060 -300 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 -300 0 0 {name=MND3 l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 -330 0 1 {name=l89 lab=N1}
+C {lab_pin.sym} 1580 -300 0 0 {name=l90 lab=N1}
+C {lab_pin.sym} 1620 -270 0 1 {name=l91 lab=VSS}
+C {lab_pin.sym} 1620 -300 0 1 {name=l92 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2000 -300 0 0 {name=MPR l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2020 -330 0 1 {name=l99 lab=VDD}
+C {lab_pin.sym} 1980 -300 0 0 {name=l100 lab=RUN}
+C {lab_pin.sym} 2020 -270 0 1 {name=l101 lab=I4_N}
+C {lab_pin.sym} 2020 -300 0 1 {name=l102 lab=VDD}
+T {I4 off at once while RUN is low} 2060 -300 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 -150 0 0 {name=MNR l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 -180 0 1 {name=l103 lab=I4_N}
+C {lab_pin.sym} 1980 -150 0 0 {name=l104 lab=RUN}
+C {lab_pin.sym} 2020 -120 0 1 {name=l105 lab=NR}
+C {lab_pin.sym} 2020 -150 0 1 {name=l106 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 0 0 0 {name=MNC l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 -30 0 1 {name=l107 lab=NR}
+C {lab_pin.sym} 1980 0 0 0 {name=l108 lab=N1}
+C {lab_pin.sym} 2020 30 0 1 {name=l109 lab=VSS}
+C {lab_pin.sym} 2020 0 0 1 {name=l110 lab=VSS}
+T {copy of the 50 nA bias, discharges CD slowly} 2060 0 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 2200 -150 0 0 {name=CD model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2200 -180 0 0 {name=l111 lab=I4_N}
+C {lab_pin.sym} 2200 -120 0 0 {name=l112 lab=VSS}
+T {0.5 pF, I4 comes on about 10 us after release, once the loop has settled} 2220 -150 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 1000 500 0 0 {name=CW10 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 1000 470 0 0 {name=l113 lab=I4_N}
+C {lab_pin.sym} 1000 530 0 0 {name=l114 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1100 500 0 0 {name=CW11 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1100 470 0 0 {name=l115 lab=N1}
+C {lab_pin.sym} 1100 530 0 0 {name=l116 lab=VSS}
 C {iopin.sym} 1800 -60 0 0 {name=p1 lab=VREF}
 C {iopin.sym} 1800 -30 0 0 {name=p2 lab=G}
 C {iopin.sym} 1800 0 0 0 {name=p3 lab=RUN}
 C {iopin.sym} 1800 30 0 0 {name=p4 lab=RUN_N}
 C {iopin.sym} 1800 60 0 0 {name=p5 lab=VDD}
 C {iopin.sym} 1800 90 0 0 {name=p6 lab=VSS}
+C {iopin.sym} 1800 120 0 0 {name=p7 lab=I4_N}

@@ -16,6 +16,6 @@ xamp TAP B G PBIAS VDD VSS error_amp
 xbuf G VREF PBIAS VDD VSS out_follower
 
 * BIAS AND START-UP
-xbias PBIAS Z RUN_N VDD VSS bias_mirror
-xstart VREF G RUN RUN_N VDD VSS startup
+xbias PBIAS Z I4_N VDD VSS bias_mirror
+xstart VREF G RUN RUN_N VDD VSS I4_N startup
 .ends crivet_core

@@ -1,0 +1,217 @@
+#!/usr/bin/env python3
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from model import tester  # noqa: E402
+
+PARTS = ROOT / "benches" / "parts"
+SELECTS = {"a": 0, "b": 1, "c": 2, "vref": 3}
+NODES = {"a": "v(xdut.a)", "b": "v(xdut.b)", "c": "v(xdut.c)", "vref": "v(vref)"}
+TEMPERATURES = (-40.0, 125.0)
+SETTLE_LIMIT = 20e-6                # V between the two read windows
+
+# TRANSIENT TIMING
+# At tt and code 0, the release of HOLD near 7 us can stop the run with 'timestep too small' on an npn, and with
+# node B selected the loop can fall to its zero state. Both end the bench with a message rather than a figure.
+STEP = "0.1u"
+STOP = "150u"
+EARLY = ("110u", "130u")
+LATE = ("130u", "150u")
+STOP_SECONDS = 150e-6
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise BenchError(f"{name} is not set (run through signoff)")
+    return value
+
+
+def deck_head(title):
+    return "\n".join([
+        title,
+        f".include {environment('SIGNOFF_HEADER')}",
+        f".include {environment('SIGNOFF_NETLIST')}",
+        f".include {PARTS / 'board.inc'}",
+        f".include {PARTS / 'pins.inc'}",
+    ])
+
+
+def run_deck(folder, name, text):
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
+    run = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True)
+    log = run.stdout + run.stderr
+    (folder / f"{name}.log").write_text(log)
+    if run.returncode != 0:
+        raise BenchError(f"ngspice stopped on {deck.name} with code {run.returncode}, see {name}.log")
+    for hazard in ("timestep too small", "simulation(s) aborted", "no simulations run", "failed!",
+                   "no such vector", "singular matrix"):
+        if hazard in log.lower():
+            raise BenchError(f"{deck.name}: '{hazard}' in {name}.log")
+    return log
+
+
+def figures(log, names, deck):
+    # A failed measure keeps an older value, so every figure must be printed exactly once under its own name.
+    values = {}
+    for name in names:
+        found = re.findall(rf"(?m)^\s*{re.escape(name)}\s*=\s*(\S+)", log)
+        if len(found) != 1:
+            raise BenchError(f"{deck}: {name} printed {len(found)} times")
+        try:
+            values[name] = float(found[0])
+        except ValueError:
+            raise BenchError(f"{deck}: {name} is not a number: {found[0]}") from None
+        if not math.isfinite(values[name]):
+            raise BenchError(f"{deck}: {name} = {found[0]}")
+    return values
+
+
+# TRANSIENT READS
+# The test path is set by static pins here (enable and select through 1 kOhm). The serial frames that set them
+# on the chip are exercised by the logic path bench.
+def transient_block(label, code, read):
+    early, late = EARLY, LATE
+    return f"""
+alterparam trim={code}
+alterparam enable=1
+alterparam select={SELECTS[read]}
+reset
+tran {STEP} {STOP}
+let {label}_end_time = time[length(time) - 1]
+meas tran {label}_early avg v(atest) from={early[0]} to={early[1]}
+meas tran {label}_atest avg v(atest) from={late[0]} to={late[1]}
+meas tran {label}_node avg {NODES[read]} from={late[0]} to={late[1]}
+meas tran {label}_vref avg v(vref) from={late[0]} to={late[1]}
+print {label}_end_time {label}_early {label}_atest {label}_node {label}_vref
+"""
+
+
+def read_through_atest(folder, name, code, selects):
+    lines = [deck_head(f"CRIVET trim, ATEST reads at code {code}"), ".control",
+             "save v(atest) v(vref) v(xdut.a) v(xdut.b) v(xdut.c)"]
+    for read in selects:
+        lines.append(transient_block(f"{name}_{read}", code, read))
+    lines += [".endc", ".end", ""]
+    log = run_deck(folder, name, "\n".join(lines))
+
+    reads = {}
+    for read in selects:
+        label = f"{name}_{read}"
+        keys = [f"{label}_{part}" for part in ("end_time", "early", "atest", "node", "vref")]
+        value = figures(log, keys, f"{name}.sp")
+        if value[keys[0]] < STOP_SECONDS * (1 - 1e-6):
+            raise BenchError(f"{name}.sp: transient for {read} ended at {value[keys[0]]:.4g} s")
+        if abs(value[keys[2]] - value[keys[1]]) > SETTLE_LIMIT:
+            raise BenchError(f"{name}.sp: ATEST for {read} still moving "
+                             f"({(value[keys[2]] - value[keys[1]]) * 1e6:.1f} uV between windows)")
+        if not 0.9 < value[keys[4]] < 1.5:
+            raise BenchError(f"{name}.sp: VREF sits at {value[keys[4]]:.4f} V with {read} selected at code {code}")
+        reads[read] = {"atest": value[keys[2]], "node": value[keys[3]], "vref": value[keys[4]]}
+    return reads
+
+
+# TEMPERATURE SWEEP
+def temperature_sweep(folder, code):
+    text = "\n".join([
+        deck_head(f"CRIVET trim, VREF from -40 to 125 C at code {code}"),
+        f".include {PARTS / 'nodeset.inc'}",
+        ".control",
+        f"alterparam trim={code}",
+        "alterparam enable=0",
+        "alterparam select=0",
+        "reset",
+        "save v(vref)",
+        "op",
+        "let sweep_op_vref = v(vref)",
+        "print sweep_op_vref",
+        "dc temp 27 125 1",
+        "wrdata sweep_hot.txt v(vref)",
+        "dc temp 27 -40 -1",
+        "wrdata sweep_cold.txt v(vref)",
+        ".endc",
+        ".end",
+        "",
+    ])
+    log = run_deck(folder, "sweep", text)
+    op_vref = figures(log, ["sweep_op_vref"], "sweep.sp")["sweep_op_vref"]
+
+    points = {}
+    for name, count in (("sweep_hot.txt", 99), ("sweep_cold.txt", 68)):
+        rows = [line.split() for line in (folder / name).read_text().splitlines() if line.strip()]
+        rows = [row for row in rows if not row[0].lower().startswith(("temp", "v"))]
+        if len(rows) != count:
+            raise BenchError(f"sweep.sp: {name} has {len(rows)} points, expected {count}")
+        for row in rows:
+            points[round(float(row[0]), 6)] = float(row[1])
+    temperatures = sorted(points)
+    if temperatures[0] != -40 or temperatures[-1] != 125 or len(temperatures) != 166:
+        raise BenchError("sweep.sp: the sweep does not cover -40 to 125 C in 1 K steps")
+
+    values = [points[t] for t in temperatures]
+    jumps = max(abs(b - a) for a, b in zip(values, values[1:]))
+    if jumps > 1e-3:
+        raise BenchError(f"sweep.sp: VREF jumps {jumps * 1e3:.2f} mV between 1 K steps")
+    return op_vref, temperatures, values
+
+
+# PROCEDURE
+def main():
+    folder = Path(environment("SIGNOFF_DIR"))
+    temperature = float(environment("SIGNOFF_TEMP"))
+
+    reads = read_through_atest(folder, "reads", 0, ("a", "b", "c", "vref"))
+    readings = {name: reads[name]["atest"] for name in SELECTS}
+    first = tester.first_pass(readings)
+
+    verify = read_through_atest(folder, "verify", first.code, ("vref",))["vref"]
+    final = tester.verify_move(first.code, verify["atest"], first.predicted_v)
+    last = verify
+    if final.move:
+        last = read_through_atest(folder, "move", final.code, ("vref",))["vref"]
+
+    op_vref, temperatures, values = temperature_sweep(folder, final.code)
+    die_celsius = first.die_temperature_k - tester.ZERO_CELSIUS
+    read_errors = [abs(reads[name]["atest"] - reads[name]["node"]) for name in SELECTS]
+    read_errors.append(abs(verify["atest"] - verify["node"]))
+
+    print(f"first_code = {first.code}")
+    print(f"verify_v = {verify['atest']:.6f}")
+    print(f"verify_error_steps = {final.verify_error_steps:.3f}")
+    print(f"code = {final.code}")
+    for name in SELECTS:
+        print(f"read_{name}_v = {reads[name]['atest']:.6f}")
+    print(f"read_error_max_mv = {max(read_errors) * 1e3:.4f}")
+    print(f"dvbe_mv = {first.delta_vbe_v * 1e3:.4f}")
+    print(f"die_temp_c = {die_celsius:.3f}")
+    print(f"temperature_error_k = {abs(die_celsius - temperature):.3f}")
+    print(f"offset_mv = {first.offset_v * 1e3:.4f}")
+    print(f"vref_v = {last['vref']:.6f}")
+    print(f"vref_error_pct = {abs(last['vref'] - tester.TARGET) / tester.TARGET * 100:.4f}")
+    print(f"vref_op_v = {op_vref:.6f}")
+    print(f"vref_min_v = {min(values):.6f}")
+    print(f"vref_max_v = {max(values):.6f}")
+    print(f"tc_ppm = {(max(values) - min(values)) / (tester.TARGET * 165) * 1e6:.3f}")
+    if final.verify_far:
+        print(f"warning: the verify read is {final.verify_error_steps:.2f} steps from the prediction", file=sys.stderr)
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (BenchError, tester.ReadingError, tester.TrimError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)
