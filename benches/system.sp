@@ -93,15 +93,15 @@ let supply_vddd[1] = level
 let supply_vddd[3] = level
 let supply_vddd[9] = level
 alter @vddds[pwl] = supply_vddd
-let pin = supply_vddd * @vt4[dc] / level
+let pin = supply + (supply_vddd - supply) * @vt4[dc] / level
 alter @vt4[pwl] = pin
-let pin = supply_vddd * @vt3[dc] / level
+let pin = supply + (supply_vddd - supply) * @vt3[dc] / level
 alter @vt3[pwl] = pin
-let pin = supply_vddd * @vt2[dc] / level
+let pin = supply + (supply_vddd - supply) * @vt2[dc] / level
 alter @vt2[pwl] = pin
-let pin = supply_vddd * @vt1[dc] / level
+let pin = supply + (supply_vddd - supply) * @vt1[dc] / level
 alter @vt1[pwl] = pin
-let pin = supply_vddd * @vt0[dc] / level
+let pin = supply + (supply_vddd - supply) * @vt0[dc] / level
 alter @vt0[pwl] = pin
 let reset = 0 * vector(6)
 let reset[2] = ramp_end + 10e-6

@@ -5,10 +5,10 @@ V {}
 S {}
 E {}
 T {VREF to X, scales the core voltage to 1.200 V} 60 -240 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 100 -120 0 0 {name=RTOP w=1e-6 l=123.4e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 100 -120 0 0 {name=RTOP w=1e-6 l=124.7e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 100 -150 0 0 {name=l1 lab=VREF}
 C {lab_pin.sym} 100 -90 0 0 {name=l2 lab=X}
-T {31.8k, carries both legs, so it adds PTAT} 60 -220 0 0 0.15 0.15 {}
+T {32.1k, carries both legs, so it adds PTAT} 60 -220 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 300 -120 0 0 {name=RBOT w=1e-6 l=776e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 -150 0 0 {name=l3 lab=X}
 C {lab_pin.sym} 300 -90 0 0 {name=l4 lab=VSS}
