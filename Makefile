@@ -4,9 +4,25 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/cells/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlist sim check clean
+.PHONY: all netlist schematics check-schematics sim test check clean
 
 all: netlist
+
+GENERATORS := cells/make_arrays.py cells/make_amplifiers.py cells/make_test_path.py benches/make_test_logic_stimulus.py
+GENERATED ?= build/generated
+
+# GENERATED SCHEMATICS AND STIMULUS
+schematics:
+	for script in $(GENERATORS); do $(PYTHON) $$script || exit 1; done
+
+# The committed files must equal a fresh run of their generators.
+check-schematics:
+	rm -rf $(GENERATED) && mkdir -p $(GENERATED)
+	for script in $(GENERATORS); do $(PYTHON) $$script $(GENERATED) || exit 1; done
+	for file in $(GENERATED)/*; do \
+	  case $$file in *.sch) committed=cells/$${file##*/} ;; *) committed=benches/$${file##*/} ;; esac; \
+	  cmp -s $$file $$committed || { echo "$$committed differs from its generator, run make schematics"; exit 1; }; \
+	done
 
 # XSCHEM NETLISTS
 netlist: $(NETLISTS) build/cells/all.spice
@@ -22,6 +38,20 @@ build/cells/%.spice: cells/%.sch | build/cells
 
 build/cells:
 	mkdir -p $@
+
+# WHOLE CIRCUIT AT TYPICAL
+sim: netlist
+	signoff sim signoff/crivet.toml system --corner tt
+	signoff sim signoff/crivet.toml supply --corner tt
+
+# TESTS, THEN SIGN-OFF OF EVERY CONFIGURATION
+test: netlist check-schematics
+	$(PYTHON) -m pytest -q tests
+
+# signoff exits 1 on FAIL and 2 on ERROR; OPEN and PASS exit 0.
+check: test
+	cat signoff/pending
+	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do signoff run $$config || exit 1; done
 
 clean:
 	rm -rf build

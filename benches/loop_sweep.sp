@@ -45,18 +45,21 @@ RREF vref 0 1.2meg
 CTEST atest 0 100p
 RTEST atest 0 10meg
 .control
-* I4 on, then off, as the start-up would hold it
-dc VG 0 3.3 0.01
+* With I4 on, B rises above the tap at low VREF: the highest such VREF is the false rest point the start-up must clear.
+dc VG 0 3.3 0.005
 let difference_mv = (v(b) - v(tap))*1000
-meas dc vref_at_zero when difference_mv=0 cross=1
-meas dc crossings_on when difference_mv=0 cross=last
-let most_negative = vecmin(difference_mv)
-print vref_at_zero
+let trapped = (difference_mv gt 0) * (v(vref) lt 1.1)
+let trap_top_v = vecmax(trapped * v(vref))
+set trap_text = "$&trap_top_v"
+
+* With I4 off, B must sit below the tap between 0.6 V and 1.1 V, so the loop rises by itself.
 alterparam i4_off=1
 reset
-dc VG 0 3.3 0.01
+dc VG 0 3.3 0.005
 let difference_mv = (v(b) - v(tap))*1000
-set wr_singlescale
-wrdata sweep.txt v(vref) difference_mv
+let window = (v(vref) gt 0.6) * (v(vref) lt 1.1)
+let rise_margin_mv = -vecmax(window * difference_mv - (1 - window)*1000)
+let trap_top_v = $trap_text
+print trap_top_v rise_margin_mv
 .endc
 .end

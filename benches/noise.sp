@@ -13,9 +13,18 @@ CRIVET output noise from 10 Hz to 100 kHz
 .control
 * The supply source needs an AC value to be named as the noise input.
 alter VDDS acmag=1
+op
+let vref_v = v(vref)
+set vref_text = "$&vref_v"
 noise v(vref) VDDS dec 20 10 100k 1
 setplot noise2
 let vn_uvrms = onoise_total*1e6
+
+* An operating point at rest in a false state is silent, so the state is checked.
+if abs($vref_text - 1.2) gt 0.06
+  echo the operating point is not the working state
+  let vn_uvrms = 1e6
+end
 print vn_uvrms
 .endc
 .end

@@ -15,9 +15,16 @@ alter VDDS acmag=1
 op
 let vref_v = v(vref)
 print vref_v
+set vref_text = "$&vref_v"
 ac dec 10 10 10meg
 meas ac gain_1k find vdb(vref) at=1k
 let psrr_1k_db = -gain_1k
+
+* An operating point at rest in a false state has no gain at all, so the state is checked.
+if abs($vref_text - 1.2) gt 0.06
+  echo the operating point is not the working state
+  let psrr_1k_db = 0
+end
 print psrr_1k_db
 .endc
 .end

@@ -24,18 +24,6 @@ RT2 trim2_source trim2 1k
 RT1 trim1_source trim1 1k
 RT0 trim0_source trim0 1k
 
-* OPERATING POINT HINTS
-* The shifters' inner latch nodes and the monitor are steered as well, since without them the operating point found no solution.
-.include parts/nodeset.inc
-.nodeset v(xdut.xmon.det)=0
-+ v(xdut.xls4.x)={vdd*bit(trim,4)} v(xdut.xls4.y)={vdd*(1-bit(trim,4))} v(xdut.xls4.inb)={vddd*bit(trim,4)}
-+ v(xdut.xls3.x)={vdd*(1-bit(trim,3))} v(xdut.xls3.y)={vdd*bit(trim,3)} v(xdut.xls3.inb)={vddd*(1-bit(trim,3))}
-+ v(xdut.xls2.x)={vdd*(1-bit(trim,2))} v(xdut.xls2.y)={vdd*bit(trim,2)} v(xdut.xls2.inb)={vddd*(1-bit(trim,2))}
-+ v(xdut.xls1.x)={vdd*(1-bit(trim,1))} v(xdut.xls1.y)={vdd*bit(trim,1)} v(xdut.xls1.inb)={vddd*(1-bit(trim,1))}
-+ v(xdut.xls0.x)={vdd*(1-bit(trim,0))} v(xdut.xls0.y)={vdd*bit(trim,0)} v(xdut.xls0.inb)={vddd*(1-bit(trim,0))}
-+ v(xdut.xlsen.x)={vdd} v(xdut.xlsen.y)=0 v(xdut.xlsen.inb)={vddd}
-+ v(xdut.xlss1.x)={vdd} v(xdut.xlss1.y)=0 v(xdut.xlss1.inb)={vddd}
-+ v(xdut.xlss0.x)={vdd} v(xdut.xlss0.y)=0 v(xdut.xlss0.inb)={vddd}
 
 * TESTER
 * The frame waveforms are written into VCSB, VSCK and VSDI by the control section.
@@ -72,11 +60,9 @@ let level = @vddds[dc]
 let vdd_level = @vdds[dc]
 
 * POWER SEQUENCE
-* The run starts powered, so that its first operating point, steered by the hints, gives the working DC state at
-* this code and temperature. The co-simulated logic cannot serve a second analysis, so no separate operating point
-* is run. The supplies then drop, stay off for 98 us so that VREF and its load discharge, and ramp in t_ramp.
+* The run starts unpowered and the supplies ramp in t_ramp after 5 us.
 let power_off = 1e-6
-let ramp_start = 100e-6
+let ramp_start = 5e-6
 let ramp_end = ramp_start + 10e-6
 let supply = 0 * vector(10)
 let supply[2] = power_off
@@ -84,13 +70,9 @@ let supply[4] = power_off + 1e-6
 let supply[6] = ramp_start
 let supply[8] = ramp_end
 let supply_vdd = supply
-let supply_vdd[1] = vdd_level
-let supply_vdd[3] = vdd_level
 let supply_vdd[9] = vdd_level
 alter @vdds[pwl] = supply_vdd
 let supply_vddd = supply
-let supply_vddd[1] = level
-let supply_vddd[3] = level
 let supply_vddd[9] = level
 alter @vddds[pwl] = supply_vddd
 let pin = supply + (supply_vddd - supply) * @vt4[dc] / level
@@ -127,9 +109,7 @@ let stop = first_slot + slots * slot_length
 * CHIP SELECT
 * Low from the slot start to 100 ns after the 16th clock falls, 150 ns ahead of the first closing edge.
 let csb = 0 * vector(10 + 8 * slots)
-let csb[1] = level
 let csb[2] = power_off
-let csb[3] = level
 let csb[4] = power_off + 1e-6
 let csb[6] = ramp_start
 let csb[8] = ramp_end
@@ -271,21 +251,20 @@ print vref_end vref_error_pct
 
 * CORE STATE
 * A core at rest in a false state leaves ATEST and every node near 0 V, so the reads would agree on a dead part.
-let vref_op = v(vref)[0]
-print vref_op
-let state_start = abs(vref_start - vref_op) / vref_op * 100
-let state_end = abs(vref_end - vref_op) / vref_op * 100
-let state_error_pct = state_start
-if state_end gt state_start
+* The settled output must be near its trimmed range, and delta-V_BE must flow.
+let state_error_pct = abs(vref_start - 1.2) / 1.2 * 100
+let state_end = abs(vref_end - 1.2) / 1.2 * 100
+if state_end gt state_error_pct
   let state_error_pct = state_end
 end
-if abs(vref_op - 1.2) gt 0.1
-  echo the first operating point is not the working state
-  let state_error_pct = 100
+let dvbe_inner_mv = (nodes[0] - nodes[2]) * 1e3
+print state_error_pct dvbe_inner_mv
+if state_error_pct gt 5
+  echo core state is not the working one, reads taken as full scale
+  let read_error_mv = 1200
 end
-print state_error_pct
-if state_error_pct gt 1
-  echo core state differs from the operating point, reads taken as full scale
+if dvbe_inner_mv lt 50
+  echo no delta-V_BE in the core, reads taken as full scale
   let read_error_mv = 1200
 end
 print read_error_mv

@@ -36,20 +36,22 @@ After exit the chip still feeds about 14% of the probe current, from the pin's o
 
 ## Results
 
-Hand run in build/run/system at tt (3.3 V, 1.2 V, 27 C), 208 s:
+The tt column is a hand run in build/run/system with the cells as they stood before the npn, trim and start-up netlists were rebuilt (208 s). The ss_cold and ff_hot columns come from `signoff sim` with the bench added to a copy of the configuration (about 3 and 1 minutes), on the cells of that time.
 
-| Figure | tt |
-|---|---|
-| read_a_error_mv | -0.058 |
-| read_b_error_mv | -0.058 |
-| read_c_error_mv | -0.060 |
-| read_vref_error_mv | -0.051 |
-| read_error_mv | 0.060 |
-| vref_error_pct | 0.11 |
-| state_error_pct | 0.0003 |
-| a_minus_c_mv | 91.43 |
-| atest_drive_pct | 13.7 |
-| release_faults | 0 |
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| read_a_error_mv | -0.058 | -0.044 | -0.099 |
+| read_b_error_mv | -0.058 | -0.044 | -0.099 |
+| read_c_error_mv | -0.060 | -0.045 | -0.103 |
+| read_vref_error_mv | -0.051 | -0.040 | -0.087 |
+| read_error_mv | 0.060 | 0.045 | 0.103 |
+| vref_error_pct | 0.11 | 0.12 | 0.29 |
+| state_error_pct | 0.0003 | 0.0000003 | 0.00003 |
+| a_minus_c_mv | 91.43 | 70.27 | 124.08 |
+| atest_drive_pct | 13.7 | 14.9 | 12.0 |
+| release_faults | 0 | 0 | 0 |
+
+A later `signoff sim` at tt, on the rebuilt cells, found an operating point with VREF at 1.367 V and 110 uA from VDD, settled at 1.33 V in the transient, and read ATEST up to 594 mV off its node. The guard set read_error_mv to 1200 mV as intended. A hand run on the rebuilt cells found no operating point at all (time step too small in the npn array). Neither has been traced yet.
 
 ## Supply sequences
 
