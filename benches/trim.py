@@ -95,7 +95,7 @@ meas tran {label}_early avg v(atest) from={early[0]} to={early[1]}
 meas tran {label}_atest avg v(atest) from={late[0]} to={late[1]}
 meas tran {label}_node avg {NODES[read]} from={late[0]} to={late[1]}
 meas tran {label}_vref avg v(vref) from={late[0]} to={late[1]}
-print {label}_end_time {label}_early {label}_atest {label}_node {label}_vref
+print {label}_end_time
 """
 
 
@@ -124,19 +124,17 @@ def read_through_atest(folder, name, code, selects):
 
 
 # TEMPERATURE SWEEP
+# The sweep runs on the core and test path at the chosen code (benches/parts/core_static.inc), from 27 C up and
+# from 27 C down in 1 K steps. A point away from the working state stops the bench.
 def temperature_sweep(folder, code):
     text = "\n".join([
-        deck_head(f"CRIVET trim, VREF from -40 to 125 C at code {code}"),
-        f".include {PARTS / 'nodeset.inc'}",
+        f"CRIVET trim, VREF from -40 to 125 C at code {code}",
+        f".include {environment('SIGNOFF_HEADER')}",
+        f".include {environment('SIGNOFF_NETLIST')}",
+        f".include {PARTS / 'core_static.inc'}",
+        f".param trim={code}",
         ".control",
-        f"alterparam trim={code}",
-        "alterparam enable=0",
-        "alterparam select=0",
-        "reset",
         "save v(vref)",
-        "op",
-        "let sweep_op_vref = v(vref)",
-        "print sweep_op_vref",
         "dc temp 27 125 1",
         "wrdata sweep_hot.txt v(vref)",
         "dc temp 27 -40 -1",
@@ -145,13 +143,14 @@ def temperature_sweep(folder, code):
         ".end",
         "",
     ])
-    log = run_deck(folder, "sweep", text)
-    op_vref = figures(log, ["sweep_op_vref"], "sweep.sp")["sweep_op_vref"]
+    run_deck(folder, "sweep", text)
 
     points = {}
     for name, count in (("sweep_hot.txt", 99), ("sweep_cold.txt", 68)):
-        rows = [line.split() for line in (folder / name).read_text().splitlines() if line.strip()]
-        rows = [row for row in rows if not row[0].lower().startswith(("temp", "v"))]
+        path = folder / name
+        if not path.exists():
+            raise BenchError(f"sweep.sp wrote no {name}")
+        rows = [line.split() for line in path.read_text().splitlines() if line.strip()]
         if len(rows) != count:
             raise BenchError(f"sweep.sp: {name} has {len(rows)} points, expected {count}")
         for row in rows:
@@ -159,12 +158,14 @@ def temperature_sweep(folder, code):
     temperatures = sorted(points)
     if temperatures[0] != -40 or temperatures[-1] != 125 or len(temperatures) != 166:
         raise BenchError("sweep.sp: the sweep does not cover -40 to 125 C in 1 K steps")
-
     values = [points[t] for t in temperatures]
+    for celsius, value in zip(temperatures, values):
+        if abs(value - tester.TARGET) > 0.05 * tester.TARGET:
+            raise BenchError(f"sweep.sp: VREF at {celsius:g} C is {value:.4f} V, not the working state")
     jumps = max(abs(b - a) for a, b in zip(values, values[1:]))
     if jumps > 1e-3:
         raise BenchError(f"sweep.sp: VREF jumps {jumps * 1e3:.2f} mV between 1 K steps")
-    return op_vref, temperatures, values
+    return points[27.0], temperatures, values
 
 
 # PROCEDURE

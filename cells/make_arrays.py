@@ -6,7 +6,7 @@
 # The inner 18 x 18 is mirrored about both centre lines, so every group has
 # its centroid at the array centre. The 20 inner dummies trim the corners of
 # the active area. The generator reads this block to place the schematic, so
-# change the plan here only.
+# change the placement here only.
 #
 #|  0  D D D D D D D D D D D D D D D D D D D D
 #|  1  D D D D C C C A C C C C A C C C D D D D

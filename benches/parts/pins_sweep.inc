@@ -1,6 +1,6 @@
 * TRIM PINS STEPPING THROUGH EVERY CODE
 * Code k is held from t_first + k t_code for t_code, through each pin's 1 kOhm, with 100 ns edges.
-.param enable=0 select=0 t_first=100u t_code=20u
+.param enable=0 select=0 t_first=100u t_code=20u t_test=50u
 .func bit(word, k) {floor(word/2**k) - 2*floor(word/2**(k+1))}
 VT0 trim0_source 0 pulse(0 {vddd} {t_first + t_code} 100n 100n {t_code - 100n} {2*t_code})
 VT1 trim1_source 0 pulse(0 {vddd} {t_first + 2*t_code} 100n 100n {2*t_code - 100n} {4*t_code})
@@ -12,7 +12,7 @@ RT3 trim3_source trim3 1k
 RT2 trim2_source trim2 1k
 RT1 trim1_source trim1 1k
 RT0 trim0_source trim0 1k
-VEN en_source 0 dc {vddd*enable} pwl(0 0 {t_ramp} {vddd*enable})
+VEN en_source 0 dc {vddd*enable} pwl(0 0 {t_test} 0 {t_test + 100n} {vddd*enable})
 VS1 sel1_source 0 dc {vddd*bit(select, 1)} pwl(0 0 {t_ramp} {vddd*bit(select, 1)})
 VS0 sel0_source 0 dc {vddd*bit(select, 0)} pwl(0 0 {t_ramp} {vddd*bit(select, 0)})
 REN en_source test_en 1k

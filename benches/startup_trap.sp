@@ -1,0 +1,36 @@
+CRIVET start-up from the trapped state, I4 on and the follower gate low
+.lib cornerMOShv.lib mos_tt
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.lib cornerHBT.lib hbt_typ
+.include sg13g2_stdcell.spice
+.include ../build/cells/all.spice
+.param vdd=3.3 vddd=1.2
+.include parts/board.inc
+.include parts/pins.inc
+.param t_ramp=100n
+* Every other node starts at zero, so I4 flows from the start.
+.ic v(xdut.xcore.g)=0 v(vref)=0.75 v(xdut.xcore.z)=0.59 v(xdut.xcore.i4_n)=0
+.control
+tran 0.1u 200u uic
+meas tran v_end avg v(vref) from=190u to=200u
+meas tran a_end avg v(xdut.a) from=190u to=200u
+meas tran c_end avg v(xdut.c) from=190u to=200u
+let error = abs(v(vref) - v_end) - 0.01*v_end
+meas tran t_settle when error=0 cross=last
+let settle_us = t_settle*1e6
+
+* A part that rests in a wrong state (zero, or the low point with I4 on) can settle well within 1% of itself.
+* The final state must therefore be the working one: output near its trimmed range and delta-V_BE flowing.
+let state_error_pct = abs(v_end - 1.2)/1.2*100
+let dvbe_mv = (a_end - c_end)*1000
+if state_error_pct > 5
+  let settle_us = 1000
+end
+if dvbe_mv < 50
+  let settle_us = 1000
+end
+print state_error_pct dvbe_mv settle_us
+.endc
+.end

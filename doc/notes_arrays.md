@@ -53,11 +53,11 @@ The string is 32 rppd segments in series. Segment k (k = 1 to 31) runs from T(k-
 | T31 ... T0 | taps, T0 at the bottom |
 | VSS | rppd body |
 
-The target resistance of every segment is the list `SEGMENT_OHMS` in the generator, now 105 ohm for all 32. The length is solved from R = 260 l / (w + 6 nm) + 2 x 35e-6 / w, which is the kit's own value expression, and snapped to the 5 nm grid. The width starts at 10 um and is raised in 0.5 um steps only if the length would fall below 2.4 um. Every segment is now w = 10 um, l = 3.77 um. Each tap carries a 1 fF wire load.
+The target resistance of every segment is the list `SEGMENT_OHMS` in the generator, graded from 107.1 ohm (segment 1) down to 77.7 ohm (segments 31 and 32), so that every code moves VREF by the same step. The grading came from a sweep of the ideal-amplifier core at 27 C, then every value was scaled by 1.0106 after the first trim_span run left the span at 3.96%. The length is solved from R = 260 l / (w + 6 nm) + 2 x 35e-6 / w, which is the kit's own value expression, and snapped to the 5 nm grid. Every segment is 18.5 um wide, so the two contact heads stay under 5% of the smallest segment. Each tap carries a 1 fF wire load.
 
-We checked one segment in ngspice (res_typ, 27 C, operating point at 1 mV and at 0.1 V across it). The kit's model gives 104.90 ohm against the 105 ohm target, 0.1% low, of which 0.04 ohm is the snap to the grid. The offset is the same in every segment, so it does not affect the ratio of steps.
+An operating point of the whole string (res_typ, 27 C, 10 uA) read every segment within 0.07 ohm of its target, mostly from the grid snap.
 
-Note that at 10 um width the two contact heads are 7 ohm, which is 6.7% of a 105 ohm segment. The architecture states that 10 um keeps the heads under 5%. That needs about 13.3 um at 105 ohm (14.6 um at 96 ohm). We kept 10 um, and the model must include the heads in any case.
+The heads are 3.8 ohm at 18.5 um, 4.9% of the smallest segment. The model must still include them.
 
 ## Trim mux
 
@@ -93,7 +93,7 @@ Three checks of the bench itself were also run in scratch copies. With S0 and S0
 
 ## Not done
 
-- No corner or mismatch run of the string, and no check of the graded segment values, which the core's trim sweep will set.
+- No corner or mismatch run of the string. The graded steps were checked only through the chip's trim_span bench at tt.
 - The array, string and mux have not been simulated inside the core.
 - Symbols for the three cells were not drawn.
 - The wire loads are estimates and will be replaced by extraction once the cells are drawn.

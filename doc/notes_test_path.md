@@ -48,7 +48,7 @@ The shifter is a cross-coupled sg13_hv PMOS latch with sg13_hv NMOS pull-downs, 
 | VDDD | supply | 1.08 to 1.32 V, may be absent |
 | VSS | ground | |
 
-Eight shifters are used: test_en, sel[1:0] and the five trim bits. The default trim code is 16, so trim bit 4 needs a high default. For that bit the integrator feeds an inverted input and takes OUT_N. A cleaner alternative is a second cell in which the hold NMOS pulls the other latch node, so that OUT is high in hold and the bit needs no inverter on VDDD. We kept one cell for now.
+Eight shifters are used: test_en, sel[1:0] and the five trim bits. The default trim code is 16, so trim bit 4 needs a high default. For that bit the chip netlist feeds an inverted input and takes OUT_N. A cleaner alternative is a second cell in which the hold NMOS pulls the other latch node, so that OUT is high in hold and the bit needs no inverter on VDDD. We kept one cell for now.
 
 ## VDDD monitor
 
