@@ -17,9 +17,29 @@ CRIVET is a curvature-corrected 1.200 V bandgap reference on IHP SG13G2 for the 
 
 ## Results
 
-All figures below are from the schematic with estimated wire loads (no block is drawn yet), from `signoff run signoff/crivet.toml` (run "S1", 2026-12-25) unless another run is named. A row that does not hold is listed in `signoff/pending` with its reason.
+All figures below are from the schematic with estimated wire loads (no block is drawn yet), from the runs named in the last column. A row that does not hold is listed in `signoff/pending` with its reason.
 
-RESULTS_TABLE
+| Row | Limit | tt | ss_cold | ff_hot | Run |
+|---|---|---|---|---|---|
+| Output at code 16 after the test sequence, whole chip with logic (function_typ) | 1% max | 0.056% | | | S1 |
+| Largest ATEST read error over the sequence (function_corners) | 1 mV max | 0.060 mV | 0.045 mV | 0.103 mV | S1 |
+| Output after the tester procedure's code, 27 C (trim_accuracy) | 0.25% max | 0.056% (code 16) | 0.055% (code 14) | no value, open | S1 |
+| Box-method TC, -40 to 125 C, after that trim (trim_tc) | 30 ppm/C max | 10.5 ppm/C | 12.0 ppm/C | no value, open | S1 |
+| Output sigma before trim, 50 seeds (untrimmed_sigma) | 8 mV max | 4.10 mV | | | S1 |
+| PSRR at 1 kHz, loaded output (psrr) | 40 dB min | 43.6 dB | 42.3 dB | no operating point, open | P1 |
+| Supply current at 3.3 V, 27 C (supply_current) | 60 uA max | 31.2 uA | | | S1 |
+| Start-up from a 10 us ramp, -40 / 125 C (startup) | 100 us max | fails / 14.4 us | 15.1 / 14.4 us | fails / 13.9 us | S1 |
+| Delta-V_BE from two ATEST reads (dvbe_readout) | 0.05 mV max | 0.0009 mV | 0.0010 mV | 0.0038 mV | S1 |
+| Largest npn collector-emitter voltage at 3.6 V (npn_vce) | 1.5 V max | 1.64 V | 2.06 V | 1.41 V | S1 |
+| Trim span, code 0 and code 31 against codes 15/16 (trim_span) | -4% / +4% | -4.02% / +4.02% | -4.00% / +4.01% | no start, open | S1 |
+| Largest step error (trim_steps) | 0.5 LSB max | 0.003 LSB | 0.001 LSB | no start, open | S1 |
+| Reference loop phase margin (loop_stability) | 50 deg min | 77.1 deg | 74.8 deg | no operating point, open | S1 |
+| Test follower phase margin into 10 MOhm and 100 pF (follower_stability) | 50 deg min | 73.3 deg | 79.8 deg | 65.7 deg | S1 |
+| Logic bench failures and unknown outputs after reset | 0 | 0 / 0 | | | S1 |
+| Output noise 10 Hz to 100 kHz (stretch) | 50 uVrms | 124 uVrms | | | P1 |
+| TC after trim (stretch) | 12 ppm/C | 10.5 ppm/C | | | S1 |
+
+Run S1 is `signoff run signoff/crivet.toml` on commit 9edd877 (14 min 18 s wall time on 8 cores). Run P1 is `signoff sim signoff/crivet.toml psrr` (and `noise`) at each corner after the operating-point hints were corrected, since S1's operating points for those two benches came out at zero at tt. The model agreement row and the logic's flow rows have no bench yet. Every open row is in `signoff/pending` with its reason, and the design failures behind them are in `doc/failures.md`.
 
 ## Sign-off
 
@@ -34,7 +54,7 @@ The machine image provides ngspice, xschem, Icarus Verilog, the IHP SG13G2 kit u
 | `make sim` | netlists the schematics and runs the whole circuit with its logic at tt, printing its figures |
 | `make check` | runs the project's tests, then `signoff run` whole on every configuration in `signoff/`, after printing `signoff/pending` |
 
-A whole `make check` took MINUTES minutes on 8 cores.
+The sign-off part of `make check` took 14 min 18 s of wall time on 8 cores (run S1); the tests before it take under a minute.
 
 ## Layout of the repository
 
