@@ -54,7 +54,7 @@ The machine image provides ngspice, xschem, Icarus Verilog, the IHP SG13G2 kit u
 | `make sim` | netlists the schematics and runs the whole circuit with its logic at tt, printing its figures |
 | `make check` | runs the project's tests, then `signoff run` whole on every configuration in `signoff/`, after printing `signoff/pending` |
 
-The sign-off part of `make check` took 14 min 18 s of wall time on 8 cores (run S1); the tests before it take under a minute.
+A whole `.ci/run` on a clean clone (packages, netlists, tests and sign-off) took 14 min 56 s of wall time on 8 cores, with HOME empty, and ended in `SIGNOFF OPEN` because of the rows in `signoff/pending`.
 
 ## Layout of the repository
 
