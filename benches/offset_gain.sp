@@ -52,6 +52,12 @@ alterparam offset=1m
 reset
 op
 let offset_gain = abs(v(vref) - $vref_text)/1m
+
+* Both operating points must be the working state.
+if abs($vref_text - 1.2) gt 0.06
+  echo the operating point is not the working state
+  let offset_gain = 0
+end
 print offset_gain
 .endc
 .end
