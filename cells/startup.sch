@@ -124,6 +124,7 @@ C {lab_pin.sym} 1620 -330 0 1 {name=l89 lab=N1}
 C {lab_pin.sym} 1580 -300 0 0 {name=l90 lab=N1}
 C {lab_pin.sym} 1620 -270 0 1 {name=l91 lab=VSS}
 C {lab_pin.sym} 1620 -300 0 1 {name=l92 lab=VSS}
+T {diode for the 50 nA bias, mirrored 1:1 by MNC} 1660 -300 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2000 -300 0 0 {name=MPR l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 -330 0 1 {name=l99 lab=VDD}
 C {lab_pin.sym} 1980 -300 0 0 {name=l100 lab=RUN}

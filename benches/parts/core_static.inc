@@ -1,7 +1,8 @@
 * CORE AT A FIXED CODE, WITHOUT THE SHIFTERS
 * The shifters and the logic only hold the code and keep the test path off, so their settled levels stand in
 * for them here. Operating points of the whole chip away from 27 C often land in the zero state, and a sweep
-* of this circuit does not.
+* of this circuit does not. The select lines feed MOS gates only, and a source resistance on them made the
+* sweep's first operating point fail, so they are driven directly.
 .param trim=16
 .func bit(word, k) {floor(word/2**k) - 2*floor(word/2**(k+1))}
 VDDS vdd_source 0 {vdd}
