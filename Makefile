@@ -8,7 +8,7 @@ NETLISTS := $(addprefix build/cells/,$(addsuffix .spice,$(CELLS)))
 
 all: netlist
 
-GENERATORS := cells/make_arrays.py cells/make_test_path.py benches/make_test_logic_stimulus.py
+GENERATORS := cells/make_arrays.py benches/make_test_logic_stimulus.py
 GENERATED ?= build/generated
 
 # GENERATED SCHEMATICS AND STIMULUS

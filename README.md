@@ -72,7 +72,7 @@ A whole `.ci/run` on a clean clone of commit 0fe8caa (packages, netlists, tests 
 
 | Folder | Contents |
 |---|---|
-| `cells/` | xschem leaf schematics; the arrays and the test-path cells are typed by the generators beside them (`make schematics`), the rest are edited directly |
+| `cells/` | xschem leaf schematics; the three arrays (`npn_array`, `trim_string`, `trim_mux`) are typed by `make_arrays.py` beside them (`make schematics`), the rest are edited directly |
 | `netlist/` | hand-written SPICE above the cells: `crivet_core`, `test_path` and the top `crivet` |
 | `rtl/` | the test logic `crivet_test_ctrl` and its d_cosim wrapper |
 | `benches/` | ngspice decks and command benches, one per figure group, with shared parts in `benches/parts/` |

@@ -76,7 +76,7 @@ Every inner node has a wire load that grows with the span of its level, 1 fF plu
 
 `benches/trim_mux.sp` drives the taps from an rppd ladder (33 segments of about 1 kOhm between a 0.95 V and a 0.40 V source, so the taps run from 0.417 to 0.933 V). The select lines are pulse sources at VDD levels with 10 ns edges through 1 kOhm, and TAP is loaded with one side of the amplifier's input pair (sg13_hv_pmos 80/20 um in four fingers, channel inverted). Each code is held for 10 us and TAP is compared with its tap 100 ns before the next code. A code is wrong when the two differ by more than 1 mV. A measure that finds nothing leaves its error at 1 V, so it counts as a wrong code.
 
-The committed bench was run with plain ngspice from `build/run/trim_mux` (`PDK=ihp-sg13g2 ngspice -b /work/main/benches/trim_mux.sp`), and through `signoff sim` at the three corners from a scratch configuration that lists only this bench. Both gave the same figures at tt.
+The committed bench was run with plain ngspice from `build/run/trim_mux` (`PDK=ihp-sg13g2 ngspice -b ../../../benches/trim_mux.sp`), and through `signoff sim` at the three corners from a scratch configuration that lists only this bench. Both gave the same figures at tt.
 
 | Corner | wrong_codes | worst_error_uv |
 |---|---|---|

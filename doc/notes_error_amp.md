@@ -37,12 +37,12 @@ The offset sigma was estimated from the operating point, not from a mismatch run
 
 The loop gain is read with a Middlebrook double-injection probe (a series voltage source and a shunt current source at INN, two AC runs). The open-loop gain is -v(OUT)/v(INN) from the voltage-injection run, with the real load on OUT. A measure that finds nothing stops the run with exit code 1.
 
-Command, from `/work/main` after `make build/cells/error_amp.spice`:
+Command, from the project root after `make build/cells/error_amp.spice`:
 
 ```
 mkdir -p build/run/erramp && cd build/run/erramp
 cp $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit . && echo 'set num_threads=1' >> .spiceinit
-PDK=ihp-sg13g2 ngspice -b /work/main/benches/error_amp_ac.sp
+PDK=ihp-sg13g2 ngspice -b ../../../benches/error_amp_ac.sp
 ```
 
 ## Results at typical (tt, 3.3 V, 27 C)

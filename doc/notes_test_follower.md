@@ -36,12 +36,12 @@ The loop gain is read with a Middlebrook double-injection probe at INN of the co
 
 We tried first to read the loop gain from the closed-loop response as H/(1 - H). This gave 59 deg of margin where the probe on the open copy gives 74 deg, because the IN side reaches D1 directly while the OUT side goes through the mirror, and it gave 79 dB instead of 105 dB at DC. That method is not used.
 
-Command, from `/work/main` after `make build/cells/test_follower.spice`:
+Command, from the project root after `make build/cells/test_follower.spice`:
 
 ```
 mkdir -p build/run/follower && cd build/run/follower
 cp $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit . && echo 'set num_threads=1' >> .spiceinit
-PDK=ihp-sg13g2 ngspice -b /work/main/benches/follower.sp
+PDK=ihp-sg13g2 ngspice -b ../../../benches/follower.sp
 ```
 
 ## Results at typical (tt, 3.3 V, 27 C, input 0.6 V)

@@ -92,7 +92,7 @@ The transmission gate is a 0.3/0.55 um sg13_hv NMOS beside a 0.6/0.55 um sg13_hv
 
 ## Results
 
-The Icarus testbench (benches/logic, run by tests/test_logic.py) wraps the logic with a reference model written from the frame rules above and compares both after every clock edge. It covers every command, wrong keys, 15 and 17 edges, commands 5 to 15, a frame split by TST_CSB with no edge between the halves, RST_N in mid-frame, interruptions after zero, one and two closing edges, extra closing edges and 400 random frames. Every rising edge is also checked for break before make (test_en low before and after any change of sel).
+The Icarus testbench (benches/logic, run by the `logic` bench of `signoff/crivet.toml`) wraps the logic with a reference model written from the frame rules above and compares both after every clock edge. It covers every command, wrong keys, 15 and 17 edges, commands 5 to 15, a frame split by TST_CSB with no edge between the halves, RST_N in mid-frame, interruptions after zero, one and two closing edges, extra closing edges and 400 random frames. Every rising edge is also checked for break before make (test_en low before and after any change of sel).
 
 | Figure | Value |
 |---|---|
