@@ -4,7 +4,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/cells/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlist schematics check-schematics sim test check clean
+.PHONY: all netlist schematics check-schematics sim test check clean crossings population
 
 all: netlist
 
@@ -55,3 +55,12 @@ check: test
 
 clean:
 	rm -rf build
+
+# RECORDED RUNS OUTSIDE CI
+# Their results go into doc/crossings.md and doc/population.md with the commit they ran on.
+crossings: netlist
+	bash benches/crossings.sh
+
+population: netlist
+	signoff sim signoff/crivet.toml trim --corner tt --samples 50 -j 6 --out build/population > build/population.log 2>&1 || true
+	$(PYTHON) benches/population.py build/population | tee build/population.md
