@@ -4,7 +4,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/cells/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlist schematics check-schematics sim test check clean
+.PHONY: all netlist schematics check-schematics sim test check clean startup-grid startup-seeds
 
 all: netlist
 
@@ -52,6 +52,14 @@ test: netlist check-schematics
 check: test
 	cat signoff/pending
 	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do signoff run $$config || exit 1; done
+
+# START-UP SWEEPS, RUN BY HAND OUTSIDE CI
+# The grid is 7 temperatures by 3 supplies at each corner, two runs at a time, about 35 minutes on 2 cores.
+startup-grid: netlist
+	$(PYTHON) benches/startup_sweep.py grid --out build/startup_grid --table build/startup_grid/table.md
+
+startup-seeds: netlist
+	$(PYTHON) benches/startup_sweep.py seeds --out build/startup_seeds --table build/startup_seeds/table.md
 
 clean:
 	rm -rf build

@@ -111,3 +111,19 @@ C {lab_pin.sym} 1700 730 0 0 {name=l64 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 1850 700 0 0 {name=CW6 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 1850 670 0 0 {name=l65 lab=S2}
 C {lab_pin.sym} 1850 730 0 0 {name=l66 lab=VSS}
+T {B pulled down through Rc while I4 is held off, so the loop rises with margin} 0 900 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1000 0 0 {name=MZS l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 970 0 1 {name=l67 lab=Z}
+C {lab_pin.sym} -20 1000 0 0 {name=l68 lab=I4_N}
+C {lab_pin.sym} 20 1030 0 1 {name=l69 lab=ZS}
+C {lab_pin.sym} 20 1000 0 1 {name=l70 lab=VSS}
+T {open once I4 flows} -20 1045 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 1000 0 0 {name=MZC l=20u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 970 0 1 {name=l71 lab=ZS}
+C {lab_pin.sym} 280 1000 0 0 {name=l72 lab=NBIAS}
+C {lab_pin.sym} 320 1030 0 1 {name=l73 lab=VSS}
+C {lab_pin.sym} 320 1000 0 1 {name=l74 lab=VSS}
+T {about 60 nA} 280 1045 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2000 700 0 0 {name=CW7 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 2000 670 0 0 {name=l75 lab=ZS}
+C {lab_pin.sym} 2000 730 0 0 {name=l76 lab=VSS}
