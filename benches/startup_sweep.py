@@ -11,7 +11,7 @@ CORNERS = ["tt", "ss_cold", "ff_hot"]
 TEMPERATURES = [-40, -20, 0, 27, 60, 100, 125]
 SUPPLIES = [2.7, 3.3, 3.6]
 FIGURES = ["settle_us", "v_end", "state_error_pct", "dvbe_mv", "released"]
-FIGURE_LINE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
+FIGURE_LINE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)(\s|$)")
 LIMIT_US = 100
 
 
@@ -33,7 +33,7 @@ def run_folder_key(name):
     """Splits a run folder name such as tt_temp_-20.0_trim_0_vdd_3.3 into its conditions."""
     words = name.split("_")
     conditions = {}
-    for key in ("temp", "trim", "vdd", "seed"):
+    for key in ("temp", "trim", "vdd", "sample"):
         if key in words:
             position = words.index(key)
             if position + 1 >= len(words):
@@ -62,7 +62,10 @@ def simulate(corner, at, out, samples=None):
 
 def collect(out):
     runs = []
-    for folder in sorted((out / "spec" / "startup").glob("*")):
+    def natural(folder):
+        return [int(word) if word.isdigit() else word for word in re.split(r"(\d+)", folder.name)]
+
+    for folder in sorted((out / "spec" / "startup").glob("*"), key=natural):
         if folder.is_dir():
             runs.append((folder.name, run_folder_key(folder.name), read_figures(folder / "run.log")))
     return runs

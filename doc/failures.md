@@ -59,3 +59,21 @@ With every test gate off, the follower input SENSE floated up to within a few hu
 ## Trim span short
 
 The first graded string gave -3.96% and +3.96% at tt (`trim_span`). The grading came from an ideal-amplifier core, and the real loop gains a little less per step. Every segment was scaled by 1.0106, which gave -4.02% and +4.02% with a largest step error of 0.003 LSB.
+
+## Rise margin without I4 thin at the cold corner
+
+`loop_sweep` gave a least tap-minus-B of 0.81 mV at ss_cold (commit d4c7242), and 0.77 to 0.82 mV over 10 seeds (`--samples 10`), against an offset sigma of about 0.43 mV at the amplifier's inputs. The low end of the window, VREF near 0.6 V at -40 C, is where the core's diodes have only just turned on, so both legs are still close to plain dividers of X. In a normal start-up the steer acts there, and no start-up run failed, but a part with 0.8 mV of adverse offset would have had only the steer to carry it. A sink of about 60 nA from Z while I4 is held off (MZS, MZC in `bias_mirror`) pulls B down through Rc, which gave 9.93 mV at ss_cold and 9.31 to 10.64 mV over the same 10 seeds (commit 334f022). The sink stops as I4 enters. The rows `rise_margin` and `rise_margin_mismatch` hold the margin at 2.5 mV or more.
+
+## VREF departs on a 1 us supply step (open)
+
+`line_step` settles the chip at 2.7 V, then steps VDD to 3.6 V and back in 1 us each. On commit 334f022 VREF departed by 47.5% (tt), 99.4% (ss_cold) and 49.9% (ff_hot) on the rising step and by 29.9 to 37.0% on the falling one, and was back within 0.1% after 7.5 us (tt), 50.7 us (ss_cold) and 5.8 us (ff_hot).
+
+The waveforms at tt show the cause. 0.3 us into the rising step B had risen by 83 mV and the tap by 31 mV, so the amplifier saw about 50 mV of wrong-way input and slewed G down by 0.8 V through its Miller capacitor. The input pair has its n-well on VDD, and a step couples the same charge into both inputs through the gate-to-well capacitance of 1600 um2 of gate a side. B has the higher impedance of the two inputs, so it moves more. The falling step does the reverse and lifts VREF to 1.6 V. PBIAS tracked VDD within 5 mV through the edge, and RUN stayed high at tt and ff_hot, so the bias and the start-up do not move VREF. At ss_cold VREF fell to 0.6 V with I4 still on, below the trap ceiling, and kept falling while B lagged the tap. The start-up re-armed about 3 us after VREF passed its re-arm level, and the core restarted from zero, which is the 50.7 us.
+
+Three changes in the amplifier and the core were tried on copies of the run decks. None is in the tree, because those cells are not part of this block.
+
+1. Pair bodies on TAIL: 0.40% and 2.5 us at tt, 0.42% and 2.6 us at ss_cold. At ff_hot the core did not work (21% from its code-16 value), because TAIL sat at 1.09 V and D1 at 1.07 V, so the pair left saturation, as the amplifier notes found before.
+2. Pair bodies on their own well node, fed from VDD through 10 MOhm of rhigh with 2 pF to VSS: 1.18% (tt), 0.96% (ss_cold) and 1.79% (ff_hot), with 41 to 81 us of recovery, because the slowly moving well still couples a current into the unequal inputs, which the loop sees as an input offset.
+3. The feed-forward capacitor across Rb raised from 2 to 8 pF: 25.0% (tt) and 24.9% (ss_cold), recovery about 20 us.
+
+The best figure is 0.40% at tt from attempt 1, which needs the amplifier's headroom at 125 C restored before it can land. The row `line_step_departure` stands as a stretch row until then, and `line_step_recovery` (100 us) holds the recovery.

@@ -7,6 +7,7 @@ The bias cell `bias_mirror` has two parts that share nothing.
 - A self-biased constant-gm reference sets PBIAS for the error amplifier (tail one unit, second-stage load two units), the test follower and the start-up. MP1 and MP2 are a 1:1 sg13_hv PMOS mirror at 4u/4u, half a unit, so a unit device (8u/4u) carries twice the branch current. MN1 is the NMOS diode (2u/4u) and MN2A to MN2D are four repeated copies of it over a 68 kOhm rppd source resistor RS. Nothing on PBIAS depends on G, VREF or the start-up, so the amplifier keeps its bias whatever the loop does.
 - The cell's own start-up is the leaker ML (0.3u/100u, gate at VSS), MS4 and MS3. While the cell is off, SU sits near VDD and MS3 conducts from PBIAS into NBIAS. Once the cell runs, MS4 holds SU at a few millivolts and MS3 is off.
 - I4 comes from the replica Mz alone. Mz's drain current (VREF/RZ, about 4 uA) goes into its own PMOS diode MPR, and MP4 copies it 1:1 into Q4 through the switch MPS, whose gate is I4_N. I4 is zero while G is low and off until the start-up releases.
+- While I4 is held off, MZS and MZC (0.3u/20u from NBIAS, about 60 nA at tt) sink a small current from Z. It flows from B through Rc, so B sits a few millivolts lower and the tap leads B by more while the loop rises without I4. MZS has I4_N on its gate, so the sink stops as I4 enters and nothing of it is left in operation. Its only trace on Z in operation is the drain junction of a 0.5u/0.5u switch beside the 4 uA of I4, which the whole-chip rows at ff_hot include.
 
 The unit current follows the cell, not VREF (`signoff sim signoff/crivet.toml release --corner CORNER`):
 
@@ -45,6 +46,33 @@ Over 30 mismatch seeds at tt (`--samples 30`) the release level has a sigma of 1
 
 The re-arm level stays above the highest false rest point with I4 on (`loop_sweep`, row `trap_ceiling`), and the release level below the code-0 output at every corner.
 
+## Rise margin without I4
+
+Between the release and the moment I4 enters, and wherever the steer is not acting, the loop must rise on its own. The figure is `loop_sweep.rise_margin_mv`, the least tap-minus-B over VREF from 0.6 to 1.1 V with I4 off and the loop open. At ss_cold it is thinnest at the low end of that window, where the core's diodes have only just turned on, and before the sink it was 0.81 mV against an offset sigma of about 0.43 mV at the amplifier's inputs. The sink lowers B there by about 9 mV.
+
+| Corner | Without the sink (d4c7242) | With the sink (334f022) |
+|---|---|---|
+| tt | 16.83 mV | 18.39 mV |
+| ss_cold | 0.81 mV | 9.93 mV |
+| ff_hot | 17.50 mV | 19.86 mV |
+| ss_cold, 10 seeds | 0.77 to 0.82 mV (sigma 0.018 mV) | 9.31 to 10.64 mV (sigma 0.54 mV) |
+
+From `signoff sim signoff/crivet.toml loop_sweep --corner CORNER`, and with `--samples 10` for the seeds. The figure holds the mismatch of Q1, Q2, the resistors and the sink, but not the amplifier's own offset. Most of the seed spread is the sink's current, which moves the margin by about 5% a sigma, so the margin stays above 7 mV at five sigma. The project rows `rise_margin` (every corner) and `rise_margin_mismatch` (10 seeds at ss_cold) hold it at 2.5 mV or more.
+
+The sink shifts the loop's rest point without I4 upwards, so the core reaches the release level sooner. At ss_cold with the sink (commit 334f022) `startup` settled in 47.1 and 28.9 us at -40 and 125 C (49.6 and 30.4 us before), `startup_offset` in 49.8 us at worst (52.5 us), `restart` in 23.7 us (24.3 us) and `startup_trap` in 43.8 us (46.5 us), and `release` gave 1.042 V, 0.913 V and 0.14 uA as before.
+
+## Supply steps
+
+The brown-out detector compares a divided VDD with VREF, so VREF must hold while VDD moves within its range. `line_step` settles the whole chip at 2.7 V, steps VDD to 3.6 V at 150 us and back at 250 us, each in 1 us, and prints the largest departure of VREF from its level before each step (`departure_pct`) and the time until it stays within 0.1% of its new level (`recovery_us`). A core that ends a window outside 5% of its code-16 value, without delta-V_BE or with the start-up held, prints 100% and 1000 us.
+
+| Corner | Rising step | Falling step | Recovery |
+|---|---|---|---|
+| tt | 47.5% | 33.9% | 7.5 us |
+| ss_cold | 99.4% | 29.9% | 50.7 us |
+| ff_hot | 49.9% | 37.0% | 5.8 us |
+
+From `signoff sim signoff/crivet.toml line_step --corner CORNER` on commit 334f022. The bias and the start-up do not cause the departure. PBIAS follows VDD within 5 mV through the edge, and RUN stays high at tt and ff_hot. The step couples through the gate-to-well capacitance of the amplifier's input pair, whose n-well is on VDD, and moves B more than the tap (`doc/failures.md`). At ss_cold the dip reaches the false rest point with I4 on, and the start-up then restarts the core from zero, which sets the 50.7 us.
+
 ## Benches
 
 | Bench | What it shows |
@@ -55,3 +83,4 @@ The re-arm level stays above the highest false rest point with I4 on (`loop_swee
 | `restart` | whole chip whose VREF is pulled towards VSS for 10 us after it has settled; the start-up must re-arm and VREF recover |
 | `release` | bias and start-up cells alone: release and re-arm levels, unit current, start-up idle current |
 | `stress` | every npn's V_CE through start-up and over temperature at 3.6 V |
+| `line_step` | whole chip settled at 2.7 V, then VDD steps to 3.6 V and back in 1 us each: largest departure of VREF and recovery to 0.1% |
