@@ -70,10 +70,11 @@ The first graded string gave -3.96% and +3.96% at tt (`trim_span`). The grading 
 
 The waveforms at tt show the cause. 0.3 us into the rising step B had risen by 83 mV and the tap by 31 mV, so the amplifier saw about 50 mV of wrong-way input and slewed G down by 0.8 V through its Miller capacitor. The input pair has its n-well on VDD, and a step couples the same charge into both inputs through the gate-to-well capacitance of 1600 um2 of gate a side. B has the higher impedance of the two inputs, so it moves more. The falling step does the reverse and lifts VREF to 1.6 V. PBIAS tracked VDD within 5 mV through the edge, and RUN stayed high at tt and ff_hot, so the bias and the start-up do not move VREF. At ss_cold VREF fell to 0.6 V with I4 still on, below the trap ceiling, and kept falling while B lagged the tap. The start-up re-armed about 3 us after VREF passed its re-arm level, and the core restarted from zero, which is the 50.7 us.
 
-Three changes in the amplifier and the core were tried on copies of the run decks. None is in the tree, because those cells are not part of this block.
+Four changes in the amplifier and the core were tried, the first three on copies of the run decks and the fourth on a copy of the project. None is in the tree, because those cells belong to the amplifier and the core.
 
 1. Pair bodies on TAIL: 0.40% and 2.5 us at tt, 0.42% and 2.6 us at ss_cold. At ff_hot the core did not work (21% from its code-16 value), because TAIL sat at 1.09 V and D1 at 1.07 V, so the pair left saturation, as the amplifier notes found before.
 2. Pair bodies on their own well node, fed from VDD through 10 MOhm of rhigh with 2 pF to VSS: 1.18% (tt), 0.96% (ss_cold) and 1.79% (ff_hot), with 41 to 81 us of recovery, because the slowly moving well still couples a current into the unequal inputs, which the loop sees as an input offset.
 3. The feed-forward capacitor across Rb raised from 2 to 8 pF: 25.0% (tt) and 24.9% (ss_cold), recovery about 20 us.
+4. Pair bodies on TAIL as in attempt 1, with the load mirror ML1 and ML2 widened from 8u/40u to 32u/40u and the second stage MS from 6u/8u to 24u/8u, so that D1 drops and V(D1) still equals V(D2). At ff_hot and 2.7 V this left TAIL at 0.92 V and D1 at 0.75 V. `line_step` gave 0.26%, 0.25% and 0.31% with 2.7, 2.9 and 2.7 us of recovery at tt, ss_cold and ff_hot. The same copy gave a loop phase margin of 75.1, 77.1 and 70.6 degrees, 40.9 dB of loop gain at 1 kHz at tt (41.0 dB before), and a PSRR at 1 kHz of 91.2, 86.8 and 80.1 dB (`signoff sim signoff/crivet.toml line_step psrr loop --corner CORNER`).
 
-The best figure is 0.40% at tt from attempt 1, which needs the amplifier's headroom at 125 C restored before it can land. The row `line_step_departure` stands as a stretch row until then, and `line_step_recovery` (100 us) holds the recovery.
+Attempt 4 meets the 1% aim at every corner, but the amplifier's offset, noise and trim rows were not rerun with it, and it must land with the amplifier. The row `line_step_departure` stands as a stretch row until then, and `line_step_recovery` (100 us) holds the recovery.

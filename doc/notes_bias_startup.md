@@ -73,6 +73,8 @@ The brown-out detector compares a divided VDD with VREF, so VREF must hold while
 
 From `signoff sim signoff/crivet.toml line_step --corner CORNER` on commit 334f022. The bias and the start-up do not cause the departure. PBIAS follows VDD within 5 mV through the edge, and RUN stays high at tt and ff_hot. The step couples through the gate-to-well capacitance of the amplifier's input pair, whose n-well is on VDD, and moves B more than the tap (`doc/failures.md`). At ss_cold the dip reaches the false rest point with I4 on, and the start-up then restarts the core from zero, which sets the 50.7 us.
 
+On a copy of the project with the pair's bodies on TAIL, the load mirror at 32u/40u and the second stage at 24u/8u, the same bench gave 0.26%, 0.25% and 0.31% with under 3 us of recovery at tt, ss_cold and ff_hot, and the start-up never re-armed. That change belongs to the amplifier. Until it lands, `line_step_departure` is a stretch row and `line_step_recovery` holds the recovery at 100 us.
+
 ## Benches
 
 | Bench | What it shows |
