@@ -77,4 +77,4 @@ Four changes in the amplifier and the core were tried, the first three on copies
 3. The feed-forward capacitor across Rb raised from 2 to 8 pF: 25.0% (tt) and 24.9% (ss_cold), recovery about 20 us.
 4. Pair bodies on TAIL as in attempt 1, with the load mirror ML1 and ML2 widened from 8u/40u to 32u/40u and the second stage MS from 6u/8u to 24u/8u, so that D1 drops and V(D1) still equals V(D2). At ff_hot and 2.7 V this left TAIL at 0.92 V and D1 at 0.75 V. `line_step` gave 0.26%, 0.25% and 0.31% with 2.7, 2.9 and 2.7 us of recovery at tt, ss_cold and ff_hot. The same copy gave a loop phase margin of 75.1, 77.1 and 70.6 degrees, 40.9 dB of loop gain at 1 kHz at tt (41.0 dB before), and a PSRR at 1 kHz of 91.2, 86.8 and 80.1 dB (`signoff sim signoff/crivet.toml line_step psrr loop --corner CORNER`).
 
-Attempt 4 meets the 1% aim at every corner, but the amplifier's offset, noise and trim rows were not rerun with it, and it must land with the amplifier. The row `line_step_departure` stands as a stretch row until then, and `line_step_recovery` (100 us) holds the recovery.
+On that copy the start-up rows held at every corner as well: `startup` 40.6 us, `startup_offset` 41.0 us, `startup_inner` 36.4 us, `startup_trap` 34.1 us and `restart` 17.3 us at worst, all at ss_cold. Attempt 4 meets the 1% aim at every corner, but the amplifier's offset, noise and trim rows were not rerun with it, and it must land with the amplifier. The row `line_step_departure` stands as a stretch row until then, and `line_step_recovery` (100 us) holds the recovery.
