@@ -4,7 +4,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/cells/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlist schematics check-schematics sim test check clean crossings population
+.PHONY: all netlist schematics check-schematics sim test check clean startup-grid startup-seeds crossings population
 
 all: netlist
 
@@ -57,7 +57,14 @@ clean:
 	rm -rf build
 
 # RECORDED RUNS OUTSIDE CI
-# Their results go into doc/crossings.md and doc/population.md with the commit they ran on.
+# Their results go into doc/ with the commit they ran on. The start-up grid is 7 temperatures by 3 supplies at
+# each corner, two runs at a time, about 35 minutes on 2 cores.
+startup-grid: netlist
+	$(PYTHON) benches/startup_sweep.py grid --out build/startup_grid --table build/startup_grid/table.md
+
+startup-seeds: netlist
+	$(PYTHON) benches/startup_sweep.py seeds --out build/startup_seeds --table build/startup_seeds/table.md
+
 crossings: netlist
 	bash benches/crossings.sh
 
