@@ -15,14 +15,27 @@ CRIVET output noise from 10 Hz to 100 kHz
 alter VDDS acmag=1
 op
 let vref_v = v(vref)
+let dvbe_mv = (v(xdut.a) - v(xdut.c))*1000
+let released = (v(xdut.xcore.run) gt @vdds[dc]/2) * (v(xdut.xcore.i4_n) lt @vdds[dc]/2)
 set vref_text = "$&vref_v"
+set dvbe_text = "$&dvbe_mv"
+set released_text = "$&released"
 noise v(vref) VDDS dec 20 10 100k 1
 setplot noise2
 let vn_uvrms = onoise_total*1e6
 
-* An operating point at rest in a false state is silent, so the state is checked.
+* An operating point at rest in a false state is silent, so the state is checked: output near 1.200 V,
+* delta-V_BE flowing, and the start-up released with I4 on.
 if abs($vref_text - 1.2) gt 0.06
   echo the operating point is not the working state
+  let vn_uvrms = 1e6
+end
+if $dvbe_text lt 50
+  echo no delta-V_BE at the operating point
+  let vn_uvrms = 1e6
+end
+if $released_text lt 1
+  echo the start-up is not released at the operating point
   let vn_uvrms = 1e6
 end
 print vn_uvrms

@@ -7,16 +7,42 @@ E {}
 C {ipin.sym} -800 -800 0 0 {name=p1 lab=IN}
 C {opin.sym} -800 -760 0 0 {name=p2 lab=OUT}
 C {ipin.sym} -800 -720 0 0 {name=p3 lab=EN}
-C {ipin.sym} -800 -680 0 0 {name=p4 lab=EN_N}
 C {ipin.sym} -800 -640 0 0 {name=p5 lab=PBIAS}
+C {ipin.sym} -800 -620 0 0 {name=p8 lab=REST}
+C {ipin.sym} -800 -610 0 0 {name=p9 lab=REST_EN}
+C {opin.sym} -800 -600 0 0 {name=p4 lab=READY}
 C {iopin.sym} -800 -600 0 0 {name=p6 lab=VDD}
 C {iopin.sym} -800 -560 0 0 {name=p7 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 -800 0 0 {name=MSW l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} -600 -1100 0 0 {name=MBC l=8u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} -580 -1070 0 1 {name=l70 lab=NBL}
+C {lab_pin.sym} -620 -1100 0 0 {name=l71 lab=PBIAS}
+C {lab_pin.sym} -580 -1130 0 1 {name=l72 lab=VDD}
+C {lab_pin.sym} -580 -1100 0 1 {name=l73 lab=VDD}
+T {always on, 0.25 uA, so PBIAS sees a constant load whatever EN does} -620 -1055 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -300 -1100 0 0 {name=MND l=8u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} -280 -1130 0 1 {name=l74 lab=NBL}
+C {lab_pin.sym} -320 -1100 0 0 {name=l75 lab=NBL}
+C {lab_pin.sym} -280 -1070 0 1 {name=l76 lab=VSS}
+C {lab_pin.sym} -280 -1100 0 1 {name=l77 lab=VSS}
+T {local NMOS diode} -320 -1055 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 -1100 0 0 {name=MNM l=8u w=13u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 -1130 0 1 {name=l78 lab=NM}
+C {lab_pin.sym} -20 -1100 0 0 {name=l79 lab=NBL}
+C {lab_pin.sym} 20 -1070 0 1 {name=l80 lab=VSS}
+C {lab_pin.sym} 20 -1100 0 1 {name=l81 lab=VSS}
+T {4 uA into PG when on} -20 -1055 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 -1100 0 0 {name=MES l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 -1130 0 1 {name=l82 lab=PG}
+C {lab_pin.sym} 280 -1100 0 0 {name=l83 lab=EN}
+C {lab_pin.sym} 320 -1070 0 1 {name=l84 lab=NM}
+C {lab_pin.sym} 320 -1100 0 1 {name=l85 lab=VSS}
+T {bias switch, local nodes only} 280 -1055 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -800 0 0 {name=MPD l=4u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -770 0 1 {name=l1 lab=PG}
-C {lab_pin.sym} -20 -800 0 0 {name=l2 lab=EN_N}
-C {lab_pin.sym} 20 -830 0 1 {name=l3 lab=PBIAS}
+C {lab_pin.sym} -20 -800 0 0 {name=l2 lab=PG}
+C {lab_pin.sym} 20 -830 0 1 {name=l3 lab=VDD}
 C {lab_pin.sym} 20 -800 0 1 {name=l4 lab=VDD}
-T {bias pass, off when EN_N high} -20 -755 0 0 0.2 0.2 {}
+T {local PMOS diode, same size as the shared bias reference} -20 -755 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 300 -800 0 0 {name=MPU l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 -770 0 1 {name=l5 lab=PG}
 C {lab_pin.sym} 280 -800 0 0 {name=l6 lab=EN}
@@ -79,16 +105,16 @@ C {lab_pin.sym} 1020 -200 0 1 {name=l44 lab=VDD}
 T {output load, 20 uA, off when PG high} 980 -155 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1400 -200 0 0 {name=MOFF l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 -230 0 1 {name=l45 lab=D1}
-C {lab_pin.sym} 1380 -200 0 0 {name=l46 lab=EN_N}
+C {lab_pin.sym} 1380 -200 0 0 {name=l46 lab=ENB}
 C {lab_pin.sym} 1420 -170 0 1 {name=l47 lab=VSS}
 C {lab_pin.sym} 1420 -200 0 1 {name=l48 lab=VSS}
 T {holds D1 low when disabled} 1380 -155 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1400 100 0 0 {name=MIN l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 100 0 0 {name=MIN l=40u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 70 0 1 {name=l49 lab=IN}
-C {lab_pin.sym} 1380 100 0 0 {name=l50 lab=EN_N}
-C {lab_pin.sym} 1420 130 0 1 {name=l51 lab=VSS}
+C {lab_pin.sym} 1380 100 0 0 {name=l50 lab=REST_EN}
+C {lab_pin.sym} 1420 130 0 1 {name=l51 lab=REST}
 C {lab_pin.sym} 1420 100 0 1 {name=l52 lab=VSS}
-T {holds IN low when disabled, else the gate area floats up with VDD} 1380 145 0 0 0.2 0.2 {}
+T {holds IN at REST until a gate closes, about 600 kOhm so the pair charge drains slowly into node A} 1380 145 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1700 -200 0 0 {name=RZ w=1u l=100u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1700 -230 0 0 {name=l53 lab=D1}
 C {lab_pin.sym} 1700 -170 0 0 {name=l54 lab=NZ}
@@ -112,3 +138,67 @@ C {lab_pin.sym} 2750 -170 0 0 {name=l64 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 2900 -200 0 0 {name=CW5 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 2900 -230 0 0 {name=l65 lab=NZ}
 C {lab_pin.sym} 2900 -170 0 0 {name=l66 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 3050 -200 0 0 {name=CW6 model=cparasitic C=3f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 3200 -200 0 0 {name=CW7 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 3200 -230 0 0 {name=l86 lab=NM}
+C {lab_pin.sym} 3200 -170 0 0 {name=l87 lab=VSS}
+C {lab_pin.sym} 3050 -230 0 0 {name=l67 lab=NBL}
+C {lab_pin.sym} 3050 -170 0 0 {name=l68 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} -600 400 0 0 {name=MIP l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} -580 430 0 1 {name=lMIPd lab=ENB}
+C {lab_pin.sym} -620 400 0 0 {name=lMIPg lab=EN}
+C {lab_pin.sym} -580 370 0 1 {name=lMIPs lab=VDD}
+C {lab_pin.sym} -580 400 0 1 {name=lMIPb lab=VDD}
+T {enable, complement} -620 445 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -600 650 0 0 {name=MIE l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} -580 620 0 1 {name=lMIEd lab=ENB}
+C {lab_pin.sym} -620 650 0 0 {name=lMIEg lab=EN}
+C {lab_pin.sym} -580 680 0 1 {name=lMIEs lab=VSS}
+C {lab_pin.sym} -580 650 0 1 {name=lMIEb lab=VSS}
+T {enable, complement} -620 695 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 400 0 0 {name=MDP l=8u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 430 0 1 {name=lMDPd lab=DLY}
+C {lab_pin.sym} -20 400 0 0 {name=lMDPg lab=PG}
+C {lab_pin.sym} 20 370 0 1 {name=lMDPs lab=VDD}
+C {lab_pin.sym} 20 400 0 1 {name=lMDPb lab=VDD}
+T {wake ramp, 0.25 uA from the follower bias once it runs} -20 445 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 650 0 0 {name=MDR l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 620 0 1 {name=lMDRd lab=DLY}
+C {lab_pin.sym} -20 650 0 0 {name=lMDRg lab=ENB}
+C {lab_pin.sym} 20 680 0 1 {name=lMDRs lab=VSS}
+C {lab_pin.sym} 20 650 0 1 {name=lMDRb lab=VSS}
+T {clears the ramp at once when EN falls} -20 695 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 400 0 0 {name=MRP l=2u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 430 0 1 {name=lMRPd lab=READY_N}
+C {lab_pin.sym} 380 400 0 0 {name=lMRPg lab=DLY}
+C {lab_pin.sym} 420 370 0 1 {name=lMRPs lab=VDD}
+C {lab_pin.sym} 420 400 0 1 {name=lMRPb lab=VDD}
+T {long, limits the current while DLY ramps} 380 445 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 650 0 0 {name=MRN l=2u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 620 0 1 {name=lMRNd lab=READY_N}
+C {lab_pin.sym} 380 650 0 0 {name=lMRNg lab=DLY}
+C {lab_pin.sym} 420 680 0 1 {name=lMRNs lab=VSS}
+C {lab_pin.sym} 420 650 0 1 {name=lMRNb lab=VSS}
+T {long, limits the current while DLY ramps} 380 695 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 400 0 0 {name=MQP l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 430 0 1 {name=lMQPd lab=READY}
+C {lab_pin.sym} 780 400 0 0 {name=lMQPg lab=READY_N}
+C {lab_pin.sym} 820 370 0 1 {name=lMQPs lab=VDD}
+C {lab_pin.sym} 820 400 0 1 {name=lMQPb lab=VDD}
+T {gates may close} 780 445 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 650 0 0 {name=MQN l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 620 0 1 {name=lMQNd lab=READY}
+C {lab_pin.sym} 780 650 0 0 {name=lMQNg lab=READY_N}
+C {lab_pin.sym} 820 680 0 1 {name=lMQNs lab=VSS}
+C {lab_pin.sym} 820 650 0 1 {name=lMQNb lab=VSS}
+T {gates may close} 780 695 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1200 500 0 0 {name=CD model=cap_cmim w=32u l=32u m=1 spiceprefix=X}
+C {lab_pin.sym} 1200 470 0 0 {name=lCD1 lab=DLY}
+C {lab_pin.sym} 1200 530 0 0 {name=lCD2 lab=VSS}
+T {about 1.5 pF, so READY rises about 10 us after EN, once the follower has settled on the input rest level} 1220 490 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 3350 -200 0 0 {name=CW8 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 3350 -230 0 0 {name=l88 lab=ENB}
+C {lab_pin.sym} 3350 -170 0 0 {name=l89 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 3500 -200 0 0 {name=CW9 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 3500 -230 0 0 {name=l90 lab=READY_N}
+C {lab_pin.sym} 3500 -170 0 0 {name=l91 lab=VSS}

@@ -1,7 +1,9 @@
 .subckt test_path A B C VREF ATEST EN SEL1 SEL0 PBIAS VDD VSS
 
 * GATE DECODE
-xdec EN SEL1 SEL0 G0 G0_N G1 G1_N G2 G2_N G3 G3_N FEN FEN_N VDD VSS select_decoder
+* The decoder is enabled by READY, which the follower raises a few us after EN and drops as soon as EN falls.
+* FEN_N then holds the follower input at its rest level until a gate closes. FEN is not used.
+xdec READY SEL1 SEL0 G0 G0_N G1 G1_N G2 G2_N G3 G3_N FEN FEN_N VDD VSS select_decoder
 
 * NODE SELECT
 xgate0 A SENSE G0 G0_N VDD VSS tgate
@@ -10,5 +12,6 @@ xgate2 C SENSE G2 G2_N VDD VSS tgate
 xgate3 VREF SENSE G3 G3_N VDD VSS tgate
 
 * PIN DRIVER
-xfollow SENSE ATEST FEN FEN_N PBIAS VDD VSS test_follower
+* The follower input rests at node A until a gate closes, so a closing gate moves it by a few hundred mV at most.
+xfollow SENSE ATEST EN PBIAS A FEN_N READY VDD VSS test_follower
 .ends test_path

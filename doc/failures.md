@@ -59,3 +59,21 @@ With every test gate off, the follower input SENSE floated up to within a few hu
 ## Trim span short
 
 The first graded string gave -3.96% and +3.96% at tt (`trim_span`). The grading came from an ideal-amplifier core, and the real loop gains a little less per step. Every segment was scaled by 1.0106, which gave -4.02% and +4.02% with a largest step error of 0.003 LSB.
+
+## Rows that passed on a dead core
+
+`supply` measured the supply current without looking at VREF, and a core at rest at zero draws about 16 uA (the bias cell and the start-up), well inside the 60 uA row. `loop` had no check of its operating point, and `stress` and `readout` none of the transient's end state (the second read of `readout` could fall dead and still cancel the first). Every bench that makes a row now checks the working state as `startup` does and prints a failing figure otherwise (`doc/simulation.md`). On scratch copies under `build/scratch/` with the follower gate G held at VSS inside crivet_core, `supply` printed 1000 uA (16.3 uA drawn), `noise` 1e6 uVrms with all three checks reporting, and the other benches their failing figures (see the notes of each bench).
+
+## npn_vce stayed at the corner's temperature
+
+`stress` set `option temp` and then `reset`, which reloads the `.temp` card of the deck that signoff writes, so the -40, 27 and 125 C runs of each corner were the same run three times (0.62895 V at tt, to ten digits). The bench now sets `option temp` before each transient without a reset, and fails unless V_BE of Q1 spreads by more than 150 mV over the three runs. At ss_cold and 3.6 V it spread by 248 mV and the largest V_CE was 0.734 V (node A at -40 C).
+
+## VREF dip when a test gate closes
+
+With VREF selected at ss_cold, VREF fell from 1.201 V to 0.874 V as the gate closed and the start-up acted again. `test_gates` (each gate closed in turn through the pins, shifters and decoder) showed the same dip for every gate at ss_cold and code 0, 304 to 323 mV, down to 0.843 V, with 6 to 13 us to come back within 1 mV. The input charge was only part of it. The follower switched its bias by connecting its local gate PG, held at VDD while off, onto the shared PBIAS, which jumped from 2.23 to 2.73 V and starved the error amplifier, so G and VREF fell for about 1 us. Three changes in the test path mend it:
+
+- The follower mirrors PBIAS through an always-on 0.25 uA branch into a local NMOS diode, and only the local nodes switch, so PBIAS no longer moves (2.2328 V through every event in a scratch run).
+- The follower input rests at node A through an NMOS of about 600 kOhm while no gate is closed, instead of at VSS.
+- The follower raises READY about 10 us after EN, once it has settled on its input's rest level, and the decoder closes a gate only on READY. READY falls as soon as EN falls.
+
+The test gates were also made 0.6/3 um on both sides, so that the larger follower load behind a closed gate is isolated from the core node and the two channel charges roughly cancel. A first try with 0.3/5 um and 0.6/5 um gates kicked node B, the amplifier input, hard enough to move VREF by 27 mV.

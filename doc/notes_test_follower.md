@@ -2,35 +2,51 @@
 
 ## Design
 
-The test follower is a two-stage Miller amplifier with OUT tied to the inverting gates inside the cell, so it buffers IN onto the ATEST pin. It runs on 22 uA in test mode and draws leakage only when disabled.
+The test follower is a two-stage Miller amplifier with OUT tied to the inverting gates inside the cell, so it buffers IN onto the ATEST pin. It runs on about 26 uA in test mode, and draws 0.25 uA for its bias branch when disabled.
 
 | Port | Direction | Meaning |
 |---|---|---|
 | IN | input | node under test through the test transmission gate, 0.35 to 1.30 V |
 | OUT | output | ATEST, high impedance when disabled |
 | EN | input | enable, VDD-domain logic, high is on |
-| EN_N | input | complement of EN |
 | PBIAS | input | gate of the shared sg13_hv PMOS bias from the constant-gm cell (8u/4u per 4 uA at tt) |
+| REST | input | level that IN rests at while no gate is closed, node A in the chip |
+| REST_EN | input | high holds IN at REST, FEN_N of the decoder in the chip |
+| READY | output | rises about 10 us after EN, falls at once with EN, enables the decoder |
 | VDD | supply | 2.7 to 3.6 V |
 | VSS | ground | |
 
-- PBIAS reaches the local bias gate PG through the PMOS pass MSW (gate EN_N). When EN is low, MPU pulls PG to VDD, so the tail MT and the output source MP are off. The shared PBIAS net is never pulled.
+- PBIAS drives only MBC, an always-on 1u/8u PMOS that feeds 0.25 uA into the local NMOS diode MND. MNM mirrors it to about 4 uA, and through the switch MES (gate EN) into the local PMOS diode MPD, which has the size of the shared bias reference. Its gate PG biases the tail and the output source. When EN is low, MES is open and MPU pulls PG to VDD. Only local nodes move when EN switches, so PBIAS, which also biases the error amplifier, sees a constant load.
 - The tail MT is 8u/8u (2 uA). It is long for its output resistance, which sets how the offset moves with the input level.
 - The input pair is four separate sg13_hv PMOS instances, MA1/MA2 on IN and MB1/MB2 on OUT, each w=80u l=5u in four fingers, 800 um2 per side in weak inversion. The bodies are tied to VDD so that the body effect lifts TAIL at the 0.35 V end.
 - The load is the NMOS mirror ML1/ML2 (12u/40u, long for mismatch).
 - The output stage MS (100u/2u, four fingers) carries 20 uA from MP (40u/4u). Its wide, short channel gives gm2 near 300 uS, which puts the output pole for 100 pF near 500 kHz.
-- MOFF holds D1 low when EN_N is high, so MS is off as well and OUT is high impedance.
+- MOFF holds D1 low when EN is low, so MS is off as well and OUT is high impedance.
 - Compensation is CC, a 100u x 100u cap_cmim (about 15 pF), with RZ, a 1u x 100u rppd (about 26 kOhm), so the crossover sits near 200 kHz, well below the output pole.
+- MIN (0.3/40 um, about 600 kOhm) ties IN to REST while REST_EN is high. Its resistance keeps the pair's gate capacitance off node A at the loop's frequencies, and lets the pair's charge drain into node A slowly when a gate opens.
+- MDP (1u/8u on PG, about 0.25 uA) charges CD (32u x 32u cap_cmim, about 1.5 pF) once the follower is biased, and MDR clears it as soon as EN falls. Two inverters, the first with 2 um channels to limit its current while the ramp crosses, give READY.
 
-Each inner net (PG, TAIL, D1, D2, NZ) carries a cparasitic estimate of 2 to 5 fF. IN sees only the gates of MA1 and MA2 in both modes.
+Each inner net carries a cparasitic estimate of 2 to 5 fF.
 
 The offset sigma estimated from the operating point, using the threshold terms only (4.5 mV um for the pair, 7 mV um for the load referred through gm_load/gm_pair of 6.7 uS and 21.3 uS), is 0.27 mV. A mismatch run was not made.
 
+## Input and bias in test mode
+
+The pair's gates are about 4 pF. Until the test path was reworked, the input was held at VSS while off and the follower's bias gate at VDD, and both were thrown onto the core when a gate closed. The bias step dominated: PBIAS jumped by 0.5 V and starved the error amplifier, and VREF fell by about 0.32 V at ss_cold whatever node was selected. The sequence is now:
+
+1. EN rises. The follower wakes on its own bias branch with IN held at node A through MIN, and settles ATEST there.
+2. About 10 us later READY rises, the decoder closes the selected gate and releases MIN. IN moves from node A to the selected node, by 0.1 V or less for B and C at code 0 and by about 0.45 V for VREF.
+3. EN falls. READY and the gate fall within a few ns, the follower turns off, and MIN drains the pair's charge into node A over a few us.
+
+The gates are 0.6/3 um on both devices, 20 to 100 kOhm from 0.4 to 1.3 V, so the pair behind a closed gate is isolated from the core node at the loop's crossover.
+
 ## Testbench
 
-`benches/follower.sp` feeds IN from 0.6 V through a 10 kOhm rppd for the test gate, and EN and EN_N through 5 kOhm rppd resistors. The tester's load is 10 MOhm and 100 pF on OUT.
+`benches/follower.sp` feeds IN from 0.6 V through a 10 kOhm rppd for the test gate, and EN and REST_EN through 5 kOhm rppd resistors. REST sits 0.1 V below the input. The tester's load is 10 MOhm and 100 pF on OUT.
 
 Because OUT is tied to the inverting gates inside the cell, the loop cannot be broken on the cell itself. The bench carries an open-loop copy of the cell, `follower_open`, with the inverting gates brought out on INN. Otherwise it matches the cell line for line. A further instance closes this copy outside, and the run stops with exit code 1 if it differs from the cell by more than 1 uV at DC or 1e-4 in the AC response. Widening one load device of the copy by 4% in a scratch run tripped this check (2 mV at DC).
+
+The phase margin is printed as 0 unless the cell and each probed copy follow the input within 5 mV and the cell draws more than 5 uA, so a follower that is off or stuck at a rail cannot pass on a loop response alone.
 
 The loop gain is read with a Middlebrook double-injection probe at INN of the copy, into 10 MOhm and 100 pF, into 100 pF alone, and into 10 pF alone. gain_db is the loop gain at 1 Hz. Two disabled cells, with OUT forced to 0 V and to VDD, give the output leakage and the supply current when off. A measure that finds nothing stops the run with exit code 1.
 
