@@ -76,4 +76,12 @@ With VREF selected at ss_cold, VREF fell from 1.201 V to 0.874 V as the gate clo
 - The follower input rests at node A through an NMOS of about 600 kOhm while no gate is closed, instead of at VSS.
 - The follower raises READY about 10 us after EN, once it has settled on its input's rest level, and the decoder closes a gate only on READY. READY falls as soon as EN falls.
 
-The test gates were also made 0.6/3 um on both sides, so that the larger follower load behind a closed gate is isolated from the core node and the two channel charges roughly cancel. A first try with 0.3/5 um and 0.6/5 um gates kicked node B, the amplifier input, hard enough to move VREF by 27 mV.
+The test gates were also made 0.6/3 um on both sides, so that the larger follower load behind a closed gate is isolated from the core node and the two channel charges roughly cancel. A first try with 0.3/5 um and 0.6/5 um gates kicked node B, the amplifier input, hard enough to move VREF by 27 mV. With the three changes `test_gates` gives departures of 2.4 to 28.2 mV over the three corners at codes 0 and 16, recovery within 1 mV in 10.4 us at most, and no re-arm (`doc/notes_test_follower.md`). The largest is node B at ff_hot and code 16.
+
+## Loop bench on ideal levels, blind to its operating point
+
+`loop` tied the trim lines to VDD and VSS through 1 kOhm, covered only normal mode at code 16, and did not check the operating point that its AC runs used. At one corner it had analysed a dead point with -66 dB of loop gain and failed only because no crossing was found. The bench now places the chip's own leaves (VDDD monitor, inverter, eight shifters, core and test path) with the loop opened at the output follower, drives the pins at the VDDD level, and checks each case's operating point: output near its code's value, A - C above 50 mV, start-up released with I4 on, every shifter at its pin's level and exactly the selected gate conducting. A case that fails prints 0 deg. On a scratch copy at ff_hot with I4's gate forced high the core sat at 1.249 V (4% high at code 16, within the 5% window) with 91 dB of loop gain, and only the release check caught it. With G forced to VSS the case printed 0 deg with -241 dB at 10 Hz.
+
+The first whole-chip version also placed an unbroken chip beside the probed copy to check the copy against `crivet`. Each case then took about 2 min at tt, and the test-mode operating points fell back to slow transient operating points, so the bench ran out of its 10 minutes. Without the second chip, and with nodesets for the decoder, the gates and the follower, a case takes about 25 s.
+
+With node B selected the margin is lowest, because the follower's input pair hangs on the amplifier input through the test gate: 56.6 deg at ff_hot with 0.3/0.55 um gates and 57.2 deg with the 0.6/3 um gates.

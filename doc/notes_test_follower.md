@@ -38,7 +38,7 @@ The pair's gates are about 4 pF. Until the test path was reworked, the input was
 2. About 10 us later READY rises, the decoder closes the selected gate and releases MIN. IN moves from node A to the selected node, by 0.1 V or less for B and C at code 0 and by about 0.45 V for VREF.
 3. EN falls. READY and the gate fall within a few ns, the follower turns off, and MIN drains the pair's charge into node A over a few us.
 
-The gates are 0.6/3 um on both devices, 20 to 100 kOhm from 0.4 to 1.3 V, so the pair behind a closed gate is isolated from the core node at the loop's crossover.
+The gates are 0.6/3 um on both devices, 19 to 37 kOhm from 0.35 to 1.3 V at tt and up to 81 kOhm at ss_cold (a DC sweep of the cell with 1 mV across it), so the pair behind a closed gate is isolated from the core node at the loop's crossover.
 
 ## Testbench
 
@@ -60,23 +60,25 @@ cp $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit . && echo 'set num_threads=
 PDK=ihp-sg13g2 ngspice -b ../../../benches/follower.sp
 ```
 
-## Results at typical (tt, 3.3 V, 27 C, input 0.6 V)
+## Results
 
-| Figure | Value |
-|---|---|
-| phase_margin_deg (10 MOhm and 100 pF) | 73.3 deg |
-| pm_100p_deg (100 pF alone) | 73.4 deg |
-| pm_10p_deg (10 pF alone) | 95.3 deg |
-| crossover_khz | 207 kHz |
-| gain_db (loop gain at 1 Hz) | 106.3 dB |
-| systematic_offset_mv | -0.058 mV |
-| idd_on_ua | 21.98 uA |
-| off_leakage_na (OUT at 0 V and at VDD, larger) | 0.007 nA |
-| idd_off_na | 0.014 nA |
+`signoff sim signoff/crivet.toml follower --corner CORNER` with the cell of this commit (input 0.6 V):
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| phase_margin_deg (10 MOhm and 100 pF) | 73.3 deg | 80.3 deg | 65.2 deg |
+| pm_100p_deg (100 pF alone) | 73.3 deg | 80.3 deg | 65.3 deg |
+| pm_10p_deg (10 pF alone) | 95.2 deg | 103.7 deg | 87.0 deg |
+| crossover_khz | 206 kHz | 246 kHz | 168 kHz |
+| gain_db (loop gain at 1 Hz) | 106.3 dB | 107.2 dB | 104.6 dB |
+| systematic_offset_mv | -0.058 mV | -0.048 mV | -0.089 mV |
+| idd_on_ua | 26.1 uA | 27.1 uA | 24.9 uA |
+| off_leakage_na (OUT at 0 V and at VDD, larger) | 0.011 nA | 0.008 nA | 1.46 nA |
+| idd_off_na (the always-on bias branch) | 262 nA | 268 nA | 263 nA |
 
 ## Quick look at other corners
 
-Scratch copies of the bench in `build/run/follower`, with the corner sections, supply, input and `.temp` edited by sed. They are not part of the bench.
+Scratch copies of the bench in `build/run/follower`, with the corner sections, supply, input and `.temp` edited by sed. They are not part of the bench, and were made on the cell of commit d4c7242, before the bias branch, REST and READY were added. They were not repeated.
 
 | Corner | VDD | Input | PM, 10 MOhm and 100 pF | PM, 10 pF | Loop gain at 1 Hz | Offset | Off supply current |
 |---|---|---|---|---|---|---|---|
@@ -91,6 +93,43 @@ Scratch copies of the bench in `build/run/follower`, with the corner sections, s
 
 The offset moves by 12 uV from 0.35 V to 1.30 V at typical and at ss, -40 C, and by 22 uV at ff, 125 C. That is 93 to 98 dB of rejection over the input range, finite gain included. The disabled output leakage stays under 1.5 nA. The disabled supply current reaches 6.4 nA at ff, 125 C and 3.6 V, which is within the 10 nA limit but not by much.
 
+## Reference loop in test mode
+
+In test mode the selected gate puts the follower's input on node A, B (the amplifier input), C or VREF, so the reference loop is judged in every select. `benches/loop.sp` places the chip's leaves with the loop opened at the output follower and the pins at the VDDD level (`doc/simulation.md`), and prints the margin of each case and their minimum as `phase_margin_deg` for the row `loop_stability`.
+
+Figures from `signoff sim signoff/crivet.toml loop --corner CORNER` on the test path of commit 90c5e0f with the case list of this commit (phase margin in deg):
+
+| Case | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Normal, code 16 | 72.2 | 75.0 | 66.2 |
+| Normal, code 0 | 68.9 | 71.9 | 62.8 |
+| Node A, code 0 | 69.2 | 72.2 | 63.1 |
+| Node B, code 0 | 63.8 | 67.6 | 57.2 |
+| Node C, code 0 | 68.9 | 71.9 | 62.8 |
+| VREF, code 16 | 71.5 | 74.4 | 65.5 |
+| phase_margin_deg | 63.8 | 67.6 | 57.2 |
+
+With VREF selected at code 0 the margin was 68.2 deg at tt (same bench with that case, commit 90c5e0f) and 62.0 deg at ff_hot (0.3/0.55 um gates). At ss_cold that operating point does not converge, so the bench runs VREF at code 16. Node B is lowest because the pair hangs on the amplifier's input.
+
+## Gate closing on the chip
+
+`benches/test_gates.sp` runs the whole chip from a 10 us supply ramp with the trim pins at the code under test. From 100 us it selects node A, B, C and VREF in turn through the TEST_EN and select pins (VDDD level through 1 kOhm, the select moving 2 us before TEST_EN rises and 2 us after it falls), each for 30 us with 10 us of test off between. For each gate it prints the largest departure of VREF from its level just before TEST_EN rises, over the read and the 10 us after it, and the time from VREF first leaving 1 mV of that level until it stays within 1 mV. It also counts a re-arm if RUN falls below half of VDD at any time from 100 us. The core must be in its working state at 90 to 99 us, or every figure is printed as 1000. The rows are `test_gate_departure` (40 mV max), `test_gate_recovery` (15 us max) and `test_gate_rearm` (0), at codes 0 and 16.
+
+Figures from `signoff sim signoff/crivet.toml test_gates --corner CORNER --at trim=0,16` on the test path of commit 90c5e0f (departure in mV, recovery in us, worst gate in brackets):
+
+| Corner | Code | A | B | C | VREF | Recovery | Re-arms |
+|---|---|---|---|---|---|---|---|
+| tt | 0 | 5.6 | 14.3 | 10.8 | 17.4 | 9.4 (B) | 0 |
+| tt | 16 | 5.1 | 18.9 | 10.3 | 18.4 | 9.4 (B) | 0 |
+| ss_cold | 0 | 2.6 | 13.5 | 7.0 | 13.3 | 10.3 (B) | 0 |
+| ss_cold | 16 | 2.4 | 16.8 | 6.7 | 13.7 | 10.4 (B) | 0 |
+| ff_hot | 0 | 7.5 | 21.4 | 16.4 | 21.3 | 7.5 (C) | 0 |
+| ff_hot | 16 | 6.9 | 28.2 | 15.8 | 22.5 | 7.6 (B) | 0 |
+
+With the test path of commit d4c7242 (input held at VSS, bias switched onto PBIAS) the same bench at ss_cold and code 0 gave 304, 315, 312 and 323 mV, VREF down to 0.843 V, and 6.4 to 13.2 us from the close to within 1 mV.
+
+What remains is mostly the charge of the follower's pair and of the gate's channels on node B, which the amplifier multiplies by about ten, and the pair's charge draining into node A (the tap at code 0) when the VREF gate opens. A precharge of the follower input to the selected node through a weak gate before the main gate closes would remove most of it, and was not tried.
+
 ## Problems met
 
 - The first bench run reported 6 dB of loop gain, because the copy check's AC input source also fed the probed loops. The loops now have their own DC input source.
@@ -98,5 +137,6 @@ The offset moves by 12 uV from 0.35 V to 1.30 V at typical and at ss, -40 C, and
 
 ## Not run
 
-- Mismatch (offset sigma is the estimate above), noise, the enable and disable transients, and settling of a read into 100 pF.
-- The whole test path with the transmission gates and the level shifters.
+- Mismatch (offset sigma is the estimate above) and noise.
+- The quick look at other input levels and supplies with the present cell.
+- The follower's own state check was not seen to trip alone. In scratch runs a disabled cell stopped the run at the copy check, and probed copies driven at 3.2 V or VDD stopped it at a measure that found no crossing.
