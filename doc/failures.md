@@ -66,7 +66,7 @@ The first graded string gave -3.96% and +3.96% at tt (`trim_span`). The grading 
 
 ## npn_vce stayed at the corner's temperature
 
-`stress` set `option temp` and then `reset`, which reloads the `.temp` card of the deck that signoff writes, so the -40, 27 and 125 C runs of each corner were the same run three times (0.62895 V at tt, to ten digits). The bench now sets `option temp` before each transient without a reset, and fails unless V_BE of Q1 spreads by more than 150 mV over the three runs. At ss_cold and 3.6 V it spread by 248 mV and the largest V_CE was 0.734 V (node A at -40 C).
+`stress` set `option temp` and then `reset`, which reloads the `.temp` card of the deck that signoff writes, so the -40, 27 and 125 C runs of each corner were the same run three times (0.62895 V at tt, to ten digits). The bench now sets `option temp` before each transient without a reset, and fails unless V_BE of Q1 spreads by more than 150 mV over the three runs. At 3.6 V the largest V_CE was 0.730 V at tt, 0.734 V at ss_cold and 0.729 V at ff_hot, each node A (Q1) at -40 C, with V_BE spreads of 251, 248 and 253 mV (`signoff sim signoff/crivet.toml stress --corner CORNER`; ss_cold on the test path of commit d4c7242, the others on commit 90c5e0f). The start-up's QA reached 0.69 V and QB 0.58 V. A scratch copy of the tt deck with the old `reset` put back after `option temp` ran all three at 27 C (node A at 0.610163 V each time) and printed 100 V.
 
 ## VREF dip when a test gate closes
 
