@@ -62,7 +62,7 @@ The first graded string gave -3.96% and +3.96% at tt (`trim_span`). The grading 
 
 ## Rows that passed on a dead core
 
-`supply` measured the supply current without looking at VREF, and a core at rest at zero draws about 16 uA (the bias cell and the start-up), well inside the 60 uA row. `loop` had no check of its operating point, and `stress` and `readout` none of the transient's end state (the second read of `readout` could fall dead and still cancel the first). Every bench that makes a row now checks the working state as `startup` does and prints a failing figure otherwise (`doc/simulation.md`). On scratch copies under `build/scratch/` with the follower gate G held at VSS inside crivet_core, `supply` printed 1000 uA (16.3 uA drawn), `noise` 1e6 uVrms with all three checks reporting, and the other benches their failing figures (see the notes of each bench).
+`supply` measured the supply current without looking at VREF, and a core at rest at zero draws about 16 uA (the bias cell and the start-up), well inside the 60 uA row. `loop` had no check of its operating point, and `stress` and `readout` none of the transient's end state (the second read of `readout` could fall dead and still cancel the first). Every bench that makes a row now checks the working state as `startup` does and prints a failing figure otherwise (`doc/simulation.md`). On scratch copies of the per-run decks with the follower gate G held at VSS inside crivet_core, `supply` printed 1000 uA (16.3 uA drawn), `noise` 1e6 uVrms with all three checks reporting, `readout` 1000 mV (the two dead reads alone differ by 0.0047 mV, which would pass), `stress` 100 V and `test_gates` 1000 for each figure. `loop` with G held at VSS printed 0 deg.
 
 ## npn_vce stayed at the corner's temperature
 

@@ -76,6 +76,8 @@ PDK=ihp-sg13g2 ngspice -b ../../../benches/follower.sp
 | off_leakage_na (OUT at 0 V and at VDD, larger) | 0.011 nA | 0.008 nA | 1.46 nA |
 | idd_off_na (the always-on bias branch) | 262 nA | 268 nA | 263 nA |
 
+The bias branch raises the chip's supply current at tt from 34.7 to 35.0 uA (`signoff sim signoff/crivet.toml supply --corner tt`).
+
 ## Quick look at other corners
 
 Scratch copies of the bench in `build/run/follower`, with the corner sections, supply, input and `.temp` edited by sed. They are not part of the bench, and were made on the cell of commit d4c7242, before the bias branch, REST and READY were added. They were not repeated.
