@@ -78,3 +78,29 @@ Four changes in the amplifier and the core were tried, the first three on copies
 4. Pair bodies on TAIL as in attempt 1, with the load mirror ML1 and ML2 widened from 8u/40u to 32u/40u and the second stage MS from 6u/8u to 24u/8u, so that D1 drops and V(D1) still equals V(D2). At ff_hot and 2.7 V this left TAIL at 0.92 V and D1 at 0.75 V. `line_step` gave 0.26%, 0.25% and 0.31% with 2.7, 2.9 and 2.7 us of recovery at tt, ss_cold and ff_hot. The same copy gave a loop phase margin of 75.1, 77.1 and 70.6 degrees, 40.9 dB of loop gain at 1 kHz at tt (41.0 dB before), and a PSRR at 1 kHz of 91.2, 86.8 and 80.1 dB (`signoff sim signoff/crivet.toml line_step psrr loop --corner CORNER`).
 
 On that copy the start-up rows held at every corner as well: `startup` 40.6 us, `startup_offset` 41.0 us, `startup_inner` 36.4 us, `startup_trap` 34.1 us and `restart` 17.3 us at worst, all at ss_cold. Attempt 4 meets the 1% aim at every corner, but the amplifier's offset, noise and trim rows were not rerun with it, and it must land with the amplifier. The row `line_step_departure` stands as a stretch row until then, and `line_step_recovery` (100 us) holds the recovery.
+
+## Rows that passed on a dead core
+
+`supply` measured the supply current without looking at VREF, and a core at rest at zero draws about 16 uA (the bias cell and the start-up), well inside the 60 uA row. `loop` had no check of its operating point, and `stress` and `readout` none of the transient's end state (the second read of `readout` could fall dead and still cancel the first). Every bench that makes a row now checks the working state as `startup` does and prints a failing figure otherwise (`doc/simulation.md`). On scratch copies of the per-run decks with the follower gate G held at VSS inside crivet_core, `supply` printed 1000 uA (16.3 uA drawn), `noise` 1e6 uVrms with all three checks reporting, `readout` 1000 mV (the two dead reads alone differ by 0.0047 mV, which would pass), `stress` 100 V and `test_gates` 1000 for each figure. `loop` with G held at VSS printed 0 deg.
+
+## npn_vce stayed at the corner's temperature
+
+`stress` set `option temp` and then `reset`, which reloads the `.temp` card of the deck that signoff writes, so the -40, 27 and 125 C runs of each corner were the same run three times (0.62895 V at tt, to ten digits). The bench now sets `option temp` before each transient without a reset, and fails unless V_BE of Q1 spreads by more than 150 mV over the three runs. At 3.6 V the largest V_CE was 0.730 V at tt, 0.734 V at ss_cold and 0.729 V at ff_hot, each node A (Q1) at -40 C, with V_BE spreads of 251, 248 and 253 mV (`signoff sim signoff/crivet.toml stress --corner CORNER`; ss_cold on the test path of commit d4c7242, the others on commit 90c5e0f). The start-up's QA reached 0.69 V and QB 0.58 V. A scratch copy of the tt deck with the old `reset` put back after `option temp` ran all three at 27 C (node A at 0.610163 V each time) and printed 100 V.
+
+## VREF dip when a test gate closes
+
+With VREF selected at ss_cold, VREF fell from 1.201 V to 0.874 V as the gate closed and the start-up acted again. `test_gates` (each gate closed in turn through the pins, shifters and decoder) showed the same dip for every gate at ss_cold and code 0, 304 to 323 mV, down to 0.843 V, with 6 to 13 us to come back within 1 mV. The input charge was only part of it. The follower switched its bias by connecting its local gate PG, held at VDD while off, onto the shared PBIAS, which jumped from 2.23 to 2.73 V and starved the error amplifier, so G and VREF fell for about 1 us. Three changes in the test path mend it:
+
+- The follower mirrors PBIAS through an always-on 0.25 uA branch into a local NMOS diode, and only the local nodes switch, so PBIAS no longer moves (2.2328 V through every event in a scratch run).
+- The follower input rests at node A through an NMOS of about 600 kOhm while no gate is closed, instead of at VSS.
+- The follower raises READY about 10 us after EN, once it has settled on its input's rest level, and the decoder closes a gate only on READY. READY falls as soon as EN falls.
+
+The test gates were also made 0.6/3 um on both sides, so that the larger follower load behind a closed gate is isolated from the core node and the two channel charges roughly cancel. A first try with 0.3/5 um and 0.6/5 um gates kicked node B, the amplifier input, hard enough to move VREF by 27 mV. With the three changes `test_gates` gives departures of 2.4 to 28.2 mV over the three corners at codes 0 and 16, recovery within 1 mV in 10.4 us at most, and no re-arm (`doc/notes_test_follower.md`). The largest is node B at ff_hot and code 16.
+
+## Loop bench on ideal levels, blind to its operating point
+
+`loop` tied the trim lines to VDD and VSS through 1 kOhm, covered only normal mode at code 16, and did not check the operating point that its AC runs used. At one corner it had analysed a dead point with -66 dB of loop gain and failed only because no crossing was found. The bench now places the chip's own leaves (VDDD monitor, inverter, eight shifters, core and test path) with the loop opened at the output follower, drives the pins at the VDDD level, and checks each case's operating point: output near its code's value, A - C above 50 mV, start-up released with I4 on, every shifter at its pin's level and exactly the selected gate conducting. A case that fails prints 0 deg. On a scratch copy at ff_hot with I4's gate forced high the core sat at 1.249 V (4% high at code 16, within the 5% window) with 91 dB of loop gain, and only the release check caught it. With G forced to VSS the case printed 0 deg with -241 dB at 10 Hz.
+
+The first whole-chip version also placed an unbroken chip beside the probed copy to check the copy against `crivet`. Each case then took about 2 min at tt, and the test-mode operating points fell back to slow transient operating points, so the bench ran out of its 10 minutes. Without the second chip, and with nodesets for the decoder, the gates and the follower, a case takes about 25 s.
+
+With node B selected the margin is lowest, because the follower's input pair hangs on the amplifier input through the test gate: 56.6 deg at ff_hot with 0.3/0.55 um gates and 57.2 deg with the 0.6/3 um gates.

@@ -2,35 +2,51 @@
 
 ## Design
 
-The test follower is a two-stage Miller amplifier with OUT tied to the inverting gates inside the cell, so it buffers IN onto the ATEST pin. It runs on 22 uA in test mode and draws leakage only when disabled.
+The test follower is a two-stage Miller amplifier with OUT tied to the inverting gates inside the cell, so it buffers IN onto the ATEST pin. It runs on about 26 uA in test mode, and draws 0.25 uA for its bias branch when disabled.
 
 | Port | Direction | Meaning |
 |---|---|---|
 | IN | input | node under test through the test transmission gate, 0.35 to 1.30 V |
 | OUT | output | ATEST, high impedance when disabled |
 | EN | input | enable, VDD-domain logic, high is on |
-| EN_N | input | complement of EN |
 | PBIAS | input | gate of the shared sg13_hv PMOS bias from the constant-gm cell (8u/4u per 4 uA at tt) |
+| REST | input | level that IN rests at while no gate is closed, node A in the chip |
+| REST_EN | input | high holds IN at REST, FEN_N of the decoder in the chip |
+| READY | output | rises about 10 us after EN, falls at once with EN, enables the decoder |
 | VDD | supply | 2.7 to 3.6 V |
 | VSS | ground | |
 
-- PBIAS reaches the local bias gate PG through the PMOS pass MSW (gate EN_N). When EN is low, MPU pulls PG to VDD, so the tail MT and the output source MP are off. The shared PBIAS net is never pulled.
+- PBIAS drives only MBC, an always-on 1u/8u PMOS that feeds 0.25 uA into the local NMOS diode MND. MNM mirrors it to about 4 uA, and through the switch MES (gate EN) into the local PMOS diode MPD, which has the size of the shared bias reference. Its gate PG biases the tail and the output source. When EN is low, MES is open and MPU pulls PG to VDD. Only local nodes move when EN switches, so PBIAS, which also biases the error amplifier, sees a constant load.
 - The tail MT is 8u/8u (2 uA). It is long for its output resistance, which sets how the offset moves with the input level.
 - The input pair is four separate sg13_hv PMOS instances, MA1/MA2 on IN and MB1/MB2 on OUT, each w=80u l=5u in four fingers, 800 um2 per side in weak inversion. The bodies are tied to VDD so that the body effect lifts TAIL at the 0.35 V end.
 - The load is the NMOS mirror ML1/ML2 (12u/40u, long for mismatch).
 - The output stage MS (100u/2u, four fingers) carries 20 uA from MP (40u/4u). Its wide, short channel gives gm2 near 300 uS, which puts the output pole for 100 pF near 500 kHz.
-- MOFF holds D1 low when EN_N is high, so MS is off as well and OUT is high impedance.
+- MOFF holds D1 low when EN is low, so MS is off as well and OUT is high impedance.
 - Compensation is CC, a 100u x 100u cap_cmim (about 15 pF), with RZ, a 1u x 100u rppd (about 26 kOhm), so the crossover sits near 200 kHz, well below the output pole.
+- MIN (0.3/40 um, about 600 kOhm) ties IN to REST while REST_EN is high. Its resistance keeps the pair's gate capacitance off node A at the loop's frequencies, and lets the pair's charge drain into node A slowly when a gate opens.
+- MDP (1u/8u on PG, about 0.25 uA) charges CD (32u x 32u cap_cmim, about 1.5 pF) once the follower is biased, and MDR clears it as soon as EN falls. Two inverters, the first with 2 um channels to limit its current while the ramp crosses, give READY.
 
-Each inner net (PG, TAIL, D1, D2, NZ) carries a cparasitic estimate of 2 to 5 fF. IN sees only the gates of MA1 and MA2 in both modes.
+Each inner net carries a cparasitic estimate of 2 to 5 fF.
 
 The offset sigma estimated from the operating point, using the threshold terms only (4.5 mV um for the pair, 7 mV um for the load referred through gm_load/gm_pair of 6.7 uS and 21.3 uS), is 0.27 mV. A mismatch run was not made.
 
+## Input and bias in test mode
+
+The pair's gates are about 4 pF. Until the test path was reworked, the input was held at VSS while off and the follower's bias gate at VDD, and both were thrown onto the core when a gate closed. The bias step dominated: PBIAS jumped by 0.5 V and starved the error amplifier, and VREF fell by about 0.32 V at ss_cold whatever node was selected. The sequence is now:
+
+1. EN rises. The follower wakes on its own bias branch with IN held at node A through MIN, and settles ATEST there.
+2. About 10 us later READY rises, the decoder closes the selected gate and releases MIN. IN moves from node A to the selected node, by 0.1 V or less for B and C at code 0 and by about 0.45 V for VREF.
+3. EN falls. READY and the gate fall within a few ns, the follower turns off, and MIN drains the pair's charge into node A over a few us.
+
+The gates are 0.6/3 um on both devices, 19 to 37 kOhm from 0.35 to 1.3 V at tt and up to 81 kOhm at ss_cold (a DC sweep of the cell with 1 mV across it), so the pair behind a closed gate is isolated from the core node at the loop's crossover.
+
 ## Testbench
 
-`benches/follower.sp` feeds IN from 0.6 V through a 10 kOhm rppd for the test gate, and EN and EN_N through 5 kOhm rppd resistors. The tester's load is 10 MOhm and 100 pF on OUT.
+`benches/follower.sp` feeds IN from 0.6 V through a 10 kOhm rppd for the test gate, and EN and REST_EN through 5 kOhm rppd resistors. REST sits 0.1 V below the input. The tester's load is 10 MOhm and 100 pF on OUT.
 
 Because OUT is tied to the inverting gates inside the cell, the loop cannot be broken on the cell itself. The bench carries an open-loop copy of the cell, `follower_open`, with the inverting gates brought out on INN. Otherwise it matches the cell line for line. A further instance closes this copy outside, and the run stops with exit code 1 if it differs from the cell by more than 1 uV at DC or 1e-4 in the AC response. Widening one load device of the copy by 4% in a scratch run tripped this check (2 mV at DC).
+
+The phase margin is printed as 0 unless the cell and each probed copy follow the input within 5 mV and the cell draws more than 5 uA, so a follower that is off or stuck at a rail cannot pass on a loop response alone.
 
 The loop gain is read with a Middlebrook double-injection probe at INN of the copy, into 10 MOhm and 100 pF, into 100 pF alone, and into 10 pF alone. gain_db is the loop gain at 1 Hz. Two disabled cells, with OUT forced to 0 V and to VDD, give the output leakage and the supply current when off. A measure that finds nothing stops the run with exit code 1.
 
@@ -44,23 +60,27 @@ cp $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit . && echo 'set num_threads=
 PDK=ihp-sg13g2 ngspice -b ../../../benches/follower.sp
 ```
 
-## Results at typical (tt, 3.3 V, 27 C, input 0.6 V)
+## Results
 
-| Figure | Value |
-|---|---|
-| phase_margin_deg (10 MOhm and 100 pF) | 73.3 deg |
-| pm_100p_deg (100 pF alone) | 73.4 deg |
-| pm_10p_deg (10 pF alone) | 95.3 deg |
-| crossover_khz | 207 kHz |
-| gain_db (loop gain at 1 Hz) | 106.3 dB |
-| systematic_offset_mv | -0.058 mV |
-| idd_on_ua | 21.98 uA |
-| off_leakage_na (OUT at 0 V and at VDD, larger) | 0.007 nA |
-| idd_off_na | 0.014 nA |
+`signoff sim signoff/crivet.toml follower --corner CORNER` with the cell of this commit (input 0.6 V):
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| phase_margin_deg (10 MOhm and 100 pF) | 73.3 deg | 80.3 deg | 65.2 deg |
+| pm_100p_deg (100 pF alone) | 73.3 deg | 80.3 deg | 65.3 deg |
+| pm_10p_deg (10 pF alone) | 95.2 deg | 103.7 deg | 87.0 deg |
+| crossover_khz | 206 kHz | 246 kHz | 168 kHz |
+| gain_db (loop gain at 1 Hz) | 106.3 dB | 107.2 dB | 104.6 dB |
+| systematic_offset_mv | -0.058 mV | -0.048 mV | -0.089 mV |
+| idd_on_ua | 26.1 uA | 27.1 uA | 24.9 uA |
+| off_leakage_na (OUT at 0 V and at VDD, larger) | 0.011 nA | 0.008 nA | 1.46 nA |
+| idd_off_na (the always-on bias branch) | 262 nA | 268 nA | 263 nA |
+
+The bias branch raises the chip's supply current at tt from 34.7 to 35.0 uA (`signoff sim signoff/crivet.toml supply --corner tt`).
 
 ## Quick look at other corners
 
-Scratch copies of the bench in `build/run/follower`, with the corner sections, supply, input and `.temp` edited by sed. They are not part of the bench.
+Scratch copies of the bench in `build/run/follower`, with the corner sections, supply, input and `.temp` edited by sed. They are not part of the bench, and were made on the cell of commit d4c7242, before the bias branch, REST and READY were added. They were not repeated.
 
 | Corner | VDD | Input | PM, 10 MOhm and 100 pF | PM, 10 pF | Loop gain at 1 Hz | Offset | Off supply current |
 |---|---|---|---|---|---|---|---|
@@ -75,6 +95,43 @@ Scratch copies of the bench in `build/run/follower`, with the corner sections, s
 
 The offset moves by 12 uV from 0.35 V to 1.30 V at typical and at ss, -40 C, and by 22 uV at ff, 125 C. That is 93 to 98 dB of rejection over the input range, finite gain included. The disabled output leakage stays under 1.5 nA. The disabled supply current reaches 6.4 nA at ff, 125 C and 3.6 V, which is within the 10 nA limit but not by much.
 
+## Reference loop in test mode
+
+In test mode the selected gate puts the follower's input on node A, B (the amplifier input), C or VREF, so the reference loop is judged in every select. `benches/loop.sp` places the chip's leaves with the loop opened at the output follower and the pins at the VDDD level (`doc/simulation.md`), and prints the margin of each case and their minimum as `phase_margin_deg` for the row `loop_stability`.
+
+Figures from `signoff sim signoff/crivet.toml loop --corner CORNER` on the test path of commit 90c5e0f with the case list of this commit (phase margin in deg):
+
+| Case | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Normal, code 16 | 72.2 | 75.0 | 66.2 |
+| Normal, code 0 | 68.9 | 71.9 | 62.8 |
+| Node A, code 0 | 69.2 | 72.2 | 63.1 |
+| Node B, code 0 | 63.8 | 67.6 | 57.2 |
+| Node C, code 0 | 68.9 | 71.9 | 62.8 |
+| VREF, code 16 | 71.5 | 74.4 | 65.5 |
+| phase_margin_deg | 63.8 | 67.6 | 57.2 |
+
+With VREF selected at code 0 the margin was 68.2 deg at tt (same bench with that case, commit 90c5e0f) and 62.0 deg at ff_hot (0.3/0.55 um gates). At ss_cold that operating point does not converge, so the bench runs VREF at code 16. Node B is lowest because the pair hangs on the amplifier's input.
+
+## Gate closing on the chip
+
+`benches/test_gates.sp` runs the whole chip from a 10 us supply ramp with the trim pins at the code under test. From 100 us it selects node A, B, C and VREF in turn through the TEST_EN and select pins (VDDD level through 1 kOhm, the select moving 2 us before TEST_EN rises and 2 us after it falls), each for 30 us with 10 us of test off between. For each gate it prints the largest departure of VREF from its level just before TEST_EN rises, over the read and the 10 us after it, and the time from VREF first leaving 1 mV of that level until it stays within 1 mV. It also counts a re-arm if RUN falls below half of VDD at any time from 100 us. The core must be in its working state at 90 to 99 us, or every figure is printed as 1000. The rows are `test_gate_departure` (40 mV max), `test_gate_recovery` (15 us max) and `test_gate_rearm` (0), at codes 0 and 16.
+
+Figures from `signoff sim signoff/crivet.toml test_gates --corner CORNER --at trim=0,16` on the test path of commit 90c5e0f (departure in mV, recovery in us, worst gate in brackets):
+
+| Corner | Code | A | B | C | VREF | Recovery | Re-arms |
+|---|---|---|---|---|---|---|---|
+| tt | 0 | 5.6 | 14.3 | 10.8 | 17.4 | 9.4 (B) | 0 |
+| tt | 16 | 5.1 | 18.9 | 10.3 | 18.4 | 9.4 (B) | 0 |
+| ss_cold | 0 | 2.6 | 13.5 | 7.0 | 13.3 | 10.3 (B) | 0 |
+| ss_cold | 16 | 2.4 | 16.8 | 6.7 | 13.7 | 10.4 (B) | 0 |
+| ff_hot | 0 | 7.5 | 21.4 | 16.4 | 21.3 | 7.5 (C) | 0 |
+| ff_hot | 16 | 6.9 | 28.2 | 15.8 | 22.5 | 7.6 (B) | 0 |
+
+With the test path of commit d4c7242 (input held at VSS, bias switched onto PBIAS) the same bench at ss_cold and code 0 gave 304, 315, 312 and 323 mV, VREF down to 0.843 V, and 6.4 to 13.2 us from the close to within 1 mV.
+
+What remains is mostly the charge of the follower's pair and of the gate's channels on node B, which the amplifier multiplies by about ten, and the pair's charge draining into node A (the tap at code 0) when the VREF gate opens. A precharge of the follower input to the selected node through a weak gate before the main gate closes would remove most of it, and was not tried.
+
 ## Problems met
 
 - The first bench run reported 6 dB of loop gain, because the copy check's AC input source also fed the probed loops. The loops now have their own DC input source.
@@ -82,5 +139,6 @@ The offset moves by 12 uV from 0.35 V to 1.30 V at typical and at ss, -40 C, and
 
 ## Not run
 
-- Mismatch (offset sigma is the estimate above), noise, the enable and disable transients, and settling of a read into 100 pF.
-- The whole test path with the transmission gates and the level shifters.
+- Mismatch (offset sigma is the estimate above) and noise.
+- The quick look at other input levels and supplies with the present cell.
+- The follower's own state check was not seen to trip alone. In scratch runs a disabled cell stopped the run at the copy check, and probed copies driven at 3.2 V or VDD stopped it at a measure that found no crossing.
