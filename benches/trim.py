@@ -124,37 +124,51 @@ def read_through_atest(folder, name, code, selects):
 
 
 # TEMPERATURE SWEEP
-# The sweep runs on the core and test path at the chosen code (benches/parts/core_static.inc), from 27 C up and
-# from 27 C down in 1 K steps. A point away from the working state stops the bench.
+# The sweep runs on the whole chip, with the code on the TRIM pins through the level shifters, from 27 C up and
+# from 27 C down in 1 K steps. A point away from the working state, or a shifter away from the code, stops the
+# bench.
+SHIFTERS = ("s4", "s3", "s2", "s1", "s0")
+SWEEP_VECTORS = "v(vref) " + " ".join(f"v(xdut.{name})" for name in SHIFTERS)
+
+
+def read_sweep(path, count, code, vdd):
+    if not path.exists():
+        raise BenchError(f"sweep.sp wrote no {path.name}")
+    rows = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(rows) != count or any(len(row) != 2 * (1 + len(SHIFTERS)) for row in rows):
+        raise BenchError(f"sweep.sp: {path.name} has {len(rows)} points, expected {count}")
+    points = {}
+    for row in rows:
+        celsius = round(float(row[0]), 6)
+        for bit, level in zip(range(4, -1, -1), row[3::2]):
+            wanted = vdd * ((code >> bit) & 1)
+            if abs(float(level) - wanted) > 0.1 * vdd:
+                raise BenchError(f"sweep.sp: shifter s{bit} at {float(level):.3f} V at {celsius:g} C, code {code}")
+        points[celsius] = float(row[1])
+    return points
+
+
 def temperature_sweep(folder, code):
     text = "\n".join([
-        f"CRIVET trim, VREF from -40 to 125 C at code {code}",
-        f".include {environment('SIGNOFF_HEADER')}",
-        f".include {environment('SIGNOFF_NETLIST')}",
-        f".include {PARTS / 'core_static.inc'}",
-        f".param trim={code}",
+        deck_head(f"CRIVET trim, VREF from -40 to 125 C at code {code}"),
+        f".include {PARTS / 'nodeset.inc'}",
         ".control",
-        "save v(vref)",
+        f"alterparam trim={code}",
+        "reset",
+        f"save {SWEEP_VECTORS}",
         "dc temp 27 125 1",
-        "wrdata sweep_hot.txt v(vref)",
+        f"wrdata sweep_hot.txt {SWEEP_VECTORS}",
         "dc temp 27 -40 -1",
-        "wrdata sweep_cold.txt v(vref)",
+        f"wrdata sweep_cold.txt {SWEEP_VECTORS}",
         ".endc",
         ".end",
         "",
     ])
     run_deck(folder, "sweep", text)
 
-    points = {}
-    for name, count in (("sweep_hot.txt", 99), ("sweep_cold.txt", 68)):
-        path = folder / name
-        if not path.exists():
-            raise BenchError(f"sweep.sp wrote no {name}")
-        rows = [line.split() for line in path.read_text().splitlines() if line.strip()]
-        if len(rows) != count:
-            raise BenchError(f"sweep.sp: {name} has {len(rows)} points, expected {count}")
-        for row in rows:
-            points[round(float(row[0]), 6)] = float(row[1])
+    vdd = float(environment("SIGNOFF_VDD"))
+    points = read_sweep(folder / "sweep_hot.txt", 99, code, vdd)
+    points.update(read_sweep(folder / "sweep_cold.txt", 68, code, vdd))
     temperatures = sorted(points)
     if temperatures[0] != -40 or temperatures[-1] != 125 or len(temperatures) != 166:
         raise BenchError("sweep.sp: the sweep does not cover -40 to 125 C in 1 K steps")
@@ -165,7 +179,7 @@ def temperature_sweep(folder, code):
     jumps = max(abs(b - a) for a, b in zip(values, values[1:]))
     if jumps > 1e-3:
         raise BenchError(f"sweep.sp: VREF jumps {jumps * 1e3:.2f} mV between 1 K steps")
-    return points[27.0], temperatures, values
+    return points, temperatures, values
 
 
 # PROCEDURE
@@ -183,7 +197,7 @@ def main():
     if final.move:
         last = read_through_atest(folder, "move", final.code, ("vref",))["vref"]
 
-    op_vref, temperatures, values = temperature_sweep(folder, final.code)
+    points, temperatures, values = temperature_sweep(folder, final.code)
     die_celsius = first.die_temperature_k - tester.ZERO_CELSIUS
     read_errors = [abs(reads[name]["atest"] - reads[name]["node"]) for name in SELECTS]
     read_errors.append(abs(verify["atest"] - verify["node"]))
@@ -201,7 +215,9 @@ def main():
     print(f"offset_mv = {first.offset_v * 1e3:.4f}")
     print(f"vref_v = {last['vref']:.6f}")
     print(f"vref_error_pct = {abs(last['vref'] - tester.TARGET) / tester.TARGET * 100:.4f}")
-    print(f"vref_op_v = {op_vref:.6f}")
+    print(f"vref_op_v = {points[27.0]:.6f}")
+    print(f"vref_100c_v = {points[100.0]:.6f}")
+    print(f"vref_125c_v = {points[125.0]:.6f}")
     print(f"vref_min_v = {min(values):.6f}")
     print(f"vref_max_v = {max(values):.6f}")
     print(f"tc_ppm = {(max(values) - min(values)) / (tester.TARGET * 165) * 1e6:.3f}")

@@ -19,7 +19,7 @@ C {lab_pin.sym} 20 -600 0 1 {name=l4 lab=VDD}
 T {tail, 4 uA, one reference unit} -20 -555 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} -400 -400 0 0 {name=MA1 l=5u w=80u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -380 -370 0 1 {name=l5 lab=D1}
-C {lab_pin.sym} -420 -400 0 0 {name=l6 lab=INP}
+C {lab_pin.sym} -420 -400 0 0 {name=l6 lab=INPR}
 C {lab_pin.sym} -380 -430 0 1 {name=l7 lab=TAIL}
 C {lab_pin.sym} -380 -400 0 1 {name=l8 lab=VDD}
 T {INP unit, 1600 um2 per side in weak inversion} -420 -355 0 0 0.2 0.2 {}
@@ -31,7 +31,7 @@ C {lab_pin.sym} 420 -400 0 1 {name=l12 lab=VDD}
 T {INN unit, body at VDD lifts TAIL for low V_BE} 380 -355 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} -200 -400 0 0 {name=MA2 l=5u w=80u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -180 -370 0 1 {name=l13 lab=D1}
-C {lab_pin.sym} -220 -400 0 0 {name=l14 lab=INP}
+C {lab_pin.sym} -220 -400 0 0 {name=l14 lab=INPR}
 C {lab_pin.sym} -180 -430 0 1 {name=l15 lab=TAIL}
 C {lab_pin.sym} -180 -400 0 1 {name=l16 lab=VDD}
 T {INP unit, 1600 um2 per side in weak inversion} -220 -355 0 0 0.2 0.2 {}
@@ -43,7 +43,7 @@ C {lab_pin.sym} 620 -400 0 1 {name=l20 lab=VDD}
 T {INN unit, body at VDD lifts TAIL for low V_BE} 580 -355 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -400 0 0 {name=MA3 l=5u w=80u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -370 0 1 {name=l21 lab=D1}
-C {lab_pin.sym} -20 -400 0 0 {name=l22 lab=INP}
+C {lab_pin.sym} -20 -400 0 0 {name=l22 lab=INPR}
 C {lab_pin.sym} 20 -430 0 1 {name=l23 lab=TAIL}
 C {lab_pin.sym} 20 -400 0 1 {name=l24 lab=VDD}
 T {INP unit, 1600 um2 per side in weak inversion} -20 -355 0 0 0.2 0.2 {}
@@ -55,7 +55,7 @@ C {lab_pin.sym} 820 -400 0 1 {name=l28 lab=VDD}
 T {INN unit, body at VDD lifts TAIL for low V_BE} 780 -355 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 200 -400 0 0 {name=MA4 l=5u w=80u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 -370 0 1 {name=l29 lab=D1}
-C {lab_pin.sym} 180 -400 0 0 {name=l30 lab=INP}
+C {lab_pin.sym} 180 -400 0 0 {name=l30 lab=INPR}
 C {lab_pin.sym} 220 -430 0 1 {name=l31 lab=TAIL}
 C {lab_pin.sym} 220 -400 0 1 {name=l32 lab=VDD}
 T {INP unit, 1600 um2 per side in weak inversion} 180 -355 0 0 0.2 0.2 {}
@@ -109,3 +109,10 @@ C {lab_pin.sym} 2300 -70 0 0 {name=l62 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 2450 -100 0 0 {name=CW4 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 2450 -130 0 0 {name=l63 lab=NZ}
 C {lab_pin.sym} 2450 -70 0 0 {name=l64 lab=VSS}
+C {sg13g2_pr/rppd.sym} -800 -200 0 0 {name=RIN w=1u l=135.15u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -800 -230 0 0 {name=l65 lab=INP}
+C {lab_pin.sym} -800 -170 0 0 {name=l66 lab=INPR}
+T {35k, matches the source impedance of INN at 1 kHz, so that VDD coupled through the gate-to-well capacitance of the pair arrives as common mode} -780 -210 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2600 -100 0 0 {name=CW5 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 2600 -130 0 0 {name=l67 lab=INPR}
+C {lab_pin.sym} 2600 -70 0 0 {name=l68 lab=VSS}
