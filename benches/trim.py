@@ -218,6 +218,7 @@ def main():
     print(f"vref_op_v = {points[27.0]:.6f}")
     print(f"vref_100c_v = {points[100.0]:.6f}")
     print(f"vref_125c_v = {points[125.0]:.6f}")
+    print(f"hot_rise_mv = {(points[125.0] - points[100.0]) * 1e3:.4f}")
     print(f"vref_min_v = {min(values):.6f}")
     print(f"vref_max_v = {max(values):.6f}")
     print(f"tc_ppm = {(max(values) - min(values)) / (tester.TARGET * 165) * 1e6:.3f}")

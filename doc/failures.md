@@ -59,3 +59,19 @@ With every test gate off, the follower input SENSE floated up to within a few hu
 ## Trim span short
 
 The first graded string gave -3.96% and +3.96% at tt (`trim_span`). The grading came from an ideal-amplifier core, and the real loop gains a little less per step. Every segment was scaled by 1.0106, which gave -4.02% and +4.02% with a largest step error of 0.003 LSB.
+
+## Output rising above 100 C
+
+At tt and code 16 the first cut's VREF fell to 1.19978 V at 100 C and then rose to 1.20187 V at 125 C, so the box TC was 10.6 ppm/C where -40 to 100 C alone gave about 5 ppm/C (run S2 of the README). Q2 ran at 3.9 nA a unit, and the collector-substrate junction of each npn13G2 (reverse-biased by V_BE, IBCIP at 1.12 eV) leaks about 86 pA a unit at 125 C, so the 256 collectors took 2.2% of leg B and delta-V_BE rose by 0.76 mV more than with the substrate tied to the collector. The legs now run at twice the current with every core resistor halved, which halves the leakage share, and Rtop, R1 and Rc were re-tuned on a temperature sweep of the core at code 16 (`doc/notes_arrays.md`). The trim string was regraded for the new leg resistance. A first re-tune also moved Rb, which dropped the leg ratio from 4 to 3.5 and put the tester's die temperature 9 K low (A - C at code 0 read 88.4 mV), so Rb was put back and R1 re-tuned instead.
+
+## Trim span short after the regrade
+
+Halving the string with the legs gave -3.63% and +3.60% at tt (`trim_span`), and a first scale of 1.0935 still gave -3.95% and +3.96%. The new Rtop and Rbot split gains less per step than the first cut. The string is now 1.122 times half the first grading, with Ra shortened by the added ohms, which gave -4.06% and +4.10% at tt.
+
+## Supply reaching the amplifier input through the pair's wells
+
+PSRR at 1 kHz was 43.6, 42.3 and 44.9 dB at the three corners (run S2). Quieting one supply pin at a time in scratch copies of `psrr` showed the amplifier as the path (70 dB with its VDD quiet), and within it the n-wells of the input pair (86 dB with only the wells quiet). VDD couples into both inputs through the gate-to-well capacitance of the weak-inversion pair, and the unequal source impedances of node B and the tap turn that into an input-referred differential signal, which the loop cannot reduce. A 35 kOhm rppd in series with INP balances the impedances, and PSRR is now 66.6 to 69.9 dB (`doc/notes_error_amp.md`).
+
+## VDDD monitor outside its window at the crossings
+
+The first monitor released at 1.048 V at ss_cold, -40 C and VDD 3.6 V, close to the 1.08 V that VDDD is rated down to, and held only below 0.654 V at ff_hot, 125 C and 2.7 V (`vddd_monitor` bench on the first cell). Its load was a stack of long PMOS with their gates on VSS, whose current grows with the square of VDD - |Vtp|. The load is now a copy of a current set by an rhigh resistor from a PMOS diode, and the NMOS that senses VDDD runs in moderate inversion, where the process and temperature moves of the current and of the threshold partly cancel. The release lies between 0.784 and 0.903 V and the hold between 0.763 and 0.878 V over VDD 2.7 and 3.6 V, -40 and 125 C and the three corners (`doc/notes_test_path.md`).

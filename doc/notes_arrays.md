@@ -43,6 +43,20 @@ These loads are several times larger than a first guess of a few tens of fF, bec
 
 A quick operating point of the array alone (hbt_typ, 27 C, 4 uA into A and Z, 1 uA into C) gave A - C = 91.7 mV, against the 91.3 mV that NF(T) V_T ln 32 predicts without emitter resistance.
 
+### Current per unit
+
+The legs carry 7.1 uA (Q1, 222 nA a unit) and 1.8 uA (Q2, 6.9 nA a unit) at tt and 27 C. The first cut ran half of that, with Q2 at 3.9 nA a unit, and VREF rose by 2.1 mV from 100 to 125 C at code 16. The cause is the collector-substrate junction of every npn13G2. With base and collector tied, the kit's VBIC card reverse-biases it by V_BE, and its saturation current (IBCIP, emission coefficient 1, 1.12 eV) reaches about 86 pA a unit at 125 C. The 256 collectors of Q2 take about 22 nA from node C, which was 2.2% of leg B in the first cut, so Q2 ran short of current and delta-V_BE rose. The leakage doubles about every 7 K, much faster than any term that the curvature branch can cancel.
+
+We measured the departure of delta-V_BE from NF(T) V_T ln 32 on the array's devices alone (scratch deck, ideal current sources, hbt_typ, reltol 1e-7), once with the substrate on VSS as drawn and once with the substrate tied to the collector, which removes the leakage:
+
+| Q1 / Q2 current a unit | 95 C | 110 C | 125 C | 125 C without the leakage |
+|---|---|---|---|---|
+| 125 nA / 3.9 nA (first cut) | 0.78 mV | 0.98 mV | 1.62 mV | 0.86 mV |
+| 222 nA / 6.9 nA (now) | 0.76 mV | 0.90 mV | 1.29 mV | 0.86 mV |
+| 1 uA / 31 nA | 0.77 mV | 0.85 mV | 0.98 mV | 0.89 mV |
+
+The leakage share falls as 1/I. We doubled the leg currents (every core resistor at half its value, at twice the width, so the matching area grows) and re-tuned Rtop, R1 and Rc for the curvature. Going further costs supply current (the supply row is 60 uA). Two other ways were checked and not taken: Q2 as 32 instances of Nx = 8 leaks only 46% less, since IBCIP scales as Nx to the power 0.7, and would raise the Q2 share of the untrimmed sigma about three times. The kit's npn13G2 has a fixed emitter (Nx = 1 to 10 only), so a smaller unit is not possible. The leakage that remains on the core's other nodes at 125 C is far below this: one test gate on node B or C leaks at most 11 pA at ff (0.0006% of leg B), and the trim mux's diffusions sit on the taps of leg A, which carries 7 uA.
+
 ## Trim string
 
 The string is 32 rppd segments in series. Segment k (k = 1 to 31) runs from T(k-1) up to Tk, and segment 32 runs from T31 to TOP. T0 is node A of the core.
@@ -53,11 +67,11 @@ The string is 32 rppd segments in series. Segment k (k = 1 to 31) runs from T(k-
 | T31 ... T0 | taps, T0 at the bottom |
 | VSS | rppd body |
 
-The target resistance of every segment is the list `SEGMENT_OHMS` in the generator, graded from 107.1 ohm (segment 1) down to 77.7 ohm (segments 31 and 32), so that every code moves VREF by the same step. The grading came from a sweep of the ideal-amplifier core at 27 C, then every value was scaled by 1.0106 after the first trim_span run left the span at 3.96%. The length is solved from R = 260 l / (w + 6 nm) + 2 x 35e-6 / w, which is the kit's own value expression, and snapped to the 5 nm grid. Every segment is 18.5 um wide, so the two contact heads stay under 5% of the smallest segment. Each tap carries a 1 fF wire load.
+The target resistance of every segment is the list `SEGMENT_OHMS` in the generator, graded from 60.1 ohm (segment 1) down to 43.6 ohm (segments 31 and 32), so that every code moves VREF by the same step. The grading came from a sweep of the ideal-amplifier core at 27 C. With the legs at twice their first current, the list was halved and then scaled until `trim_span` gave at least 4% each side at tt (1.122 against the first grading), and Ra gave up the added ohms so that the leg ratio stayed at 4. The length is solved from R = 260 l / (w + 6 nm) + 2 x 35e-6 / w, which is the kit's own value expression, and snapped to the 5 nm grid. Every segment is 32.5 um wide, so the two contact heads stay under 5% of the smallest segment. Each tap carries a 1 fF wire load.
 
-An operating point of the whole string (res_typ, 27 C, 10 uA) read every segment within 0.07 ohm of its target, mostly from the grid snap.
+The heads are 2.2 ohm at 32.5 um, 4.9% of the smallest segment. The model must still include them.
 
-The heads are 3.8 ohm at 18.5 um, 4.9% of the smallest segment. The model must still include them.
+`signoff sim signoff/crivet.toml trim_span --corner tt` on the string of commit 89e4c7e gave -4.06% and +4.10%, a mean step of 0.263% and a largest step error of 0.010 LSB.
 
 ## Trim mux
 
@@ -93,7 +107,6 @@ Three checks of the bench itself were also run in scratch copies. With S0 and S0
 
 ## Not done
 
-- No corner or mismatch run of the string. The graded steps were checked only through the chip's trim_span bench at tt.
-- The array, string and mux have not been simulated inside the core.
+- No mismatch run of the string alone. The graded steps were checked through the chip's `trim_span` bench.
 - Symbols for the three cells were not drawn.
 - The wire loads are estimates and will be replaced by extraction once the cells are drawn.

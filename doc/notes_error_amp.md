@@ -20,12 +20,29 @@ The error amplifier is a two-stage Miller amplifier on 12 uA. OUT rises when INP
 - The load is a long NMOS mirror ML1/ML2 (8u/40u). The long channel keeps the load's share of the offset small, and the narrow width keeps its gate capacitance, and so the mirror pole, out of the loop's crossover region.
 - The second stage MS (6u/8u) is a common source with the PMOS source MP (16u/4u, 8 uA) from PBIAS. MS is short so the first-stage output carries little gate capacitance, and its width was set so that V(D1) equals V(D2) at typical, which leaves 5 uV of systematic offset.
 - Compensation is CC, a 36u x 36u cap_cmim (about 2 pF), with RZ, a 1u x 150u rppd (about 39 kOhm) in series. RZ is larger than 1/gm of MS, so the Miller zero sits in the left half plane.
+- RIN, a 1u x 135u rppd (35 kOhm), sits between INP and the gates of MA1 to MA4. It makes the source impedance of INP (the mux and the string tap) about equal to that of INN (node B, about 46 kOhm at 1 kHz), for the reason given under supply rejection.
 
 Each inner net (TAIL, D1, D2, NZ) carries a cparasitic estimate of 2 to 5 fF.
 
 The Miller capacitor is about 2 pF rather than 4 pF. The pair gives gm1 = 44 uS at 2 uA per side, which is close to the weak-inversion limit of I/(n V_T) (about 57 uS), so the 75 uS assumed in the architecture's loop section cannot be reached at this tail current. With 4 pF the gain-bandwidth would be about 1.75 MHz, and the loop gain at 1 kHz would drop by about 6 dB, to near 40 dB. We sized CC for a gain-bandwidth of about 3.5 MHz instead.
 
 The input pair is 320u/5u per side rather than the 80u/20u of the architecture, at the same gate area. At 80u/20u the pair runs in moderate inversion with gm1 = 18 uS, and the NMOS mirror's threshold mismatch, referred to the input through gm_load/gm1, pushed the estimated offset sigma to 0.5 to 0.9 mV. The weak-inversion pair more than doubles gm1 and brings the estimate down to 0.19 mV.
+
+## Supply rejection
+
+The pair's n-wells are on VDD, and in weak inversion much of each gate's capacitance goes to the well. VDD therefore drives a small current into both inputs through the gate-to-well capacitance. The two inputs saw very different source impedances, node B about 46 kOhm (Rb beside R1 and Q2) and the tap about 10 kOhm (the mux on-resistance and Q1), so the same current gave a differential signal at the input. That signal is input-referred, so the loop gain does not reduce it, and it rises with frequency. It set the chip's PSRR at 1 kHz near 50 dB at tt. With the wells of the pair on a quiet supply, in a scratch copy of the chip's `psrr` deck, the figure was 86 dB, while a quiet tail source or a quiet follower drain changed it by less than 1 dB.
+
+RIN balances the two impedances, so the coupled currents arrive as common mode. A sweep of RIN in scratch copies at tt gave 58.7 dB at 20 kOhm, 69.9 dB at 35 kOhm and 54.9 dB at 50 kOhm. The rppd corners move RIN with Rb and R1, and the mux on-resistance (6.6 to 19 kOhm over the corners) is the part that does not track. The wells stay on VDD, because with the bodies on TAIL the pair left saturation at 125 C and a 0.40 V input.
+
+RIN and the pair's gate capacitance (about 1.8 pF) make a pole near 2.5 MHz, well above the loop's crossover. RIN adds about 24 nV/rtHz of thermal noise at the input, comparable with the pair's own.
+
+| Corner | PSRR at 1 kHz, without RIN | with RIN | Loop phase margin with RIN |
+|---|---|---|---|
+| tt | 50.1 dB | 69.9 dB | 77.6 deg |
+| ss_cold | | 68.4 dB | 81.1 deg |
+| ff_hot | | 66.6 dB | 71.6 deg |
+
+The figures are from `signoff sim signoff/crivet.toml psrr --corner CORNER` and `loop` at each corner on commit 89e4c7e. The column without RIN is the same core before RIN was added.
 
 ## Offset
 
@@ -87,4 +104,5 @@ Headroom at ss, -40 C, 2.7 V is 0.49 V, against the 0.3 V needed. The loop gain 
 ## Not run
 
 - Mismatch (offset sigma is the estimate above), noise, PSRR of the amplifier alone, transient and slew.
+- `benches/error_amp_ac.sp` was not rerun with RIN. Its stand-in INP source (10 kOhm) now sits in series with RIN.
 - The real reference loop with node B, the trim tap and the test path as load.

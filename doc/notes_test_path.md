@@ -52,7 +52,13 @@ Eight shifters are used: test_en, sel[1:0] and the five trim bits. The default t
 
 ## VDDD monitor
 
-An sg13_hv NMOS (0.3/8 um) with its gate on VDDD pulls a sense node against a stack of five long sg13_hv PMOS with their gates on VSS, about 0.15 uA at 3.3 V. The trip sits at the NMOS threshold plus the overdrive that this current needs. The threshold falls with temperature while the overdrive grows with VDD, so the slow cold corner at 2.7 V and the fast hot corner at 3.6 V land close together. In hold, a PMOS shorts the top tenth of the stack, which raises the load current and gives the hysteresis. A 54 fF MIM capacitor from the sense node to VDD keeps HOLD high during a VDD ramp with VDDD at 0, without any bias of its own. Two inverters give HOLD_N and HOLD, the first with 2 um channels to limit its current while the sense node crosses.
+An sg13_hv NMOS M1 (0.55/6 um) with its gate on VDDD pulls the sense node DET against a PMOS load MPL. The load is a 1:1 copy of a reference current set by a diode-connected PMOS MPD and an 8.9 MOhm rhigh resistor RREF from VDD to VSS, about 0.3 uA at 3.3 V. The trip sits where M1, in moderate inversion, carries that current. The three spreads partly cancel:
+
+- VDD moves the reference current only as VDD - |Vtp|, which M1's moderate-inversion slope turns into about 45 mV from 2.7 to 3.6 V.
+- Hot, M1's threshold falls, while the reference current rises (|Vtp| of MPD falls), so the trip moves about 50 mV over -40 to 125 C.
+- Slow MOS raise both M1's threshold and |Vtp| of MPD, so the current falls where the trip would rise, and the resistor corners (wcs at ss, bcs at ff) push the same way.
+
+In hold, MPS adds MPH (0.3/20 um, 5% of the load), which gives about 23 mV of hysteresis. A 54 fF MIM capacitor from DET to VDD keeps HOLD high during a VDD ramp with VDDD at 0. M1 is off then, and the load pulls DET up as soon as VDD passes |Vtp|. Two inverters give HOLD_N and HOLD, the first with 2 um channels to limit its current while the sense node crosses.
 
 | Port | Direction | Meaning |
 |---|---|---|
@@ -62,7 +68,21 @@ An sg13_hv NMOS (0.3/8 um) with its gate on VDDD pulls a sense node against a st
 | VDD | supply | 2.7 to 3.6 V |
 | VSS | ground | |
 
-With VDDD at 0 the sense NMOS is off and the monitor draws only leakage. With VDDD present it draws the stack current.
+The monitor draws 0.25 to 0.95 uA from VDD, with or without VDDD.
+
+### Release and hold levels
+
+`benches/vddd_monitor.sp` ramps VDD in 10 us, then VDDD from 0 to 1.32 V and back at 1 mV/us with VDD fixed, and HOLD drives the chip's eight shifters. It prints `release_v` (VDDD when HOLD falls) and `hold_v` (VDDD when HOLD rises again), and `hold_faults` counts HOLD low before VDDD arrives, a shifter that does not follow its input after the release, and one that is not back at its default at the end. A measure that finds nothing leaves 9.99 V in `release_v` and -9.99 V in `hold_v`. The rows `vddd_release` (0.95 V max), `vddd_hold` (0.7 V min) and `vddd_monitor_function` run it at VDD 2.7 and 3.6 V and -40 and 125 C at every corner, `signoff sim signoff/crivet.toml vddd_monitor --corner CORNER --at vdd=2.7,3.6 --at temp=-40,125` on commit 89e4c7e:
+
+| Corner | release_v, lowest / highest | hold_v, lowest / highest | hold_faults |
+|---|---|---|---|
+| tt | 0.787 / 0.880 V | 0.764 / 0.857 V | 0 |
+| ss_cold | 0.800 / 0.903 V | 0.775 / 0.878 V | 0 |
+| ff_hot | 0.784 / 0.863 V | 0.763 / 0.843 V | 0 |
+
+The highest release is always at -40 C and 3.6 V, the lowest hold at 125 C and 2.7 V. A scratch copy of the cell, with the same ramp and the sf and fs MOS sections at typical resistors, gave 0.760 to 0.908 V for the release and 0.734 to 0.882 V for the hold over the same four crossings, so the mixed corners stay inside the rows too.
+
+The first monitor (a stack of five long PMOS with their gates on VSS as the load) failed both rows on this bench: it released at 1.048 V at ss_cold, -40 C, 3.6 V and held only below 0.654 V at ff_hot, 125 C, 2.7 V, because its load current grew with VDD squared.
 
 ## Select decoder and transmission gate
 
@@ -110,7 +130,7 @@ benches/test_logic_path.sp runs the logic in Icarus through d_cosim. The deck co
 | ramp_gate_samples | 0 | 0 | 0 | samples with any switch conducting, VDDD absent |
 | ramp_shifters_wrong | 0 | 0 | 0 | shifters not in default after the ramp, VDDD absent |
 | ramp_hold_low | 0 | 0 | 0 | HOLD low after the ramp, VDDD absent |
-| hold_release_vddd | 1.06 V | 1.08 V | 0.98 V | VDDD when HOLD fell on the 10 us VDDD ramp |
+| hold_release_vddd | 1.06 V | 1.08 V | 0.98 V | VDDD when HOLD fell on the 10 us VDDD ramp (first monitor) |
 | idle_current_ua | 0.15 uA | 0.11 uA | 0.15 uA | VDD current after command 0, monitor included |
 
 The ss and ff columns come from copies of the deck with that corner's model sections, supplies and temperature. At ss, HOLD fell only after VDDD had reached its final 1.08 V.
@@ -121,13 +141,10 @@ Block figures from scratch runs at the corners (not benches of the project):
 
 | Figure | tt, 3.3 V, 27 C | ss, 2.7 V, -40 C | ff, 3.6 V, 125 C |
 |---|---|---|---|
-| Monitor trip, VDDD rising | 0.92 V | 0.96 V | 0.80 V |
-| Monitor trip, VDDD falling | 0.86 V | 0.91 V | 0.74 V |
-| Monitor current, VDDD at 1.3 V | 0.15 uA | 0.11 uA | 0.15 uA |
 | Switch on-resistance, 0.4 to 1.3 V | 6.6 to 10.8 kOhm | 6.6 to 19.4 kOhm | 7.7 to 11.2 kOhm |
 | Switch off-leakage, 1.2 V to 0.4 V | below 0.1 pA | below 0.1 pA | 11 pA |
 
-The monitor trips came from the cell netlist with a triangle on VDDD of 4.3 mV/us, HOLD loaded with 60 fF. The shifter switched with VDDD at 1.08 V, ss, -40 C and VDD 3.6 V, and with VDDD at 1.32 V, ff, 125 C and VDD 2.7 V, with HOLD from the monitor. From the input of an sg13g2_buf_1 to OUT (10 fF load) it took 1.2 to 1.9 ns rising and 6.8 to 10.1 ns falling, and the VDD current in either state was the monitor's alone. The off-leakage at ff and 125 C (11 pA, 4.5 pA at tt and 125 C) loads a core node through each open switch.
+The shifter switched with VDDD at 1.08 V, ss, -40 C and VDD 3.6 V, and with VDDD at 1.32 V, ff, 125 C and VDD 2.7 V, with HOLD from the monitor. From the input of an sg13g2_buf_1 to OUT (10 fF load) it took 1.2 to 1.9 ns rising and 6.8 to 10.1 ns falling, and the VDD current in either state was the monitor's alone. The off-leakage at ff and 125 C (11 pA, 4.5 pA at tt and 125 C) loads a core node through each open switch.
 
 ## Supply sequences
 
@@ -174,5 +191,4 @@ The share with the pin released is given as power_sequence / vddd_removed. It co
 
 ## Open points
 
-- The monitor meets its window at the three corners but not at every crossing of the specification's ranges. At ss, -40 C and VDD 3.6 V it releases at 1.06 V rising (0.02 V of margin), and at ff, 125 C and VDD 2.7 V it holds only below 0.64 V falling, under the 0.7 V that it should hold at. The trip follows VDD through the load current, and a trip that is flat in both VDD and temperature needs a reference, which the bias-free cell does not have.
 - Mismatch has not been simulated.
