@@ -75,3 +75,7 @@ PSRR at 1 kHz was 43.6, 42.3 and 44.9 dB at the three corners (run S2). Quieting
 ## VDDD monitor outside its window at the crossings
 
 The first monitor released at 1.048 V at ss_cold, -40 C and VDD 3.6 V, close to the 1.08 V that VDDD is rated down to, and held only below 0.654 V at ff_hot, 125 C and 2.7 V (`vddd_monitor` bench on the first cell). Its load was a stack of long PMOS with their gates on VSS, whose current grows with the square of VDD - |Vtp|. The load is now a copy of a current set by an rhigh resistor from a PMOS diode, and the NMOS that senses VDDD runs in moderate inversion, where the process and temperature moves of the current and of the threshold partly cancel. The release lies between 0.784 and 0.903 V and the hold between 0.763 and 0.878 V over VDD 2.7 and 3.6 V, -40 and 125 C and the three corners (`doc/notes_test_path.md`).
+
+## Shifter latch at the wrong code in the whole-chip TC sweep
+
+The trim bench now sweeps temperature on the whole chip, with the chosen code on the TRIM pins through the level shifters, instead of the core with ideal select levels (`benches/parts/core_static.inc`, now removed). Each point checks that every trim shifter sits at its rail for the code. At ff_hot the operating point ahead of the sweep put the bit-4 latch at the wrong state (S4 at 0.025 V with code 17), and the bench stopped. The nodesets in `benches/parts/nodeset.inc` steered only the shifter outputs, not the two latch nodes, so the solver was free to settle the latch either way. The nodesets now set X and Y of every shifter from the code, the enable and the select, and an operating point at ff_hot and code 17 then gave every shifter at its rail.

@@ -39,10 +39,10 @@ RIN and the pair's gate capacitance (about 1.8 pF) make a pole near 2.5 MHz, wel
 | Corner | PSRR at 1 kHz, without RIN | with RIN | Loop phase margin with RIN |
 |---|---|---|---|
 | tt | 50.1 dB | 69.9 dB | 77.6 deg |
-| ss_cold | | 68.4 dB | 81.1 deg |
-| ff_hot | | 66.6 dB | 71.6 deg |
+| ss_cold | 48.8 dB | 68.4 dB | 81.1 deg |
+| ff_hot | 51.7 dB | 66.6 dB | 71.6 deg |
 
-The figures are from `signoff sim signoff/crivet.toml psrr --corner CORNER` and `loop` at each corner on commit 89e4c7e. The column without RIN is the same core before RIN was added.
+The figures are from `signoff sim signoff/crivet.toml psrr --corner CORNER` and `loop` at each corner on commit 89e4c7e. The column without RIN is the same chip with RIN removed from a scratch copy of the netlist.
 
 ## Offset
 

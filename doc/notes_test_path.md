@@ -130,12 +130,12 @@ benches/test_logic_path.sp runs the logic in Icarus through d_cosim. The deck co
 | ramp_gate_samples | 0 | 0 | 0 | samples with any switch conducting, VDDD absent |
 | ramp_shifters_wrong | 0 | 0 | 0 | shifters not in default after the ramp, VDDD absent |
 | ramp_hold_low | 0 | 0 | 0 | HOLD low after the ramp, VDDD absent |
-| hold_release_vddd | 1.06 V | 1.08 V | 0.98 V | VDDD when HOLD fell on the 10 us VDDD ramp (first monitor) |
-| idle_current_ua | 0.15 uA | 0.11 uA | 0.15 uA | VDD current after command 0, monitor included |
+| hold_release_vddd | 0.957 V | 0.969 V | 0.961 V | VDDD when HOLD fell on the 10 us VDDD ramp |
+| idle_current_ua | 0.50 uA | 0.25 uA | 0.95 uA | VDD current after command 0, monitor included |
 
-The ss and ff columns come from copies of the deck with that corner's model sections, supplies and temperature. At ss, HOLD fell only after VDDD had reached its final 1.08 V.
+The figures are from `signoff sim signoff/crivet.toml test_logic_path --corner CORNER` on commit 89e4c7e. With the first monitor, HOLD fell at 1.06, 1.08 and 0.98 V, so at ss it fell only after VDDD had reached its final 1.08 V.
 
-hold_release_vddd lies above the static trip because the sense node slews slowly near the trip, about 1 us on this ramp.
+hold_release_vddd lies above the slow-ramp release of the `vddd_monitor` bench because the sense node slews slowly near the trip, about 1 us on this ramp.
 
 Block figures from scratch runs at the corners (not benches of the project):
 
