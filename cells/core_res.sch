@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {VREF to X, scales the core voltage to 1.200 V} 60 -240 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 100 -120 0 0 {name=RTOP w=2e-6 l=149.740e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 100 -120 0 0 {name=RTOP w=2e-6 l=149.725e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 100 -150 0 0 {name=l1 lab=VREF}
 C {lab_pin.sym} 100 -90 0 0 {name=l2 lab=X}
 T {19.4k, carries both legs, so it adds PTAT} 60 -220 0 0 0.15 0.15 {}
@@ -21,14 +21,14 @@ C {sg13g2_pr/rppd.sym} 700 -120 0 0 {name=RB w=2e-6 l=1089.740e-6 model=rppd bod
 C {lab_pin.sym} 700 -150 0 0 {name=l7 lab=X}
 C {lab_pin.sym} 700 -90 0 0 {name=l8 lab=B}
 T {leg B, 2 uA, four times leg A's resistance} 660 -220 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 900 -120 0 0 {name=R1 w=2e-6 l=425.435e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 900 -120 0 0 {name=R1 w=2e-6 l=426.495e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 900 -150 0 0 {name=l9 lab=B}
 C {lab_pin.sym} 900 -90 0 0 {name=l10 lab=C}
 T {delta-V_BE over 2 uA, 7 nA in each Q2 unit against its collector leakage at 125 C} 860 -220 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 1100 -120 0 0 {name=RC w=1e-6 l=3056.980e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1100 -120 0 0 {name=RC w=1e-6 l=3066.885e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1100 -150 0 0 {name=l11 lab=B}
 C {lab_pin.sym} 1100 -90 0 0 {name=l12 lab=Z}
-T {790k, curvature term, set from a temperature sweep} 1060 -220 0 0 0.15 0.15 {}
+T {793k, curvature term, set from a temperature sweep} 1060 -220 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 1300 -120 0 0 {name=CFF model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1300 -150 0 0 {name=l13 lab=X}
 C {lab_pin.sym} 1300 -90 0 0 {name=l14 lab=B}
