@@ -57,6 +57,18 @@ We measured the departure of delta-V_BE from NF(T) V_T ln 32 on the array's devi
 
 The leakage share falls as 1/I. We doubled the leg currents (every core resistor at half its value, at twice the width, so the matching area grows) and re-tuned Rtop, R1 and Rc for the curvature. Going further costs supply current (the supply row is 60 uA). Two other ways were checked and not taken: Q2 as 32 instances of Nx = 8 leaks only 46% less, since IBCIP scales as Nx to the power 0.7, and would raise the Q2 share of the untrimmed sigma about three times. The kit's npn13G2 has a fixed emitter (Nx = 1 to 10 only), so a smaller unit is not possible. The leakage that remains on the core's other nodes at 125 C is far below this: one test gate on node B or C leaks at most 11 pA at ff (0.0006% of leg B), and the trim mux's diffusions sit on the taps of leg A, which carries 7 uA.
 
+The trim bench (tester procedure at 27 C, then the whole chip swept from -40 to 125 C at the chosen code) gave these figures on the schematic, `signoff sim signoff/crivet.toml trim --corner CORNER` on commit c8ae2df:
+
+| Corner | Code | Output error at 27 C | VREF at 100 C | VREF at 125 C | Box TC | Box TC, first cut |
+|---|---|---|---|---|---|---|
+| tt | 16 | 0.0002% | 1.1992 V | 1.2000 V | 4.4 ppm/C | 10.6 ppm/C |
+| ss_cold | 14 | 0.006% | 1.1991 V | 1.2001 V | 5.0 ppm/C | 12.1 ppm/C |
+| ff_hot | 17 | 0.046% | 1.1984 V | 1.1990 V | 5.5 ppm/C | 8.8 ppm/C |
+
+The row `hot_rise` holds VREF at 125 C less VREF at 100 C to 1.5 mV at every corner. The first cut rose 2.1 mV there at tt.
+
+The 50-seed untrimmed sigma is 4.19 mV (`signoff sim signoff/crivet.toml mismatch --corner tt --samples 50` on commit 9f99854, before the last re-tune of R1 and Rc by 0.3%, against 4.10 mV for the first cut), the supply current at 3.3 V and 27 C is 42.2 uA (34.7 uA for the first cut), and the largest npn collector-emitter voltage at 3.6 V is 0.74 V (`stress` at ss_cold).
+
 ## Trim string
 
 The string is 32 rppd segments in series. Segment k (k = 1 to 31) runs from T(k-1) up to Tk, and segment 32 runs from T31 to TOP. T0 is node A of the core.
