@@ -16,15 +16,15 @@ T {119k, about 7.5 uA} 260 -220 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 500 -120 0 0 {name=RA w=2e-6 l=266.130e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 500 -150 0 0 {name=l5 lab=X}
 C {lab_pin.sym} 500 -90 0 0 {name=l6 lab=TOP}
-T {leg A above the trim string, 8 uA} 460 -220 0 0 0.15 0.15 {}
+T {leg A above the trim string, 7.1 uA} 460 -220 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 700 -120 0 0 {name=RB w=2e-6 l=1089.740e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 700 -150 0 0 {name=l7 lab=X}
 C {lab_pin.sym} 700 -90 0 0 {name=l8 lab=B}
-T {leg B, 2 uA, four times leg A's resistance} 660 -220 0 0 0.15 0.15 {}
+T {leg B, 1.8 uA, four times the resistance of leg A} 660 -220 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 900 -120 0 0 {name=R1 w=2e-6 l=426.495e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 900 -150 0 0 {name=l9 lab=B}
 C {lab_pin.sym} 900 -90 0 0 {name=l10 lab=C}
-T {delta-V_BE over 2 uA, 7 nA in each Q2 unit against its collector leakage at 125 C} 860 -220 0 0 0.15 0.15 {}
+T {delta-V_BE over 1.8 uA, 7 nA in each Q2 unit keeps its collector leakage small at 125 C} 860 -220 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 1100 -120 0 0 {name=RC w=1e-6 l=3066.885e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1100 -150 0 0 {name=l11 lab=B}
 C {lab_pin.sym} 1100 -90 0 0 {name=l12 lab=Z}
