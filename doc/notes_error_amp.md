@@ -34,7 +34,7 @@ The pair's n-wells are on VDD, and in weak inversion much of each gate's capacit
 
 RIN balances the two impedances, so the coupled currents arrive as common mode. A sweep of RIN in scratch copies at tt gave 58.7 dB at 20 kOhm, 69.9 dB at 35 kOhm and 54.9 dB at 50 kOhm. The rppd corners move RIN with Rb and R1, and the mux on-resistance (6.6 to 19 kOhm over the corners) is the part that does not track. The wells stay on VDD, because with the bodies on TAIL the pair left saturation at 125 C and a 0.40 V input.
 
-RIN and the pair's gate capacitance (about 1.8 pF) make a pole near 2.5 MHz, well above the loop's crossover. The stand-in loops of `benches/error_amp_ac.sp`, rerun with RIN by the command below, gave 61.2 deg (feedback 0.15) and 73.1 deg (feedback 0.07), against 63.9 and 74.6 deg without it, and a loaded 0 dB crossing of 1.73 MHz. The gain at 1 kHz and the stand-in loop gain did not move. RIN adds about 24 nV/rtHz of thermal noise at the input, comparable with the pair's own.
+RIN and the pair's gate capacitance (about 1.8 pF) make a pole near 2.5 MHz, well above the loop's crossover. The stand-in loops of `benches/error_amp_ac.sp`, rerun with RIN by the command of the testbench section, gave 61.2 deg (feedback 0.15) and 73.1 deg (feedback 0.07), against 63.9 and 74.6 deg without it, and a loaded 0 dB crossing of 1.73 MHz. The gain at 1 kHz and the stand-in loop gain did not move. RIN adds about 24 nV/rtHz of thermal noise at the input, comparable with the pair's own.
 
 | Corner | PSRR at 1 kHz, without RIN | with RIN | Loop phase margin with RIN |
 |---|---|---|---|
