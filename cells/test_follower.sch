@@ -7,12 +7,12 @@ E {}
 C {ipin.sym} -800 -800 0 0 {name=p1 lab=IN}
 C {opin.sym} -800 -760 0 0 {name=p2 lab=OUT}
 C {ipin.sym} -800 -720 0 0 {name=p3 lab=EN}
-C {ipin.sym} -800 -640 0 0 {name=p5 lab=PBIAS}
-C {ipin.sym} -800 -620 0 0 {name=p8 lab=REST}
-C {ipin.sym} -800 -610 0 0 {name=p9 lab=REST_EN}
-C {opin.sym} -800 -600 0 0 {name=p4 lab=READY}
-C {iopin.sym} -800 -600 0 0 {name=p6 lab=VDD}
-C {iopin.sym} -800 -560 0 0 {name=p7 lab=VSS}
+C {ipin.sym} -800 -680 0 0 {name=p5 lab=PBIAS}
+C {ipin.sym} -800 -640 0 0 {name=p8 lab=REST}
+C {ipin.sym} -800 -600 0 0 {name=p9 lab=REST_EN}
+C {opin.sym} -800 -560 0 0 {name=p4 lab=READY}
+C {iopin.sym} -800 -520 0 0 {name=p6 lab=VDD}
+C {iopin.sym} -800 -480 0 0 {name=p7 lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} -600 -1100 0 0 {name=MBC l=8u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -580 -1070 0 1 {name=l70 lab=NBL}
 C {lab_pin.sym} -620 -1100 0 0 {name=l71 lab=PBIAS}
