@@ -4,7 +4,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/cells/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlist schematics check-schematics sim test check clean crossings population
+.PHONY: all netlist schematics check-schematics layout rules sim test check clean crossings population
 
 all: netlist
 
@@ -39,6 +39,26 @@ build/cells/%.spice: cells/%.sch | build/cells
 build/cells:
 	mkdir -p $@
 
+# LAYOUT OF THE DRAWN LEAVES
+# Magic exits 0 after a script error, so its log is searched and the GDS must be new.
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+DRAWN := npn_array trim_string core_res error_amp
+LAYOUTS := $(addprefix build/layout/,$(addsuffix .gds,$(DRAWN)))
+
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl build/cells/%.spice layout/extblock.py
+	mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/$*.log 2>&1
+	! grep -q "^Error" build/layout/$*.log || { grep "^Error" build/layout/$*.log; exit 1; }
+	test -s $@
+	$(PYTHON) layout/extblock.py $@
+
+# Own LU.b and wide-metal spacing scripts on every drawn leaf
+rules: layout
+	for cell in $(DRAWN); do $(PYTHON) layout/rules.py build/layout/$$cell.gds --top $$cell || exit 1; done
+
 # WHOLE CIRCUIT AT TYPICAL
 sim: netlist
 	signoff sim signoff/crivet.toml system --corner tt
@@ -49,7 +69,7 @@ test: netlist check-schematics
 	$(PYTHON) -m pytest -q tests
 
 # signoff exits 1 on FAIL and 2 on ERROR; OPEN and PASS exit 0.
-check: test
+check: test rules
 	cat signoff/pending
 	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do signoff run $$config || exit 1; done
 
