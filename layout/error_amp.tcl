@@ -6,16 +6,19 @@ file mkdir $out
 
 # DEVICE SIZES
 # The netlist gives every size, so a resized amplifier needs only a rerun. The Miller capacitor may be split into
-# parallel devices of at most 30 um a side, which is as large as Magic draws one.
+# parallel devices of at most 30 um a side, which is as large as Magic draws one. A series input resistor (RIN),
+# where there is one, puts the A gates on its far end.
 set sizes [dict create]
-set resistor {}
+set gates [dict create]
+set resistors [dict create]
 set capacitors {}
 set handle [open build/cells/error_amp.spice]
 foreach line [split [read $handle] "\n"] {
-    if {[regexp {^X(M\w+)\s+\S+\s+\S+\s+\S+\s+\S+\s+(sg13_hv_\w+)\s+w=([0-9.]+)u\s+l=([0-9.]+)u\s+ng=(\d+)} $line -> name model w l ng]} {
+    if {[regexp {^X(M\w+)\s+\S+\s+(\S+)\s+\S+\s+\S+\s+(sg13_hv_\w+)\s+w=([0-9.]+)u\s+l=([0-9.]+)u\s+ng=(\d+)} $line -> name gate model w l ng]} {
         dict set sizes $name [list $model $w $l $ng]
-    } elseif {[regexp {^XRZ\s+D1\s+NZ\s+VSS\s+rppd\s+w=([0-9.]+)u\s+l=([0-9.]+)u} $line -> w l]} {
-        set resistor [list $w $l]
+        dict set gates $name $gate
+    } elseif {[regexp {^X(R\w+)\s+(\S+)\s+(\S+)\s+VSS\s+rppd\s+w=([0-9.]+)u\s+l=([0-9.]+)u} $line -> name a b w l]} {
+        dict set resistors $name [list $a $b $w $l]
     } elseif {[regexp {^XCC\w*\s+NZ\s+OUT\s+cap_cmim\s+w=([0-9.]+)u\s+l=([0-9.]+)u} $line -> w l]} {
         lappend capacitors [list $w $l]
     }
@@ -24,7 +27,9 @@ close $handle
 foreach name {MT MA1 MA2 MA3 MA4 MB1 MB2 MB3 MB4 ML1 ML2 MS MP} {
     if {![dict exists $sizes $name]} { error "error_amp netlist has no $name" }
 }
-if {$resistor eq "" || [llength $capacitors] == 0} { error "error_amp netlist has no RZ or no Miller capacitor" }
+if {![dict exists $resistors RZ] || [llength $capacitors] == 0} { error "error_amp netlist has no RZ or no Miller capacitor" }
+set gate_a [dict get $gates MA1]
+set gate_b [dict get $gates MB1]
 
 proc paint_box {layer x1 y1 x2 y2} {
     box ${x1}um ${y1}um ${x2}um ${y2}um
@@ -78,7 +83,7 @@ set pair_pitch_y [expr {$finger + 8.0}]
 set order {{A1 B1 B2 A2} {B3 A3 A4 B4}}
 set pair_left [expr {-$ng * $strip / 2.0 - 1.0}]
 set pair_right [expr {3 * $pair_pitch_x + $ng * $strip / 2.0 + 1.0}]
-set line_y [dict create INP [expr {$half_w + 0.22}] INN [expr {-$half_w - 0.22}] D1 [expr {$half_w / 2.0}] TAIL 0.0 D2 [expr {-$half_w / 2.0}]]
+set line_y [dict create $gate_a [expr {$half_w + 0.22}] $gate_b [expr {-$half_w - 0.22}] D1 [expr {$half_w / 2.0}] TAIL 0.0 D2 [expr {-$half_w / 2.0}]]
 
 # NMOS ROW
 # The mirror is split into four halves, A B B A, each half of ML1 or ML2; MS sits at the end of the row.
@@ -104,7 +109,8 @@ if {$mt_ng != 1 || $mp_ng != 1} { error "the PMOS row expects single-finger MT a
 
 # BUS
 # One Metal4 trunk a net on the right of every block; each block's Metal3 lines end on their trunks.
-set bus_nets {INP INN D1 TAIL D2 OUT PBIAS VDD VSS NZ}
+set bus_nets [lsort -unique [list INP INN $gate_a $gate_b D1 TAIL D2 OUT PBIAS VDD VSS NZ]]
+set bus_nets [concat [lsearch -all -inline -not $bus_nets NZ] NZ]
 set bus_x0 [expr {max($pair_right, $n_right) + 6.0}]
 set bus [dict create]
 set i 0
@@ -195,7 +201,7 @@ for {set row 0} {$row < 2} {incr row} {
             paint_box via2 [expr {$sx - 0.15}] [expr {$sy - 0.15}] [expr {$sx + 0.15}] [expr {$sy + 0.15}]
         }
     }
-    foreach net {INP INN D1 TAIL D2} {
+    foreach net [list $gate_a $gate_b D1 TAIL D2] {
         bus_line $net [expr {$y + [dict get $line_y $net]}] $pair_left
     }
 }
@@ -249,40 +255,57 @@ dict for {net offset} $n_lines {
     bus_line $net [expr {$n_y + $offset}] $pair_left
 }
 
-# NULLING RESISTOR
-# RZ in series segments of at most 30 um, side by side, joined head to head; D1 at the first, NZ at the last.
-lassign $resistor rz_w rz_l
-set count [expr {int(ceil($rz_l / 30.0))}]
-set segment_l [expr {$rz_l / $count}]
-set rz_y [expr {$n_y - $n_half - 6.0 - $segment_l / 2.0}]
-set rz_pitch [expr {$rz_w + 2.0}]
-set head [expr {$segment_l / 2.0 + 0.24}]
-for {set k 0} {$k < $count} {incr k} {
-    set x [expr {$pair_left + 2.0 + $k * $rz_pitch}]
-    box ${x}um ${rz_y}um ${x}um ${rz_y}um
-    magic::gencell sg13g2::rppd RZ$k w $rz_w l $segment_l bar 0 guard 0
-    select cell RZ$k
-    set bbox [box values]
-    move [expr {$x - ([lindex $bbox 0] + [lindex $bbox 2]) / 2.0}]um [expr {$rz_y - ([lindex $bbox 1] + [lindex $bbox 3]) / 2.0}]um
-    select clear
-    if {$k > 0} {
-        set end [expr {$k % 2 == 1 ? 1 : -1}]
-        paint_box metal1 [expr {$x - $rz_pitch - $rz_w / 2.0 + 0.05}] [expr {$rz_y + $end * $head - 0.14}] \
-            [expr {$x + $rz_w / 2.0 - 0.05}] [expr {$rz_y + $end * $head + 0.14}]
+# SERIES RESISTORS
+# RZ and RIN in series segments of at most 30 um, side by side, joined head to head. Each starts at its first net
+# on the lower head of its first segment and ends on its second net.
+proc folded_resistor {name w l x0 y} {
+    set count [expr {int(ceil($l / 30.0))}]
+    set segment_l [expr {$l / $count}]
+    set pitch [expr {$w + 2.0}]
+    set head [expr {$segment_l / 2.0 + 0.24}]
+    for {set k 0} {$k < $count} {incr k} {
+        set x [expr {$x0 + $k * $pitch}]
+        box ${x}um ${y}um ${x}um ${y}um
+        magic::gencell sg13g2::rppd $name$k w $w l $segment_l bar 0 guard 0
+        select cell $name$k
+        set bbox [box values]
+        move [expr {$x - ([lindex $bbox 0] + [lindex $bbox 2]) / 2.0}]um [expr {$y - ([lindex $bbox 1] + [lindex $bbox 3]) / 2.0}]um
+        select clear
+        if {$k > 0} {
+            set end [expr {$k % 2 == 1 ? 1 : -1}]
+            paint_box metal1 [expr {$x - $pitch - $w / 2.0 + 0.05}] [expr {$y + $end * $head - 0.14}] \
+                [expr {$x + $w / 2.0 - 0.05}] [expr {$y + $end * $head + 0.14}]
+        }
     }
+    set last_end [expr {$count % 2 == 1 ? 1 : -1}]
+    return [list [list $x0 [expr {$y - $head}]] \
+                 [list [expr {$x0 + ($count - 1) * $pitch}] [expr {$y + $last_end * $head}]] \
+                 [expr {$x0 + $count * $pitch}] $segment_l]
 }
-set first_x [expr {$pair_left + 2.0}]
-via_stack $first_x [expr {$rz_y - $head}] 2 3
-bus_line D1 [expr {$rz_y - $head}] $first_x
-set last_end [expr {($count - 1) % 2 == 1 ? -1 : 1}]
-if {$count == 1} { set last_end 1 }
-set last_x [expr {$pair_left + 2.0 + ($count - 1) * $rz_pitch}]
-via_stack $last_x [expr {$rz_y + $last_end * $head}] 2 3
-bus_line NZ [expr {$rz_y + $last_end * $head}] $last_x
+
+set r_y_top [expr {$n_y - $n_half - 6.0}]
+set r_x $pair_left
+set r_bottom $r_y_top
+set r_index 0
+dict for {name resistor} $resistors {
+    lassign $resistor first second w l
+    set segment_l [expr {$l / int(ceil($l / 30.0))}]
+    # each resistor sits 1 um lower than the one before, so the lines from their heads never coincide
+    set y [expr {$r_y_top - $segment_l / 2.0 - $r_index}]
+    incr r_index
+    lassign [folded_resistor $name $w $l [expr {$r_x + 2.0}] $y] start finish r_x segment_l
+    foreach end [list $start $finish] net [list $first $second] {
+        lassign $end ex ey
+        via_stack $ex $ey 2 3
+        bus_line $net $ey $ex
+    }
+    set r_x [expr {$r_x + 4.0}]
+    set r_bottom [expr {min($r_bottom, $y - $segment_l / 2.0)}]
+}
 
 set sub_x1 $well_x1
 set sub_x2 [expr {$n_right + 3.0}]
-set sub_y1 [expr {$rz_y - $segment_l / 2.0 - 6.0}]
+set sub_y1 [expr {$r_bottom - 6.0}]
 set sub_y2 [expr {$n_y + $n_half + 4.0}]
 tied_ring $sub_x1 $sub_y1 $sub_x2 $sub_y2 psd psc VSS
 
