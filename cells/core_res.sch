@@ -29,26 +29,14 @@ C {sg13g2_pr/rppd.sym} 1100 -120 0 0 {name=RC w=1e-6 l=3066.885e-6 model=rppd bo
 C {lab_pin.sym} 1100 -150 0 0 {name=l11 lab=B}
 C {lab_pin.sym} 1100 -90 0 0 {name=l12 lab=Z}
 T {793k, curvature term, set from a temperature sweep} 1060 -220 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1300 -120 0 0 {name=CFF model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1300 -120 0 0 {name=CFF1 model=cap_cmim w=30e-6 l=21.6e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1300 -150 0 0 {name=l13 lab=X}
 C {lab_pin.sym} 1300 -90 0 0 {name=l14 lab=B}
-T {2 pF across RB lifts the pole of the pair's gate load on B} 1260 -220 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 100 100 0 0 {name=CW1 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 100 70 0 0 {name=l15 lab=X}
-C {lab_pin.sym} 100 130 0 0 {name=l16 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 300 100 0 0 {name=CW2 model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 300 70 0 0 {name=l17 lab=B}
-C {lab_pin.sym} 300 130 0 0 {name=l18 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 500 100 0 0 {name=CW3 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 500 70 0 0 {name=l19 lab=C}
-C {lab_pin.sym} 500 130 0 0 {name=l20 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 700 100 0 0 {name=CW4 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 700 70 0 0 {name=l21 lab=Z}
-C {lab_pin.sym} 700 130 0 0 {name=l22 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 900 100 0 0 {name=CW5 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 900 70 0 0 {name=l23 lab=TOP}
-C {lab_pin.sym} 900 130 0 0 {name=l24 lab=VSS}
-T {estimated wire loads} 60 40 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1400 -120 0 0 {name=CFF2 model=cap_cmim w=30e-6 l=21.6e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1400 -150 0 0 {name=l15 lab=X}
+C {lab_pin.sym} 1400 -90 0 0 {name=l16 lab=B}
+T {2 pF across RB lifts the pole of the pair's gate load on B, as two halves of 30 x 21.6 um, the largest Magic draws} 1260 -240 0 0 0.15 0.15 {}
+T {Drawn in layout/core_res.tcl, so its wiring comes from extraction, not a wire load.} 60 40 0 0 0.15 0.15 {}
 C {iopin.sym} 1500 -150 0 0 {name=p1 lab=VREF}
 C {iopin.sym} 1500 -120 0 0 {name=p2 lab=X}
 C {iopin.sym} 1500 -90 0 0 {name=p3 lab=TOP}

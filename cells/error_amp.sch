@@ -19,65 +19,65 @@ C {lab_pin.sym} 20 -600 0 1 {name=l4 lab=VDD}
 T {tail, 4 uA, one reference unit} -20 -555 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} -400 -400 0 0 {name=MA1 l=5u w=80u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -380 -370 0 1 {name=l5 lab=D1}
-C {lab_pin.sym} -420 -400 0 0 {name=l6 lab=INPR}
+C {lab_pin.sym} -420 -400 0 0 {name=l6 lab=INP}
 C {lab_pin.sym} -380 -430 0 1 {name=l7 lab=TAIL}
-C {lab_pin.sym} -380 -400 0 1 {name=l8 lab=VDD}
-T {INP unit, 1600 um2 per side in weak inversion} -420 -355 0 0 0.2 0.2 {}
+C {lab_pin.sym} -380 -400 0 1 {name=l8 lab=TAIL}
+T {INP unit, 1600 um2 per side in weak inversion, body on TAIL} -420 -355 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 -400 0 0 {name=MB1 l=5u w=80u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -370 0 1 {name=l9 lab=D2}
 C {lab_pin.sym} 380 -400 0 0 {name=l10 lab=INN}
 C {lab_pin.sym} 420 -430 0 1 {name=l11 lab=TAIL}
-C {lab_pin.sym} 420 -400 0 1 {name=l12 lab=VDD}
-T {INN unit, body at VDD lifts TAIL for low V_BE} 380 -355 0 0 0.2 0.2 {}
+C {lab_pin.sym} 420 -400 0 1 {name=l12 lab=TAIL}
+T {INN unit, body on TAIL so the well follows the inputs, not VDD} 380 -355 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} -200 -400 0 0 {name=MA2 l=5u w=80u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -180 -370 0 1 {name=l13 lab=D1}
-C {lab_pin.sym} -220 -400 0 0 {name=l14 lab=INPR}
+C {lab_pin.sym} -220 -400 0 0 {name=l14 lab=INP}
 C {lab_pin.sym} -180 -430 0 1 {name=l15 lab=TAIL}
-C {lab_pin.sym} -180 -400 0 1 {name=l16 lab=VDD}
-T {INP unit, 1600 um2 per side in weak inversion} -220 -355 0 0 0.2 0.2 {}
+C {lab_pin.sym} -180 -400 0 1 {name=l16 lab=TAIL}
+T {INP unit, 1600 um2 per side in weak inversion, body on TAIL} -220 -355 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 -400 0 0 {name=MB2 l=5u w=80u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 -370 0 1 {name=l17 lab=D2}
 C {lab_pin.sym} 580 -400 0 0 {name=l18 lab=INN}
 C {lab_pin.sym} 620 -430 0 1 {name=l19 lab=TAIL}
-C {lab_pin.sym} 620 -400 0 1 {name=l20 lab=VDD}
-T {INN unit, body at VDD lifts TAIL for low V_BE} 580 -355 0 0 0.2 0.2 {}
+C {lab_pin.sym} 620 -400 0 1 {name=l20 lab=TAIL}
+T {INN unit, body on TAIL so the well follows the inputs, not VDD} 580 -355 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -400 0 0 {name=MA3 l=5u w=80u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -370 0 1 {name=l21 lab=D1}
-C {lab_pin.sym} -20 -400 0 0 {name=l22 lab=INPR}
+C {lab_pin.sym} -20 -400 0 0 {name=l22 lab=INP}
 C {lab_pin.sym} 20 -430 0 1 {name=l23 lab=TAIL}
-C {lab_pin.sym} 20 -400 0 1 {name=l24 lab=VDD}
-T {INP unit, 1600 um2 per side in weak inversion} -20 -355 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 -400 0 1 {name=l24 lab=TAIL}
+T {INP unit, 1600 um2 per side in weak inversion, body on TAIL} -20 -355 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 800 -400 0 0 {name=MB3 l=5u w=80u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 -370 0 1 {name=l25 lab=D2}
 C {lab_pin.sym} 780 -400 0 0 {name=l26 lab=INN}
 C {lab_pin.sym} 820 -430 0 1 {name=l27 lab=TAIL}
-C {lab_pin.sym} 820 -400 0 1 {name=l28 lab=VDD}
-T {INN unit, body at VDD lifts TAIL for low V_BE} 780 -355 0 0 0.2 0.2 {}
+C {lab_pin.sym} 820 -400 0 1 {name=l28 lab=TAIL}
+T {INN unit, body on TAIL so the well follows the inputs, not VDD} 780 -355 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 200 -400 0 0 {name=MA4 l=5u w=80u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 -370 0 1 {name=l29 lab=D1}
-C {lab_pin.sym} 180 -400 0 0 {name=l30 lab=INPR}
+C {lab_pin.sym} 180 -400 0 0 {name=l30 lab=INP}
 C {lab_pin.sym} 220 -430 0 1 {name=l31 lab=TAIL}
-C {lab_pin.sym} 220 -400 0 1 {name=l32 lab=VDD}
-T {INP unit, 1600 um2 per side in weak inversion} 180 -355 0 0 0.2 0.2 {}
+C {lab_pin.sym} 220 -400 0 1 {name=l32 lab=TAIL}
+T {INP unit, 1600 um2 per side in weak inversion, body on TAIL} 180 -355 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1000 -400 0 0 {name=MB4 l=5u w=80u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 -370 0 1 {name=l33 lab=D2}
 C {lab_pin.sym} 980 -400 0 0 {name=l34 lab=INN}
 C {lab_pin.sym} 1020 -430 0 1 {name=l35 lab=TAIL}
-C {lab_pin.sym} 1020 -400 0 1 {name=l36 lab=VDD}
-T {INN unit, body at VDD lifts TAIL for low V_BE} 980 -355 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} -200 -100 0 0 {name=ML1 l=40u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 -400 0 1 {name=l36 lab=TAIL}
+T {INN unit, body on TAIL so the well follows the inputs, not VDD} 980 -355 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -200 -100 0 0 {name=ML1 l=40u w=32u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -180 -130 0 1 {name=l37 lab=D1}
 C {lab_pin.sym} -220 -100 0 0 {name=l38 lab=D2}
 C {lab_pin.sym} -180 -70 0 1 {name=l39 lab=VSS}
 C {lab_pin.sym} -180 -100 0 1 {name=l40 lab=VSS}
 T {mirror out, long L for low load mismatch} -220 -55 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 -100 0 0 {name=ML2 l=40u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 -100 0 0 {name=ML2 l=40u w=32u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 -130 0 1 {name=l41 lab=D2}
 C {lab_pin.sym} 180 -100 0 0 {name=l42 lab=D2}
 C {lab_pin.sym} 220 -70 0 1 {name=l43 lab=VSS}
 C {lab_pin.sym} 220 -100 0 1 {name=l44 lab=VSS}
 T {mirror diode} 180 -55 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 -100 0 0 {name=MS l=8u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 -100 0 0 {name=MS l=8u w=24u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 -130 0 1 {name=l45 lab=OUT}
 C {lab_pin.sym} 580 -100 0 0 {name=l46 lab=D1}
 C {lab_pin.sym} 620 -70 0 1 {name=l47 lab=VSS}
@@ -93,26 +93,11 @@ C {sg13g2_pr/rppd.sym} 1400 -100 0 0 {name=RZ w=1u l=150u model=rppd body=VSS sp
 C {lab_pin.sym} 1400 -130 0 0 {name=l53 lab=D1}
 C {lab_pin.sym} 1400 -70 0 0 {name=l54 lab=NZ}
 T {nulling, about 39k, zero left of p2} 1420 -110 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1700 -100 0 0 {name=CC model=cap_cmim w=36u l=36u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1700 -100 0 0 {name=CC1 model=cap_cmim w=30u l=21.6u m=1 spiceprefix=X}
 C {lab_pin.sym} 1700 -130 0 0 {name=l55 lab=NZ}
 C {lab_pin.sym} 1700 -70 0 0 {name=l56 lab=OUT}
-T {Miller, about 2 pF for 3 MHz GBW} 1720 -110 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2000 -100 0 0 {name=CW1 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 2000 -130 0 0 {name=l57 lab=TAIL}
-C {lab_pin.sym} 2000 -70 0 0 {name=l58 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2150 -100 0 0 {name=CW2 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 2150 -130 0 0 {name=l59 lab=D1}
-C {lab_pin.sym} 2150 -70 0 0 {name=l60 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2300 -100 0 0 {name=CW3 model=cparasitic C=4f spiceprefix=X}
-C {lab_pin.sym} 2300 -130 0 0 {name=l61 lab=D2}
-C {lab_pin.sym} 2300 -70 0 0 {name=l62 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2450 -100 0 0 {name=CW4 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 2450 -130 0 0 {name=l63 lab=NZ}
-C {lab_pin.sym} 2450 -70 0 0 {name=l64 lab=VSS}
-C {sg13g2_pr/rppd.sym} -800 -200 0 0 {name=RIN w=1u l=135.15u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} -800 -230 0 0 {name=l65 lab=INP}
-C {lab_pin.sym} -800 -170 0 0 {name=l66 lab=INPR}
-T {35k, matches the source impedance of INN at 1 kHz, so that VDD coupled through the gate-to-well capacitance of the pair arrives as common mode} -780 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2600 -100 0 0 {name=CW5 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 2600 -130 0 0 {name=l67 lab=INPR}
-C {lab_pin.sym} 2600 -70 0 0 {name=l68 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 1850 -100 0 0 {name=CC2 model=cap_cmim w=30u l=21.6u m=1 spiceprefix=X}
+C {lab_pin.sym} 1850 -130 0 0 {name=l57 lab=NZ}
+C {lab_pin.sym} 1850 -70 0 0 {name=l58 lab=OUT}
+T {Miller, about 2 pF for 3 MHz GBW, two halves of 30 x 21.6 um, the largest Magic draws} 1720 -160 0 0 0.2 0.2 {}
+T {Drawn in layout/error_amp.tcl, so its wiring comes from extraction, not a wire load.} 2000 -110 0 0 0.2 0.2 {}

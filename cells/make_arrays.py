@@ -51,8 +51,6 @@ LENGTH_MIN = 2.4e-6
 GRID = 5e-9
 
 # WIRE LOAD ESTIMATE
-NPN_PITCH_UM = 8.0     # kit npn13G2 cell is 6.7 x 7.1 um, plus a routing channel
-STUB_UM = 4.0          # collector-base strap to the row track, per device
 WIRE_FF_PER_UM = 0.1   # Metal2 at 0.3 um, between field (0.075) and over Metal1 (0.12)
 TAP_PITCH_UM = 6.0     # trim string segment pitch along the mux column
 MUX_NODE_FF = 1.0      # contacts and drain diffusion wiring of one node
@@ -84,15 +82,6 @@ def read_grid():
     return rows
 
 
-def route_length_um(rows, net):
-    places = [(r, c) for r, row in enumerate(rows) for c, place in enumerate(row) if place == net]
-    used = sorted({r for r, _ in places})
-    tracks = sum(max(c for r, c in places if r == row) - min(c for r, c in places if r == row)
-                 for row in used)
-    trunk = used[-1] - used[0]
-    return (tracks + trunk) * NPN_PITCH_UM + len(places) * STUB_UM
-
-
 def npn_array():
     rows = read_grid()
     sheet = Sheet("npn_array", __file__)
@@ -106,12 +95,7 @@ def npn_array():
     sheet.text(-400, -420, "Unit devices, one instance each: the kit draws the area factor "
                            "of every instance with a 10% sigma, so only separate instances average.")
     sheet.text(-400, -370, "Instance names give row and column in the grid of make_arrays.py.")
-
-    for y, net in enumerate(["A", "C", "Z"]):
-        length = route_length_um(rows, net)
-        sheet.wire_load(f"C_{net}", -300, 400 + 200 * y, net, math.ceil(length * WIRE_FF_PER_UM))
-        sheet.text(-240, 380 + 200 * y,
-                   f"{length:.0f} um of row tracks, trunk and straps at {WIRE_FF_PER_UM} fF/um")
+    sheet.text(-400, -320, "Drawn in layout/npn_array.tcl, so its wiring comes from extraction, not a wire load.")
     return sheet
 
 
@@ -140,14 +124,12 @@ def trim_string():
         sheet.resistor("rppd", f"R{k}", 0, -100 * k, top, f"T{k - 1}",
                        micron(width), micron(segment_length(ohms, width)), f"{ohms:g} ohm")
 
-    for k in range(32):
-        sheet.wire_load(f"C_T{k}", 300, -100 * k - 50, f"T{k}", 1)
-
     sheet.text(500, -3300, f"Segments {width * 1e6:g} um wide keep the two contact heads "
                            f"(35 ohm um each, -950 ppm/K) under {HEAD_SHARE_MAX:.0%} "
                            "of the smallest segment.")
     sheet.text(500, -3250, "Lengths are solved from the ohms beside each segment "
                            "and snapped to the 5 nm grid.")
+    sheet.text(500, -3200, "Drawn in layout/trim_string.tcl, so its wiring comes from extraction, not a wire load.")
     return sheet
 
 

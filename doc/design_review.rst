@@ -125,3 +125,88 @@ The revised plan for the bias and the start-up (a constant-gm cell for PBIAS, th
 
 The review did not simulate transients. The release against the operating point with I4 off at code 0, a relaxation between release and re-arm, and a VREF pulled down after power-up were left to the project's benches (``startup_code0``, ``startup``, ``restart``).
 
+
+Repairs of the first cut
+------------------------
+
+The review of the first cut named fourteen repairs. Each row gives the failing case that was seen, the fix and the run or row that would fail without it. Runs are ``signoff sim signoff/crivet.toml BENCH --corner CORNER`` on the commit named in ``doc/failures.md`` for that repair, unless a row says otherwise, on the schematic with the four drawn leaves extracted once they were drawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - The bias hung on the follower gate G: with G pulled low the replica starved the mirror, the amplifier lost its tail and the core rested at zero (``startup`` 1000 us at tt and ff_hot at -40 C).
+     - serious
+     - Constant-gm bias cell for the amplifier, the test follower and the start-up; a Brokaw start-up that steers D1 and acts again below its re-arm level (rows B1 to B6 above).
+     - ``startup`` and ``startup_code0`` at -40 and 125 C, ``startup_trap``, ``startup_with_offset``, ``restart`` and ``release`` at every corner.
+   * - R2
+     - VREF rose from 1.19978 V at 100 C to 1.20187 V at 125 C at tt and code 16, so the box TC was 10.6 ppm/C; Q2's collector leakage took 2.2% of leg B at 125 C.
+     - minor
+     - Both legs at twice the current with every core resistor halved and drawn twice as wide; Rtop, R1 and Rc re-tuned; trim string regraded.
+     - ``trim`` with the new row ``hot_rise`` (1.5 mV at most, 2.1 mV on the first cut): TC 4.4, 5.0 and 5.5 ppm/C.
+   * - R3
+     - The start-up detector's QA saw 2.06 V at ss_cold and 3.6 V, because its cascode gate was G.
+     - serious
+     - Cascodes on VREF plus a PMOS drop (row B4).
+     - ``stress`` (``npn_vce``) at -40, 27 and 125 C at every corner: 0.73 V at worst.
+   * - R4
+     - The TC sweep and the loop ran on ideal levels in place of the shifters (``core_static.inc``), so a shifter at the wrong state went unseen; at ff_hot the bit-4 latch settled wrong once the sweep ran on the chip.
+     - minor
+     - ``trim`` sweeps the whole chip with the code on the TRIM pins and checks every shifter at every point; latch nodesets; ``loop`` places the chip's own shifters; ``core_static.inc`` removed.
+     - ``trim`` and ``loop`` at every corner.
+   * - R5
+     - The phase margin was shown in normal mode only, and closing the VREF gate dumped the follower's input charge onto the node, dipping VREF to 0.843 V at ss_cold and re-arming the start-up.
+     - serious
+     - Always-on follower bias branch, input resting on node A, gate closed by READY 10 us after EN, gates 0.6/3 um.
+     - ``test_gates`` (rows ``test_gate_departure``, ``test_gate_recovery``, ``test_gate_rearm``) at codes 0 and 16 at every corner. The loop margin in test mode has no figure and stands in ``signoff/pending`` (``loop_test_mode``).
+   * - R6
+     - PSRR at 1 kHz was 43.6, 42.3 and 44.9 dB; VDD reached the inputs through the pair's wells.
+     - minor
+     - Pair bodies on TAIL with a wider load mirror and second stage.
+     - ``psrr`` and the new ``psrr_target`` (50 dB at least): 75.0, 73.3 and 76.9 dB.
+   * - R7
+     - ``power_sequence`` ran nine chips in one deck and ended at its time limit, so ``supply_sequence`` had no figure.
+     - minor
+     - One chip a deck, the latch preset swept by parameter; ``vddd_removed`` split off.
+     - ``power_sequence`` over presets 0 to 9 and ``vddd_removed`` at every corner.
+   * - R8
+     - ``rise_without_i4`` left 0.81 mV at ss_cold against an input offset sigma near 0.43 mV.
+     - minor
+     - A 60 nA sink from Z while I4 is held off.
+     - Rows ``rise_margin`` (2.5 mV at least) and ``rise_margin_mismatch`` (10 seeds at ss_cold); ``make startup-seeds`` in ``doc/startup_seeds.md``.
+   * - R9
+     - Generators typed cells that are not arrays, notes gave machine paths, and a pytest judged the logic bench's own figures.
+     - minor
+     - The test-path cells are edited sources, notes give commands from the project root, ``tests/test_logic.py`` removed.
+     - ``make check-schematics`` compares only the three arrays with ``cells/make_arrays.py``.
+   * - R10
+     - ``stress`` printed the same ``npn_vce`` to ten digits at -40, 27 and 125 C, because the deck's ``.temp`` card won.
+     - minor
+     - ``option temp`` without a reset before each run, and a check that V_BE spreads by more than 150 mV over the sweep.
+     - ``stress`` at every corner: V_BE spreads by 248 to 253 mV.
+   * - R11
+     - ``supply`` passed on a dead core (0.15 uA), ``loop`` analysed a dead point at ff_hot, ``stress`` had no state check.
+     - serious
+     - Every bench that makes a row checks the working state as ``startup`` does.
+     - Scratch runs with the core held dead print 1000 uA (``supply``), 0 deg (``loop``), 100 V (``stress``) and 1000 mV (``readout``), recorded in ``doc/failures.md``.
+   * - R12
+     - From a 10 us ramp the first cut stayed at zero at points inside the ranges (tt at -20 and 0 C, ff at -40 and 0 C, 3.6 V at 27 C).
+     - serious
+     - The revised bias and start-up (R1).
+     - ``make startup-grid``: 126 of 126 runs settle, at most 48.3 us (``doc/startup_grid.md``); row ``startup_inner`` at 0 and 27 C, 2.7 and 3.6 V.
+   * - R13
+     - A 0.6 V step of VDD in 1 us moved VREF by 47 to 99% and collapsed the core at ss_cold.
+     - serious
+     - The pair bodies on TAIL of R6.
+     - ``line_step``: 1.00 to 1.10% and 3.7 to 4.3 us of recovery; ``line_step_recovery`` (100 us) binding, the 1% aim printed as a stretch row.
+   * - R14
+     - The VDDD monitor released at 1.048 V at ss_cold, -40 C and 3.6 V, and held only below 0.654 V at ff_hot, 125 C and 2.7 V.
+     - serious
+     - A monitor whose load mirrors an rhigh-defined current, with the sensing NMOS in moderate inversion.
+     - ``vddd_monitor`` at VDD 2.7 and 3.6 V and -40 and 125 C at every corner, rows ``vddd_release`` (0.95 V at most) and ``vddd_hold``: release 0.784 to 0.903 V.

@@ -10,13 +10,15 @@ file mkdir $out
 # where there is one, puts the A gates on its far end.
 set sizes [dict create]
 set gates [dict create]
+set bodies [dict create]
 set resistors [dict create]
 set capacitors {}
 set handle [open build/cells/error_amp.spice]
 foreach line [split [read $handle] "\n"] {
-    if {[regexp {^X(M\w+)\s+\S+\s+(\S+)\s+\S+\s+\S+\s+(sg13_hv_\w+)\s+w=([0-9.]+)u\s+l=([0-9.]+)u\s+ng=(\d+)} $line -> name gate model w l ng]} {
+    if {[regexp {^X(M\w+)\s+\S+\s+(\S+)\s+\S+\s+(\S+)\s+(sg13_hv_\w+)\s+w=([0-9.]+)u\s+l=([0-9.]+)u\s+ng=(\d+)} $line -> name gate body model w l ng]} {
         dict set sizes $name [list $model $w $l $ng]
         dict set gates $name $gate
+        dict set bodies $name $body
     } elseif {[regexp {^X(R\w+)\s+(\S+)\s+(\S+)\s+VSS\s+rppd\s+w=([0-9.]+)u\s+l=([0-9.]+)u} $line -> name a b w l]} {
         dict set resistors $name [list $a $b $w $l]
     } elseif {[regexp {^XCC\w*\s+NZ\s+OUT\s+cap_cmim\s+w=([0-9.]+)u\s+l=([0-9.]+)u} $line -> w l]} {
@@ -30,6 +32,7 @@ foreach name {MT MA1 MA2 MA3 MA4 MB1 MB2 MB3 MB4 ML1 ML2 MS MP} {
 if {![dict exists $resistors RZ] || [llength $capacitors] == 0} { error "error_amp netlist has no RZ or no Miller capacitor" }
 set gate_a [dict get $gates MA1]
 set gate_b [dict get $gates MB1]
+set pair_body [dict get $bodies MA1]
 
 proc paint_box {layer x1 y1 x2 y2} {
     box ${x1}um ${y1}um ${x2}um ${y2}um
@@ -70,7 +73,7 @@ load error_amp
 snap user
 
 # INPUT PAIR
-# Two rows in common centroid, A B B A over B A A B, in one well at VDD. In every device the outer and centre
+# Two rows in common centroid, A B B A over B A A B, in one well on the pair's body net. In every device the outer and centre
 # strips are the source (TAIL) and the other two the drain, and the gate heads are strapped at both ends. Each
 # row carries five Metal3 lines: the gate of the A devices on their upper heads, the gate of the B devices on
 # their lower heads, and D1, TAIL and D2 across the strips.
@@ -213,7 +216,7 @@ set well_x2 [expr {$pair_right + 3.0}]
 set well_y1 [expr {$pair_bottom - 3.0}]
 set well_y2 [expr {$pair_top + 3.0}]
 paint_box nwell $well_x1 $well_y1 $well_x2 $well_y2
-tied_ring $well_x1 $well_y1 $well_x2 $well_y2 nsd nsc VDD
+tied_ring $well_x1 $well_y1 $well_x2 $well_y2 nsd nsc $pair_body
 
 # A tap strip between the rows keeps every part of the pair within 20 um of a tie along the well.
 set strip_y [expr {-$pair_pitch_y / 2.0}]
@@ -308,6 +311,11 @@ set sub_x2 [expr {$n_right + 3.0}]
 set sub_y1 [expr {$r_bottom - 6.0}]
 set sub_y2 [expr {$n_y + $n_half + 4.0}]
 tied_ring $sub_x1 $sub_y1 $sub_x2 $sub_y2 psd psc VSS
+
+# A tie strip under the NMOS row keeps every part of its diffusion within 20 um of a tie.
+set tie_y [expr {$n_y - $n_half - 3.0}]
+paint_box psd [expr {$sub_x1 + 0.5}] [expr {$tie_y - 0.75}] [expr {$sub_x2 - 0.5}] [expr {$tie_y + 0.75}]
+paint_box psc [expr {$sub_x1 + 0.8}] [expr {$tie_y - 0.45}] [expr {$sub_x2 - 0.8}] [expr {$tie_y + 0.45}]
 
 # MILLER CAPACITOR
 # Bottom plates (Metal5) run left to OUT, top plates rise through TopVia1 from a Metal5 pad on the NZ trunk.

@@ -64,7 +64,7 @@ The first graded string gave -3.96% and +3.96% at tt (`trim_span`). The grading 
 
 `loop_sweep` gave a least tap-minus-B of 0.81 mV at ss_cold (commit d4c7242), and 0.77 to 0.82 mV over 10 seeds (`--samples 10`), against an offset sigma of about 0.43 mV at the amplifier's inputs. The low end of the window, VREF near 0.6 V at -40 C, is where the core's diodes have only just turned on, so both legs are still close to plain dividers of X. In a normal start-up the steer acts there, and no start-up run failed, but a part with 0.8 mV of adverse offset would have had only the steer to carry it. A sink of about 60 nA from Z while I4 is held off (MZS, MZC in `bias_mirror`) pulls B down through Rc, which gave 9.93 mV at ss_cold and 9.31 to 10.64 mV over the same 10 seeds (commit 334f022). The sink stops as I4 enters. The rows `rise_margin` and `rise_margin_mismatch` hold the margin at 2.5 mV or more.
 
-## VREF departs on a 1 us supply step (open)
+## VREF departs on a 1 us supply step
 
 `line_step` settles the chip at 2.7 V, then steps VDD to 3.6 V and back in 1 us each. On commit 334f022 VREF departed by 47.5% (tt), 99.4% (ss_cold) and 49.9% (ff_hot) on the rising step and by 29.9 to 37.0% on the falling one, and was back within 0.1% after 7.5 us (tt), 50.7 us (ss_cold) and 5.8 us (ff_hot).
 
@@ -77,7 +77,7 @@ Four changes in the amplifier and the core were tried, the first three on copies
 3. The feed-forward capacitor across Rb raised from 2 to 8 pF: 25.0% (tt) and 24.9% (ss_cold), recovery about 20 us.
 4. Pair bodies on TAIL as in attempt 1, with the load mirror ML1 and ML2 widened from 8u/40u to 32u/40u and the second stage MS from 6u/8u to 24u/8u, so that D1 drops and V(D1) still equals V(D2). At ff_hot and 2.7 V this left TAIL at 0.92 V and D1 at 0.75 V. `line_step` gave 0.26%, 0.25% and 0.31% with 2.7, 2.9 and 2.7 us of recovery at tt, ss_cold and ff_hot. The same copy gave a loop phase margin of 75.1, 77.1 and 70.6 degrees, 40.9 dB of loop gain at 1 kHz at tt (41.0 dB before), and a PSRR at 1 kHz of 91.2, 86.8 and 80.1 dB (`signoff sim signoff/crivet.toml line_step psrr loop --corner CORNER`).
 
-On that copy the start-up rows held at every corner as well: `startup` 40.6 us, `startup_offset` 41.0 us, `startup_inner` 36.4 us, `startup_trap` 34.1 us and `restart` 17.3 us at worst, all at ss_cold. Attempt 4 meets the 1% aim at every corner, but the amplifier's offset, noise and trim rows were not rerun with it, and it must land with the amplifier. The row `line_step_departure` stands as a stretch row until then, and `line_step_recovery` (100 us) holds the recovery.
+On that copy the start-up rows held at every corner as well: `startup` 40.6 us, `startup_offset` 41.0 us, `startup_inner` 36.4 us, `startup_trap` 34.1 us and `restart` 17.3 us at worst, all at ss_cold. Attempt 4 is now in the amplifier, and the series input resistor of the next note was taken out with it. On the core with its legs at twice the current, `line_step` gives 1.06%, 1.10% and 1.00% with 4.0, 4.3 and 3.7 us of recovery at tt, ss_cold and ff_hot, and PSRR at 1 kHz is 75.0, 73.3 and 76.9 dB (`signoff sim signoff/crivet.toml line_step psrr --corner tt,ss_cold,ff_hot` on the merged amplifier, schematic). The departure is just over the 1% aim, so `line_step_departure` stays a stretch row. What moves VREF by the last 1% was not traced further.
 
 ## Rows that passed on a dead core
 
@@ -115,7 +115,7 @@ Halving the string with the legs gave -3.63% and +3.60% at tt (`trim_span`), and
 
 ## Supply reaching the amplifier input through the pair's wells
 
-PSRR at 1 kHz was 43.6, 42.3 and 44.9 dB at the three corners (run S2). Quieting one supply pin at a time in scratch copies of `psrr` showed the amplifier as the path (70 dB with its VDD quiet), and within it the n-wells of the input pair (86 dB with only the wells quiet). VDD couples into both inputs through the gate-to-well capacitance of the weak-inversion pair, and the unequal source impedances of node B and the tap turn that into an input-referred differential signal, which the loop cannot reduce. A 35 kOhm rppd in series with INP balances the impedances, and PSRR is now 66.6 to 69.9 dB (`doc/notes_error_amp.md`).
+PSRR at 1 kHz was 43.6, 42.3 and 44.9 dB at the three corners (run S2). Quieting one supply pin at a time in scratch copies of `psrr` showed the amplifier as the path (70 dB with its VDD quiet), and within it the n-wells of the input pair (86 dB with only the wells quiet). VDD couples into both inputs through the gate-to-well capacitance of the weak-inversion pair, and the unequal source impedances of node B and the tap turn that into an input-referred differential signal, which the loop cannot reduce. A 35 kOhm rppd in series with INP balanced the impedances and gave 66.6 to 69.9 dB. The pair's bodies were then moved to TAIL (attempt 4 of the supply-step note above), which keeps VDD off the wells altogether. With the bodies on TAIL the resistor added little (73.0 against 73.3 dB at ss_cold with and without it), and with it the loop bench found a crossing near 3.6 MHz that the amplifier without it does not have, so it was taken out. PSRR is now 73.3 to 76.9 dB.
 
 ## VDDD monitor outside its window at the crossings
 
@@ -124,3 +124,13 @@ The first monitor released at 1.048 V at ss_cold, -40 C and VDD 3.6 V, close to 
 ## Shifter latch at the wrong code in the whole-chip TC sweep
 
 The trim bench now sweeps temperature on the whole chip, with the chosen code on the TRIM pins through the level shifters, instead of the core with ideal select levels (`benches/parts/core_static.inc`, now removed). Each point checks that every trim shifter sits at its rail for the code. At ff_hot the operating point ahead of the sweep put the bit-4 latch at the wrong state (S4 at 0.025 V with code 17), and the bench stopped. The nodesets in `benches/parts/nodeset.inc` steered only the shifter outputs, not the two latch nodes, so the solver was free to settle the latch either way. The nodesets now set X and Y of every shifter from the code, the enable and the select, and an operating point at ff_hot and code 17 then gave every shifter at its rail.
+
+## Loop gain in test mode not measured
+
+The loop bench was meant to give the phase margin with each test gate closed as well as in normal mode. Once the core at twice the leg current, the new VDDD monitor and the I4-off sink were in, the operating point of the whole chip with a test gate closed no longer converged at any corner: gmin and source stepping fail, and ngspice's transient fallback starts the pins from their values at time zero, so it ends with every shifter at test off. Normal mode at codes 16 and 0 converges and is what `loop_stability` now judges. Swapping back either the earlier VDDD monitor or the earlier bias cell made the test-mode point converge at ss_cold, so the failure depends on the starting point rather than on one block. Three attempts did not restore it:
+
+1. Nodesets for both latch nodes of every shifter, from the code, the enable and the select, as the trim bench has them: no change.
+2. Nodesets for the VDDD monitor (PB, DET, H), the bias cell (SU, I4D, IREP), the amplifier (TAIL, D1, D2) and the test follower (DLY, ENB, READY, TAIL, NM), from a converged normal-mode point: no change.
+3. The pins as plain DC sources with `optran 0 0 0 50n 60u 10u`, so that the transient fallback ramps them with the supplies: the state checks then passed (node A selected at code 0, VREF 1.1657 V at ss_cold), but the AC analysis around that point gave -155 dB of loop gain at 10 Hz, which is no usable point.
+
+The test-mode margin therefore stands in `signoff/pending`. The `test_gates` bench still closes each gate in a transient at every corner and holds the departure, the recovery and the absence of a re-arm.

@@ -16,13 +16,12 @@ The error amplifier is a two-stage Miller amplifier on 12 uA. OUT rises when INP
 
 - The tail MT is one reference unit (8u/4u, 4 uA).
 - The input pair is eight separate sg13_hv PMOS instances, MA1 to MA4 on INP and MB1 to MB4 on INN, each w=80u l=5u in four fingers, for common-centroid placement. Each side has 1600 um2 of gate, which gives 0.16 mV of pair offset sigma at 4.5 mV um.
-- The pair bodies are tied to VDD. With the body on TAIL the weak-inversion pair left TAIL near 1.0 V at 125 C and a 0.40 V input, below the mirror's 0.97 V, so the pair dropped out of saturation. The body effect lifts TAIL by a few hundred millivolts at low input, and very little at 0.90 V input where the tail needs the room.
-- The load is a long NMOS mirror ML1/ML2 (8u/40u). The long channel keeps the load's share of the offset small, and the narrow width keeps its gate capacitance, and so the mirror pole, out of the loop's crossover region.
-- The second stage MS (6u/8u) is a common source with the PMOS source MP (16u/4u, 8 uA) from PBIAS. MS is short so the first-stage output carries little gate capacitance, and its width was set so that V(D1) equals V(D2) at typical, which leaves 5 uV of systematic offset.
-- Compensation is CC, a 36u x 36u cap_cmim (about 2 pF), with RZ, a 1u x 150u rppd (about 39 kOhm) in series. RZ is larger than 1/gm of MS, so the Miller zero sits in the left half plane.
-- RIN, a 1u x 135u rppd (35 kOhm), sits between INP and the gates of MA1 to MA4. It makes the source impedance of INP (the mux and the string tap) about equal to that of INN (node B, about 46 kOhm at 1 kHz), for the reason given under supply rejection.
+- The pair bodies are tied to TAIL, so the wells follow the inputs and not VDD (see supply rejection). Without the body effect TAIL sits lower, so the load mirror is wide enough to keep D1 and D2 low: at ff, 125 C and 2.7 V TAIL sits at 0.92 V and D1 at 0.75 V, and the pair stays in saturation.
+- The load is a long NMOS mirror ML1/ML2 (32u/40u). The long channel keeps the load's share of the offset small. The width was raised from 8u when the bodies moved to TAIL, to bring D1 and D2 down.
+- The second stage MS (24u/8u) is a common source with the PMOS source MP (16u/4u, 8 uA) from PBIAS. It grew with the mirror so that V(D1) still equals V(D2).
+- Compensation is CC, two cap_cmim of 30u x 21.6u in parallel (about 2 pF, the largest that Magic draws is 30 um a side), with RZ, a 1u x 150u rppd (about 39 kOhm) in series. RZ is larger than 1/gm of MS, so the Miller zero sits in the left half plane.
 
-Each inner net (TAIL, D1, D2, NZ) carries a cparasitic estimate of 2 to 5 fF.
+The amplifier is drawn (`layout/error_amp.tcl`, `doc/notes_layout.md`), so its wiring comes from extraction and the schematic carries no wire loads.
 
 The Miller capacitor is about 2 pF rather than 4 pF. The pair gives gm1 = 44 uS at 2 uA per side, which is close to the weak-inversion limit of I/(n V_T) (about 57 uS), so the 75 uS assumed in the architecture's loop section cannot be reached at this tail current. With 4 pF the gain-bandwidth would be about 1.75 MHz, and the loop gain at 1 kHz would drop by about 6 dB, to near 40 dB. We sized CC for a gain-bandwidth of about 3.5 MHz instead.
 
@@ -30,19 +29,17 @@ The input pair is 320u/5u per side rather than the 80u/20u of the architecture, 
 
 ## Supply rejection
 
-The pair's n-wells are on VDD, and in weak inversion much of each gate's capacitance goes to the well. VDD therefore drives a small current into both inputs through the gate-to-well capacitance. The two inputs saw very different source impedances, node B about 46 kOhm (Rb beside R1 and Q2) and the tap about 10 kOhm (the mux on-resistance and Q1), so the same current gave a differential signal at the input. That signal is input-referred, so the loop gain does not reduce it, and it rises with frequency. It set the chip's PSRR at 1 kHz near 50 dB at tt. With the wells of the pair on a quiet supply, in a scratch copy of the chip's `psrr` deck, the figure was 86 dB, while a quiet tail source or a quiet follower drain changed it by less than 1 dB.
+In weak inversion much of each input device's gate capacitance goes to its well. With the wells on VDD, VDD drove a small current into both inputs, and the two inputs see very different source impedances, node B about 46 kOhm (Rb beside R1 and Q2) and the tap about 10 kOhm (the mux on-resistance and Q1). The same current then gave a differential, input-referred signal that the loop gain does not reduce. It set the chip's PSRR at 1 kHz near 50 dB and moved VREF by 47 to 99% on a 1 us supply step (`doc/failures.md`). With the pair's wells in a scratch copy on a quiet supply, PSRR was 86 dB, while a quiet tail source or a quiet follower drain changed it by less than 1 dB.
 
-RIN balances the two impedances, so the coupled currents arrive as common mode. A sweep of RIN in scratch copies at tt gave 58.7 dB at 20 kOhm, 69.9 dB at 35 kOhm and 54.9 dB at 50 kOhm. The rppd corners move RIN with Rb and R1, and the mux on-resistance (6.6 to 19 kOhm over the corners) is the part that does not track. The wells stay on VDD, because with the bodies on TAIL the pair left saturation at 125 C and a 0.40 V input.
+Two mends were tried. A 35 kOhm rppd in series with INP balanced the impedances and gave 66.6 to 69.9 dB. The bodies on TAIL, with the wider mirror and second stage above, take VDD off the wells altogether and also hold VREF through a supply step. The series resistor added nothing once the bodies were on TAIL (73.0 against 73.3 dB at ss_cold) and was taken out.
 
-RIN and the pair's gate capacitance (about 1.8 pF) make a pole near 2.5 MHz, well above the loop's crossover. The stand-in loops of `benches/error_amp_ac.sp`, rerun with RIN by the command of the testbench section, gave 61.2 deg (feedback 0.15) and 73.1 deg (feedback 0.07), against 63.9 and 74.6 deg without it, and a loaded 0 dB crossing of 1.73 MHz. The gain at 1 kHz and the stand-in loop gain did not move. RIN adds about 24 nV/rtHz of thermal noise at the input, comparable with the pair's own.
-
-| Corner | PSRR at 1 kHz, without RIN | with RIN | Loop phase margin with RIN |
+| Corner | PSRR at 1 kHz | Loop phase margin, normal mode | VREF departure on a 1 us, 0.9 V supply step |
 |---|---|---|---|
-| tt | 50.1 dB | 69.9 dB | 77.6 deg |
-| ss_cold | 48.8 dB | 68.4 dB | 81.1 deg |
-| ff_hot | 51.7 dB | 66.6 dB | 71.6 deg |
+| tt | 75.0 dB | 75.6 deg | 1.06% |
+| ss_cold | 73.3 dB | 78.4 deg | 1.10% |
+| ff_hot | 76.9 dB | 70.8 deg | 1.00% |
 
-The figures are from `signoff sim signoff/crivet.toml psrr --corner CORNER` and `loop` at each corner on commit 89e4c7e. The column without RIN is the same chip with RIN removed from a scratch copy of the netlist.
+The figures are from `signoff sim signoff/crivet.toml psrr line_step loop --corner tt,ss_cold,ff_hot` on the merged amplifier with the bodies on TAIL, with the four drawn leaves extracted.
 
 ## Offset
 
