@@ -4,7 +4,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/cells/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlist schematics check-schematics layout rules sim test check clean startup-grid startup-seeds crossings population
+.PHONY: all netlist schematics check-schematics layout rules layout-png sim test check clean startup-grid startup-seeds crossings population
 
 all: netlist
 
@@ -91,3 +91,8 @@ crossings: netlist
 population: netlist
 	signoff sim signoff/crivet.toml trim --corner tt --samples 50 -j 6 --out build/population > build/population.log 2>&1 || true
 	$(PYTHON) benches/population.py build/population | tee build/population.md
+
+# PICTURE OF THE DRAWN LEAVES
+# doc/layout.png is committed; this remakes it from the layouts.
+layout-png: layout
+	$(PYTHON) layout/plot.py doc/layout.png $(LAYOUTS)

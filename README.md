@@ -59,12 +59,15 @@ The project needs `signoff`, the sign-off command installed on the project's mac
 
 ## Set-up and commands
 
-The machine image provides ngspice, xschem, Icarus Verilog, the IHP SG13G2 kit under `$PDK_ROOT` and `signoff`. `.ci/run` installs the rest (make, pytest, numpy, scipy) and runs the test command.
+The machine image provides ngspice, xschem, Magic, Icarus Verilog, the IHP SG13G2 kit under `$PDK_ROOT` and `signoff`. `.ci/run` installs the rest (make, pytest, numpy, scipy and the klayout Python package) and runs the test command.
 
 | Command | What it does |
 |---|---|
 | `make sim` | netlists the schematics and runs the whole circuit with its logic at tt, printing its figures |
-| `make check` | runs the project's tests, then `signoff run` whole on every configuration in `signoff/`, after printing `signoff/pending` |
+| `make check` | runs the project's tests, draws the four core leaves in Magic and runs our own LU.b and wide-metal checks on them, then `signoff run` whole on every configuration in `signoff/`, after printing `signoff/pending` |
+| `make layout`, `make rules` | the drawn leaves alone (`build/layout/*.gds`), and the own rule checks on them |
+| `make startup-grid`, `make startup-seeds` | start-up over 7 temperatures and 3 supplies at every corner, and over 10 mismatch seeds at ss_cold and -40 C, outside CI (`doc/startup_grid.md`, `doc/startup_seeds.md`) |
+| `make crossings`, `make population` | the shortest bench of each block at the crossings of the ranges, and the 50-seed trimmed population, outside CI |
 
 A whole `.ci/run` on a clean clone of commit 0fe8caa (packages, netlists, tests and sign-off) took 16 min 22 s of wall time on 8 cores, with HOME empty, and ended in `SIGNOFF OPEN` because of the rows in `signoff/pending`.
 
@@ -74,11 +77,12 @@ A whole `.ci/run` on a clean clone of commit 0fe8caa (packages, netlists, tests 
 |---|---|
 | `cells/` | xschem leaf schematics; the three arrays (`npn_array`, `trim_string`, `trim_mux`) are typed by `make_arrays.py` beside them (`make schematics`), the rest are edited directly |
 | `netlist/` | hand-written SPICE above the cells: `crivet_core`, `test_path` and the top `crivet` |
+| `layout/` | one Magic Tcl script per drawn leaf (`npn_array`, `trim_string`, `core_res`, `error_amp`), the EXTBlock step for Magic's rppd, our own LU.b and wide-metal check, and the picture script |
 | `rtl/` | the test logic `crivet_test_ctrl` and its d_cosim wrapper |
 | `benches/` | ngspice decks and command benches, one per figure group, with shared parts in `benches/parts/` |
 | `model/` | the tester procedure (the Python model of the core comes later) |
-| `signoff/` | the configuration, the locked limits' copy and `pending` |
-| `tests/` | pytest for the logic bench and the tester procedure, with `cases/` |
+| `signoff/` | the configurations (`crivet.toml` for the chip, `crivet_core.toml` for the drawn core), the locked limits' copies and `pending` |
+| `tests/` | pytest for the tester procedure, the start-up sweep, the population summary and the rule checks, with `cases/` (the rule checks' GDS cases are written by `tests/cases/make_rule_cases.py` at test time) and `faults/` (planted faults) |
 | `doc/` | design review table, failure notes, block notes and the datasheet |
 
 Build output goes to `build/` and is never committed.

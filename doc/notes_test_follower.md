@@ -97,9 +97,9 @@ The offset moves by 12 uV from 0.35 V to 1.30 V at typical and at ss, -40 C, and
 
 ## Reference loop in test mode
 
-In test mode the selected gate puts the follower's input on node A, B (the amplifier input), C or VREF, so the reference loop is judged in every select. `benches/loop.sp` places the chip's leaves with the loop opened at the output follower and the pins at the VDDD level (`doc/simulation.md`), and prints the margin of each case and their minimum as `phase_margin_deg` for the row `loop_stability`.
+In test mode the selected gate puts the follower's input on node A, B (the amplifier input), C or VREF. `benches/loop.sp` places the chip's leaves with the loop opened at the output follower and the pins at the VDDD level (`doc/simulation.md`). On commit 90c5e0f, before the core, the VDDD monitor and the bias cell changed, it ran every select and gave the margins below. Since those changes the whole chip's operating point with a gate closed no longer converges, so the bench now runs normal mode only and the test-mode margin stands in `signoff/pending` (`doc/failures.md`). The table is kept as the last test-mode figures, not as figures of the present design.
 
-Figures from `signoff sim signoff/crivet.toml loop --corner CORNER` on the test path of commit 90c5e0f with the case list of this commit (phase margin in deg):
+Figures from `signoff sim signoff/crivet.toml loop --corner CORNER` on commit 90c5e0f (phase margin in deg):
 
 | Case | tt | ss_cold | ff_hot |
 |---|---|---|---|

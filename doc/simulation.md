@@ -20,7 +20,7 @@ The benches run under `signoff`, which supplies the kit's models for each corner
 
 Operating points of the whole chip can rest at zero, so `benches/parts/nodeset.inc` steers the loop, the start-up's bias chain, the I4 gate and the shifters. A core at rest in a false state still gives figures that look good (no current, no noise, perfect supply rejection, matching reads), so every bench that makes a row checks the working state before it prints its figure: the output within 5% of the value its code should give, A - C above 50 mV, and the start-up released (RUN high) with I4 on (its gate low). A bench that finds a wrong state prints a figure far past its limit (1000 us, 1000 uA, 100 V, 1e6 uVrms, 0 deg). The operating-point benches (noise, loop) apply the check to their operating point, the transient benches to the last 10 us of every run. The test follower's own bench checks that the cell and each probed copy follow the input within 5 mV on their own supply current.
 
-The loop bench places the leaves of the chip itself (shifters, VDDD monitor, core and test path) so that the loop can be opened at the output follower, and drives the trim, TEST_EN and select pins at the VDDD level through 1 kOhm. It runs an operating point for each case (normal mode at codes 16 and 0, nodes A, B and C selected at code 0, VREF selected at code 16) and checks the shifter outputs and the gate that conducts as well as the core. With VREF selected at code 0 the operating point at ss_cold does not converge (ngspice reports singular matrices at dummy npn13G2 devices at -40 C and falls back to a transient operating point at zero), so that select is run at code 16. The trim bench sweeps temperature on the core and test path alone at the chosen code (`benches/parts/core_static.inc`), because an operating point of the whole chip away from 27 C often lands at zero.
+The loop bench places the leaves of the chip itself (shifters, VDDD monitor, core and test path) so that the loop can be opened at the output follower, and drives the trim, TEST_EN and select pins at the VDDD level through 1 kOhm. It runs an operating point for normal mode at codes 16 and 0 and checks the shifter outputs and the gates as well as the core. The cases with a test gate closed are not run, because the whole chip's operating point with a gate closed does not converge (`doc/failures.md`). The trim bench sweeps temperature on the whole chip with the code on the TRIM pins, and checks every trim shifter at every point.
 
 ## Temperature inside a bench
 

@@ -8,6 +8,8 @@ The command was `make startup-grid` on commit 334f022, two runs at a time, which
 
 The project row `startup_inner` holds the inner points 0 and 27 C at 2.7 and 3.6 V in CI at every corner.
 
+After this run the core legs doubled their current, the amplifier's pair moved its bodies to TAIL and the VDDD monitor was redesigned. The run has not been repeated on that design; CI's `startup`, `startup_code0`, `startup_inner` and `rise_margin_mismatch` rows run on it.
+
 ## Results
 
 ### tt

@@ -6,6 +6,8 @@ Ten seeds would catch a failure rate of 3% only about one time in four, so this 
 
 The command was `make startup-seeds` on commit 334f022, which calls `signoff sim signoff/crivet.toml startup --corner ss_cold -j 2 --at temp=-40 --samples 10` and tabulates the runs with `benches/startup_sweep.py`. It took about 5 minutes of wall time.
 
+After this run the core legs doubled their current, the amplifier's pair moved its bodies to TAIL and the VDDD monitor was redesigned. The run has not been repeated on that design; CI's `startup`, `startup_code0`, `startup_inner` and `rise_margin_mismatch` rows run on it.
+
 ## Results
 
 | Run | Settle (us) | VREF (V) | Delta-V_BE (mV) | Released | Result |
