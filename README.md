@@ -18,40 +18,47 @@ CRIVET is a curvature-corrected 1.200 V bandgap reference on IHP SG13G2 for the 
 
 ## Results
 
-All figures below are from the schematic with estimated wire loads (no block is drawn yet), from run S2, `signoff run signoff/crivet.toml` on commit f7df454 (17 min 8 s of wall time on 8 cores). Where a row runs at two temperatures, both are given as -40 / 125 C. A row that does not hold is listed in `signoff/pending` with its reason.
+Figures of the chip are from run S3, `signoff run signoff/crivet.toml -j 8` on commit 18b2ce9 (23 min 11 s of wall time on 8 cores). In that configuration the benches that place the whole chip simulate the schematics of every block, the four drawn leaves included (now without wire loads), because the levels above them are listed and hide their layouts; `loop` and `loop_sweep` place the leaves themselves and simulate the drawn ones extracted. The drawn core is judged extracted by `signoff run signoff/crivet_core.toml` on the same tree (run C1): DRC and LVS clean on all four leaves, and `core_function` 0.0048% at tt. Where a row runs at two temperatures both are given as -40 / 125 C. A row that does not hold is listed in `signoff/pending` with its reason.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Output at code 16 after the test sequence, whole chip with logic (function_typ) | 1% max | 0.056% | | |
-| Largest ATEST read error over the sequence (function_corners) | 1 mV max | 0.059 mV | 0.040 mV | 0.119 mV |
-| Output after the tester procedure's code, 27 C (trim_accuracy) | 0.25% max | 0.056% (code 16) | 0.055% (code 14) | 0.008% (code 17) |
-| Box-method TC, -40 to 125 C, after that trim (trim_tc) | 30 ppm/C max | 10.6 ppm/C | 12.1 ppm/C | 8.8 ppm/C |
-| Output sigma before trim, 50 seeds (untrimmed_sigma) | 8 mV max | 4.10 mV | | |
-| PSRR at 1 kHz, loaded output (psrr) | 40 dB min | 43.6 dB | 42.3 dB | 44.9 dB |
-| Supply current at 3.3 V, 27 C (supply_current) | 60 uA max | 34.7 uA | | |
-| Start-up from a 10 us ramp, code 16 (startup) | 100 us max | 42.2 / 28.5 us | 49.6 / 30.4 us | 35.6 / 24.8 us |
-| Start-up from a 10 us ramp, code 0 (startup_code0) | 100 us max | 42.0 / 28.4 us | 49.4 / 30.3 us | 35.5 / 24.7 us |
-| Start-up from the trapped state (startup_from_trap) | 100 us max | 34.0 us | 46.5 us | 8.9 us |
-| Start-up with 2 mV of either sign at the amplifier input, worst (startup_with_offset) | 100 us max | 44.9 us | 52.5 us | 37.9 us |
-| Recovery after VREF is pulled to VSS for 10 us (restart) | 100 us max | 17.4 / 6.3 us | 24.3 / 8.5 us | 11.4 / 4.6 us |
+| Output at code 16 after the test sequence, whole chip with logic (function_typ) | 1% max | 0.0003% | | |
+| Largest ATEST read error over the sequence (function_corners) | 1 mV max | 0.064 mV | 0.041 mV | 0.113 mV |
+| Output after the tester procedure's code, 27 C (trim_accuracy) | 0.25% max | 0.0003% (code 16) | 0.006% (code 14) | 0.046% (code 17) |
+| Box-method TC, -40 to 125 C, after that trim (trim_tc) | 30 ppm/C max | 4.8 ppm/C | 5.2 ppm/C | 5.2 ppm/C |
+| VREF at 125 C less VREF at 100 C after trim (hot_rise) | 1.5 mV max | 0.91 mV | 1.01 mV | 0.81 mV |
+| Output sigma before trim, 50 seeds (untrimmed_sigma) | 8 mV max | 4.15 mV | | |
+| PSRR at 1 kHz, loaded output (psrr, psrr_target) | 40 dB min, 50 dB aim | 75.0 dB | 73.3 dB | 76.9 dB |
+| Supply current at 3.3 V, 27 C (supply_current) | 60 uA max | 42.4 uA | | |
+| Start-up from a 10 us ramp, code 16 (startup) | 100 us max | 30.9 / 15.4 us | 39.1 / 19.9 us | 23.3 / 11.1 us |
+| Start-up from a 10 us ramp, code 0 (startup_code0) | 100 us max | 31.2 / 15.5 us | 39.6 / 19.8 us | 23.5 / 11.1 us |
+| Start-up at 0 and 27 C, 2.7 and 3.6 V, worst (startup_inner) | 100 us max | 28.1 us | 34.8 us | 22.2 us |
+| Start-up from the trapped state (startup_from_trap) | 100 us max | 20.1 us | 32.3 us | 8.5 us |
+| Start-up with 2 mV of either sign at the amplifier input, worst (startup_with_offset) | 100 us max | 32.2 us | 40.4 us | 24.8 us |
+| Recovery after VREF is pulled to VSS for 10 us (restart) | 100 us max | 12.5 / 6.8 us | 17.7 / 9.1 us | 8.9 / 5.0 us |
 | Start-up release level (start_release) | 0.9 to 1.1 V | 1.009 V | 1.042 V | 0.969 V |
 | Start-up re-arm level (start_rearm) | 0.85 V min | 0.892 V | 0.913 V | 0.870 V |
 | Start-up current after release (start_idle) | 0.5 uA max | 0.20 uA | 0.14 uA | 0.36 uA |
-| Delta-V_BE from two ATEST reads (dvbe_readout) | 0.05 mV max | 0.0018 mV | 0.0003 mV | 0.0047 mV |
-| Largest npn collector-emitter voltage at 3.6 V (npn_vce) | 1.5 V max | 0.63 V | 0.73 V | 0.49 V |
-| Trim span, code 0 and code 31 against codes 15/16 (trim_span) | -4% / +4% | -4.02% / +4.02% | -4.00% / +4.01% | -4.03% / +4.05% |
-| Largest step error (trim_steps) | 0.5 LSB max | 0.003 LSB | 0.001 LSB | 0.004 LSB |
-| Reference loop phase margin (loop_stability) | 50 deg min | 72.2 deg | 75.0 deg | 66.3 deg |
-| Test follower phase margin into 10 MOhm and 100 pF (follower_stability) | 50 deg min | 73.3 deg | 79.8 deg | 65.7 deg |
-| Failed checks after a VDD ramp with VDDD at 0, each latch preset wrong, all or none (supply_sequence) | 0 max | 0 | 0 | 0 |
-| VREF after that ramp against the chip's own code-16 output (supply_sequence_vref) | 1% max | 1.8e-7 % | 1.3e-5 % | 1.6e-7 % |
+| Rise margin with I4 off, loop open (rise_margin; 10 seeds at ss_cold) | 2.5 mV min | 17.8 mV | 5.02 mV (4.78 mV) | 18.8 mV |
+| Delta-V_BE from two ATEST reads (dvbe_readout) | 0.05 mV max | 0.0015 mV | 0.0010 mV | 0.0044 mV |
+| Largest npn collector-emitter voltage at 3.6 V, -40 to 125 C (npn_vce) | 1.5 V max | 0.73 V | 0.73 V | 0.73 V |
+| Trim span, code 0 and code 31 against codes 15/16 (trim_span) | -4% / +4% | -4.04% / +4.08% | -4.03% / +4.06% | -4.06% / +4.10% |
+| Largest step error (trim_steps) | 0.5 LSB max | 0.009 LSB | 0.008 LSB | 0.011 LSB |
+| Reference loop phase margin, normal mode, drawn leaves extracted (loop_stability) | 50 deg min | 73.2 deg | 76.1 deg | 68.4 deg |
+| Test follower phase margin into 10 MOhm and 100 pF (follower_stability) | 50 deg min | 73.3 deg | 80.3 deg | 65.2 deg |
+| VREF departure while each test gate closes, worst code (test_gate_departure) | 40 mV max | 16.1 mV | 11.9 mV | 19.5 mV |
+| Recovery to 1 mV after a gate closes (test_gate_recovery) | 15 us max | 8.5 us | 2.1 us | 7.4 us |
+| Recovery to 0.1% after a 1 us VDD step of 0.9 V, either way (line_step_recovery) | 100 us max | 4.0 us | 4.3 us | 3.7 us |
+| VDDD monitor release, over 2.7/3.6 V and -40/125 C (vddd_release) | 0.95 V max | 0.88 V | 0.90 V | 0.86 V |
+| VDDD monitor hold, over the same (vddd_hold) | 0.7 V min | 0.76 V | 0.77 V | 0.76 V |
+| Failed checks after a VDD ramp with VDDD at 0, each latch preset wrong (supply_sequence) | 0 max | 0 | 0 | 0 |
 | Failed checks with VDDD removed while test mode reads VREF (vddd_removed) | 0 max | 0 | 0 | 0 |
-| VREF after the removal against the chip's own code-16 output (vddd_removed_vref) | 1% max | 1.1e-7 % | 3.4e-4 % | 4.6e-8 % |
 | Logic bench failures and unknown outputs after reset | 0 | 0 / 0 | | |
-| Output noise 10 Hz to 100 kHz (stretch) | 50 uVrms | 126 uVrms | | |
-| TC after trim (stretch) | 12 ppm/C | 10.6 ppm/C | | |
+| VREF departure on that supply step (stretch, aim) | 1% | 1.06% | 1.10% | 1.00% |
+| Output noise 10 Hz to 100 kHz (stretch) | 50 uVrms | 118 uVrms | | |
+| TC after trim (stretch) | 12 ppm/C | 4.8 ppm/C | | |
 
-The model agreement row and the logic's flow rows have no bench yet and stand in `signoff/pending`, with the parts of the specification not built yet. The design failures met on the way are in `doc/failures.md`, and the review of the plan and of the revised bias and start-up in `doc/design_review.rst`.
+The loop margin in test mode, the trim rows on the extracted core, the model agreement row and the logic's flow rows stand in `signoff/pending`, with the parts of the specification not built yet. The design failures met on the way are in `doc/failures.md`, the review of the plan, of the revised bias and start-up and of the fourteen repairs of the first cut in `doc/design_review.rst`, and the layout in `doc/notes_layout.md`.
 
 ## Sign-off
 

@@ -39,7 +39,7 @@ Two mends were tried. A 35 kOhm rppd in series with INP balanced the impedances 
 | ss_cold | 73.3 dB | 78.4 deg | 1.10% |
 | ff_hot | 76.9 dB | 70.8 deg | 1.00% |
 
-The figures are from `signoff sim signoff/crivet.toml psrr line_step loop --corner tt,ss_cold,ff_hot` on the merged amplifier with the bodies on TAIL, with the four drawn leaves extracted.
+The figures are from `signoff sim signoff/crivet.toml psrr line_step loop --corner tt,ss_cold,ff_hot` on the merged amplifier with the bodies on TAIL. `psrr` and `line_step` place the whole chip and so simulate the schematics; `loop` places the leaves itself and simulates the four drawn leaves extracted.
 
 ## Offset
 
