@@ -129,7 +129,7 @@ The review did not simulate transients. The release against the operating point 
 Repairs of the first cut
 ------------------------
 
-The review of the first cut named fourteen repairs. Each row gives the failing case that was seen, the fix and the run or row that would fail without it. Runs are ``signoff sim signoff/crivet.toml BENCH --corner CORNER`` on the commit named in ``doc/failures.md`` for that repair, unless a row says otherwise, on the schematic with the four drawn leaves extracted once they were drawn.
+The review of the first cut named fourteen repairs. Each row gives the failing case that was seen, the fix and the run or row that would fail without it. Figures are from run S3 of the README (``signoff run signoff/crivet.toml`` on commit 18b2ce9) unless a row names another run; the failing cases are from the runs named in ``doc/failures.md``.
 
 .. list-table::
    :header-rows: 1
@@ -149,7 +149,7 @@ The review of the first cut named fourteen repairs. Each row gives the failing c
      - VREF rose from 1.19978 V at 100 C to 1.20187 V at 125 C at tt and code 16, so the box TC was 10.6 ppm/C; Q2's collector leakage took 2.2% of leg B at 125 C.
      - minor
      - Both legs at twice the current with every core resistor halved and drawn twice as wide; Rtop, R1 and Rc re-tuned; trim string regraded.
-     - ``trim`` with the new row ``hot_rise`` (1.5 mV at most, 2.1 mV on the first cut): TC 4.4, 5.0 and 5.5 ppm/C.
+     - ``trim`` with the new row ``hot_rise`` (1.5 mV at most, 2.1 mV on the first cut): TC 4.8, 5.2 and 5.2 ppm/C and a rise of 0.81 to 1.01 mV in run S3 of the README.
    * - R3
      - The start-up detector's QA saw 2.06 V at ss_cold and 3.6 V, because its cascode gate was G.
      - serious
@@ -189,7 +189,7 @@ The review of the first cut named fourteen repairs. Each row gives the failing c
      - ``stress`` printed the same ``npn_vce`` to ten digits at -40, 27 and 125 C, because the deck's ``.temp`` card won.
      - minor
      - ``option temp`` without a reset before each run, and a check that V_BE spreads by more than 150 mV over the sweep.
-     - ``stress`` at every corner: V_BE spreads by 248 to 253 mV.
+     - ``stress`` at every corner: V_BE spreads by 239 to 244 mV over -40 to 125 C in run S3.
    * - R11
      - ``supply`` passed on a dead core (0.15 uA), ``loop`` analysed a dead point at ff_hot, ``stress`` had no state check.
      - serious
@@ -199,7 +199,7 @@ The review of the first cut named fourteen repairs. Each row gives the failing c
      - From a 10 us ramp the first cut stayed at zero at points inside the ranges (tt at -20 and 0 C, ff at -40 and 0 C, 3.6 V at 27 C).
      - serious
      - The revised bias and start-up (R1).
-     - ``make startup-grid``: 126 of 126 runs settle, at most 48.3 us (``doc/startup_grid.md``); row ``startup_inner`` at 0 and 27 C, 2.7 and 3.6 V.
+     - ``make startup-grid`` on commit 334f022: 126 of 126 runs settle, at most 48.3 us (``doc/startup_grid.md``, not rerun on the final core); row ``startup_inner`` at 0 and 27 C, 2.7 and 3.6 V: 34.8 us at worst in run S3.
    * - R13
      - A 0.6 V step of VDD in 1 us moved VREF by 47 to 99% and collapsed the core at ss_cold.
      - serious
