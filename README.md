@@ -76,7 +76,7 @@ The machine image provides ngspice, xschem, Magic, Icarus Verilog, the IHP SG13G
 | `make startup-grid`, `make startup-seeds` | start-up over 7 temperatures and 3 supplies at every corner, and over 10 mismatch seeds at ss_cold and -40 C, outside CI (`doc/startup_grid.md`, `doc/startup_seeds.md`) |
 | `make crossings`, `make population` | the shortest bench of each block at the crossings of the ranges, and the 50-seed trimmed population, outside CI |
 
-A whole `.ci/run` on a clean clone of commit 0fe8caa (packages, netlists, tests and sign-off) took 16 min 22 s of wall time on 8 cores, with HOME empty, and ended in `SIGNOFF OPEN` because of the rows in `signoff/pending`.
+A whole `.ci/run` on a clean clone of commit c8d97c7 (packages, netlists, tests, layout, own rule checks and sign-off) took 24 min 14 s of wall time on 8 cores, with HOME empty. It ended in `SIGNOFF OPEN` for `signoff/crivet.toml`, because of the rows in `signoff/pending`, and in `SIGNOFF PASS` for `signoff/crivet_core.toml`.
 
 ## Layout of the repository
 
