@@ -37,7 +37,6 @@ tran 0.1u 350u
 let t_up = 150u
 let t_down = 250u
 let t_stop = 350u
-let supply_high = 3.6
 meas tran v_low1 avg v(vref) from=140u to=150u
 meas tran v_high avg v(vref) from=240u to=250u
 meas tran v_low2 avg v(vref) from=340u to=350u

@@ -82,7 +82,6 @@ print state_error_pct dvbe_mv released
 * The departure is the largest distance of VREF from its level just before TEST_EN rises, over the 30 us
 * read and the 10 us after it falls. The recovery is the time from VREF first leaving 1 mV of that level
 * until it stays within 1 mV, while the gate is closed.
-let names = 0
 let worst_departure = 0
 let worst_recovery = 0
 let gate = 0
