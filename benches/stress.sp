@@ -59,7 +59,7 @@ foreach celsius -40 27 125
 end
 
 * TEMPERATURE REALLY CHANGED
-* V_BE of Q1 falls by about 2 mV/K, so the three runs must spread by well over 100 mV.
+* V_BE of Q1 falls by about 1.5 mV/K, so over 165 K the three runs must spread by more than 150 mV.
 let vbe_spread_mv = (vbe_runs[0] - vbe_runs[2])*1000
 print vbe_spread_mv
 if vbe_spread_mv < 150

@@ -70,13 +70,13 @@ C {lab_pin.sym} -180 -130 0 1 {name=l37 lab=D1}
 C {lab_pin.sym} -220 -100 0 0 {name=l38 lab=D2}
 C {lab_pin.sym} -180 -70 0 1 {name=l39 lab=VSS}
 C {lab_pin.sym} -180 -100 0 1 {name=l40 lab=VSS}
-T {mirror out, long L for low load mismatch} -220 -55 0 0 0.2 0.2 {}
+T {mirror out, long L for low load mismatch, wide so D1 sits low enough for the pair with its body on TAIL} -220 -55 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 200 -100 0 0 {name=ML2 l=40u w=32u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 -130 0 1 {name=l41 lab=D2}
 C {lab_pin.sym} 180 -100 0 0 {name=l42 lab=D2}
 C {lab_pin.sym} 220 -70 0 1 {name=l43 lab=VSS}
 C {lab_pin.sym} 220 -100 0 1 {name=l44 lab=VSS}
-T {mirror diode} 180 -55 0 0 0.2 0.2 {}
+T {mirror diode, matched to ML1} 180 -55 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 -100 0 0 {name=MS l=8u w=24u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 -130 0 1 {name=l45 lab=OUT}
 C {lab_pin.sym} 580 -100 0 0 {name=l46 lab=D1}

@@ -134,3 +134,15 @@ The loop bench was meant to give the phase margin with each test gate closed as 
 3. The pins as plain DC sources with `optran 0 0 0 50n 60u 10u`, so that the transient fallback ramps them with the supplies: the state checks then passed (node A selected at code 0, VREF 1.1657 V at ss_cold), but the AC analysis around that point gave -155 dB of loop gain at 10 Hz, which is no usable point.
 
 The test-mode margin therefore stands in `signoff/pending`. The `test_gates` bench still closes each gate in a transient at every corner and holds the departure, the recovery and the absence of a re-arm.
+
+## Overlapping port pins in the test follower
+
+xschem exited with code 10 on `cells/test_follower.sch`, and `make netlist` stopped there. Its log reported READY shorted to VDD, because the READY and VDD port pins stood on the same point of the sheet after the new ports were added. The netlist it wrote still kept the two nets apart, so no simulation had used a short. The pins now stand 40 units apart, xschem exits 0, and the netlist is unchanged.
+
+## Layout slips met while drawing the leaves
+
+- LVS found the first npn array's substrate untied, because the units' own p+ rings carry no contact. A contacted substrate ring on VSS now surrounds the array.
+- Via1 painted on the substrate ring's diffusion made Magic turn the whole strip into one large contact, which broke Cnt.c and Cnt.g2 1,437 times. The vias now sit on a Metal1 strap beside the ring.
+- Magic writes rppd without EXTBlock, so LVS saw no resistor at all in the trim string. `layout/extblock.py` draws it over pSD and the salicide block, as the kit's PCell does. With it, segments 0.4 um apart broke EXTB.b (0.31 um), so they are now 0.8 um apart.
+- The amplifier's layout, while it still had the series input resistor RIN, shorted NZ to INPR, because the end lines of RZ and RIN fell on the same y. Each resistor now sits 1 um lower than the one before.
+- After the amplifier's mirror was widened, our own LU.b check found the lower half of the NMOS row more than 20 um from any tie (4 polygons), which the kit's deck passes because it flags only an area that no sized tie touches. A tie strip under the row mends it.
