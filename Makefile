@@ -1,10 +1,11 @@
 PDK_ROOT ?= /opt/pdk
 PYTHON ?= python3
+JOBS ?= 6
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/cells/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlist schematics check-schematics layout rules layout-png sim test check clean startup-grid startup-seeds crossings population
+.PHONY: all netlist schematics check-schematics layout rules pex layout-png sim test check clean startup-grid startup-seeds crossings population
 
 all: netlist
 
@@ -59,8 +60,17 @@ build/layout/%.gds: layout/%.tcl build/cells/%.spice layout/extblock.py
 rules: layout
 	for cell in $(DRAWN); do $(PYTHON) layout/rules.py build/layout/$$cell.gds --top $$cell || exit 1; done
 
+# EXTRACTED NPN ARRAY FOR THE WHOLE CHIP
+# Magic's extraction with the kit's self-heating turned off on every npn13G2, as in the schematic, because the
+# whole-chip transients stall on the self-heating nodes. signoff/crivet.toml names it as the array's extraction.
+pex: build/pex/npn_array.spice
+
+build/pex/npn_array.spice: build/layout/npn_array.gds layout/selft_off.py
+	signoff extract signoff/crivet_core.toml npn_array
+	$(PYTHON) layout/selft_off.py build/extracted/npn_array.spice $@
+
 # WHOLE CIRCUIT AT TYPICAL
-sim: netlist
+sim: netlist layout pex
 	signoff sim signoff/crivet.toml system --corner tt
 	signoff sim signoff/crivet.toml supply --corner tt
 
@@ -69,7 +79,7 @@ test: netlist check-schematics
 	$(PYTHON) -m pytest -q tests
 
 # signoff exits 1 on FAIL and 2 on ERROR; OPEN and PASS exit 0.
-check: test rules
+check: test rules pex
 	cat signoff/pending
 	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do signoff run $$config || exit 1; done
 
@@ -79,17 +89,17 @@ clean:
 # RECORDED RUNS OUTSIDE CI
 # Their results go into doc/ with the commit they ran on. The start-up grid is 7 temperatures by 3 supplies at
 # each corner, two runs at a time, about 35 minutes on 2 cores.
-startup-grid: netlist
+startup-grid: netlist layout pex
 	$(PYTHON) benches/startup_sweep.py grid --out build/startup_grid --table build/startup_grid/table.md
 
-startup-seeds: netlist
+startup-seeds: netlist layout pex
 	$(PYTHON) benches/startup_sweep.py seeds --out build/startup_seeds --table build/startup_seeds/table.md
 
-crossings: netlist
+crossings: netlist layout pex
 	bash benches/crossings.sh
 
-population: netlist
-	signoff sim signoff/crivet.toml trim --corner tt --samples 50 -j 6 --out build/population > build/population.log 2>&1 || true
+population: netlist layout pex
+	signoff sim signoff/crivet.toml trim --corner tt --samples 50 -j $(JOBS) --out build/population > build/population.log 2>&1 || true
 	$(PYTHON) benches/population.py build/population | tee build/population.md
 
 # PICTURE OF THE DRAWN LEAVES

@@ -12,6 +12,9 @@ sys.path.insert(0, str(ROOT))
 from model import tester  # noqa: E402
 
 PARTS = ROOT / "benches" / "parts"
+# The levels above the leaves come from the hand-written netlists, so that signoff supplies every leaf, the drawn
+# ones extracted.
+LEVELS = ("crivet_core", "test_path", "crivet")
 SELECTS = {"a": 0, "b": 1, "c": 2, "vref": 3}
 NODES = {"a": "v(xdut.a)", "b": "v(xdut.b)", "c": "v(xdut.c)", "vref": "v(vref)"}
 TEMPERATURES = (-40.0, 125.0)
@@ -43,6 +46,8 @@ def deck_head(title):
         title,
         f".include {environment('SIGNOFF_HEADER')}",
         f".include {environment('SIGNOFF_NETLIST')}",
+        f".include {environment('PDK_ROOT')}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice",
+        *(f".include {ROOT / 'netlist' / name}.spice" for name in LEVELS),
         f".include {PARTS / 'board.inc'}",
         f".include {PARTS / 'pins.inc'}",
     ])
@@ -57,9 +62,15 @@ def run_deck(folder, name, text):
     if run.returncode != 0:
         raise BenchError(f"ngspice stopped on {deck.name} with code {run.returncode}, see {name}.log")
     for hazard in ("timestep too small", "simulation(s) aborted", "no simulations run", "failed!",
-                   "no such vector", "singular matrix"):
+                   "no such vector"):
         if hazard in log.lower():
             raise BenchError(f"{deck.name}: '{hazard}' in {name}.log")
+
+    # The extracted npn dummies, every terminal on VSS and self-heating on, can give a singular matrix at an
+    # operating point, which gmin stepping then solves. Only a singular matrix that no stepping solved is fatal.
+    for found in re.finditer(r"singular matrix", log, re.IGNORECASE):
+        if "stepping completed" not in log[found.end():found.end() + 400]:
+            raise BenchError(f"{deck.name}: unresolved 'singular matrix' in {name}.log")
     return log
 
 

@@ -146,3 +146,9 @@ xschem exited with code 10 on `cells/test_follower.sch`, and `make netlist` stop
 - Magic writes rppd without EXTBlock, so LVS saw no resistor at all in the trim string. `layout/extblock.py` draws it over pSD and the salicide block, as the kit's PCell does. With it, segments 0.4 um apart broke EXTB.b (0.31 um), so they are now 0.8 um apart.
 - The amplifier's layout, while it still had the series input resistor RIN, shorted NZ to INPR, because the end lines of RZ and RIN fell on the same y. Each resistor now sits 1 um lower than the one before.
 - After the amplifier's mirror was widened, our own LU.b check found the lower half of the NMOS row more than 20 um from any tie (4 polygons), which the kit's deck passes because it flags only an area that no sized tie touches. A tie strip under the row mends it.
+
+## Singular matrix at the extracted npn dummies
+
+Once the whole-chip benches took the drawn leaves extracted, the trim bench stopped at ss_cold and ff_hot on "singular matrix" at one dummy of the npn array, with ngspice's "temperature limiting function received NaN" just before it. The extracted npn13G2 devices keep the kit's default self-heating (`selft=1`), which the schematic turns off. A single npn13G2 with every terminal on ground gives the same NaN and singular matrix in a one-device deck with each of the hbt_typ, hbt_wcs and hbt_bcs libraries, and gmin stepping then solves the point. The reads in that run were good (VREF 1.1563 V at code 0). The bench had treated any singular-matrix warning as fatal, and now stops only when no gmin or source stepping completes after it.
+
+The same self-heating also brought back the transient stalls of the npn array. `startup` at ss_cold, 0 C and 2.7 V made no progress for 15 minutes on the extracted array, and the same deck with `selft=0` on the 400 extracted devices finished in 58 s with VREF settled at 35.6 us. `make pex` now writes that netlist from signoff's extraction (`layout/selft_off.py`), and `signoff/crivet.toml` names it as the array's extraction, so the chip simulates the drawn array with the schematic's model settings.

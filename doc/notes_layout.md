@@ -26,7 +26,7 @@ The figures below are from `signoff run signoff/crivet_core.toml` and `make rule
 | core_res | 53,687 um2 | 1,981 fF | no violation | 8 devices, 7 ports | 0 | 0 |
 | error_amp | 43,462 um2 | 1,216 fF | no violation | 16 devices, 7 ports | 0 | 0 |
 
-DRC is the kit's KLayout deck through signoff, antenna and density rules aside. LVS is Magic's extraction against the schematic through netgen, also through signoff. The extraction is capacitance only. In `signoff/crivet.toml` the four leaves carry their layouts with `parasitics = "c"`, and signoff extracts them. The cells above them (`crivet_core`, `test_path`, `crivet`) are listed too, and a listed parent hides its children's layouts, so the benches that place the whole chip still simulate the schematics of the drawn leaves, now without wire loads. Only the benches that place the leaves themselves (`loop`, `loop_sweep`) and the `core` bench of `signoff/crivet_core.toml` simulate the extracted leaves. The trim rows on the extracted core therefore stand in `signoff/pending`. The extracted npn13G2 devices keep the kit's default self-heating, which the schematic turns off (`selft=0`).
+DRC is the kit's KLayout deck through signoff, antenna and density rules aside. LVS is Magic's extraction against the schematic through netgen, also through signoff. The extraction is capacitance only. In `signoff/crivet.toml` the four leaves carry their layouts with `parasitics = "c"`, and the levels above them (`crivet_core`, `test_path`, `crivet`) are not listed, because a listed parent hides its children's layouts. The decks take those levels from `build/cells/all.spice` and the trim bench from `netlist/`, so every whole-chip bench simulates the drawn leaves extracted. Magic's npn13G2 devices come out with the kit's default self-heating (`selft=1`), which the schematic turns off, and with it whole-chip start-up transients stalled at ss_cold (one run at 0 C and 2.7 V made no progress in 15 minutes, and finished in 58 s with `selft=0`). `make pex` therefore takes signoff's extraction of the npn array and turns self-heating off on its 400 devices (`layout/selft_off.py`), and `signoff/crivet.toml` names that file as the array's extraction. `signoff/crivet_core.toml` keeps signoff's own extraction, self-heating on, for its one bench.
 
 Our own LU.b check is stricter than the kit's deck, which flags only an N+ area that no sized tie touches at all: ours flags any part beyond 20 um. It found the lower half of the widened NMOS row of the amplifier beyond 20 um of the ring, which the kit's deck passed, and a tie strip under the row mends it.
 
