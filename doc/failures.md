@@ -121,6 +121,14 @@ PSRR at 1 kHz was 43.6, 42.3 and 44.9 dB at the three corners (run S2). Quieting
 
 The first monitor released at 1.048 V at ss_cold, -40 C and VDD 3.6 V, close to the 1.08 V that VDDD is rated down to, and held only below 0.654 V at ff_hot, 125 C and 2.7 V (`vddd_monitor` bench on the first cell). Its load was a stack of long PMOS with their gates on VSS, whose current grows with the square of VDD - |Vtp|. The load is now a copy of a current set by an rhigh resistor from a PMOS diode, and the NMOS that senses VDDD runs in moderate inversion, where the process and temperature moves of the current and of the threshold partly cancel. The release lies between 0.784 and 0.903 V and the hold between 0.763 and 0.878 V over VDD 2.7 and 3.6 V, -40 and 125 C and the three corners (`doc/notes_test_path.md`).
 
+That cell still missed its rows at two crossings of `benches/crossings.toml`: it released at 0.963 V at ss MOS with bcs passives (-40 C, 3.6 V) and held only below 0.683 V at ff MOS with wcs passives (125 C, 2.7 V). The resistor set the load current and the MOS corner the sensing NMOS, so a crossing of the two moved the trip most (60 to 80 mV from bcs to wcs alone). The monitor now compares the currents of one and eight equal NMOS units with their gates on VDDD, with R2 in the source of the eight and R1 under both. The resistors enter the trip only as the ratio R1/R2 and, through the current, in a logarithm. On commit 819a393 the release lies between 0.782 and 0.923 V and the hold between 0.725 and 0.874 V at all six corners (`doc/notes_test_path.md`).
+
+Three faults of the new cell were met on the way:
+
+- With M1's drain as the sense node, DET could fall only to the source node S, up to 0.66 V at ff_hot with VDDD at 1.32 V, and the first inverter's NMOS then drew about 0.3 uA. Both currents are now mirrored onto a node that swings from VSS to VDD.
+- The first version released about 36 mV late and held about 32 mV early against its static trip on the 1 mV/us ramp, because the comparator gives only about 0.09 nA per mV of VDDD and had to charge 54 fF on DET and large mirror gates. DET now has 6 fF, the mirrors are smaller, and DET gets two copies of each current, which leaves about 16 and 14 mV.
+- VDDD falling in 1 us, as in the `vddd_removed` bench, left HOLD low in scratch runs at -40 and 27 C, since the comparator's currents, including the pull-up of DET, vanish with VDDD. CK from VDDD to the gate of the pull-up mirror now turns it on when VDDD falls, and HOLD returned within 3 us in scratch runs at tt, ss and ff.
+
 ## Shifter latch at the wrong code in the whole-chip TC sweep
 
 The trim bench now sweeps temperature on the whole chip, with the chosen code on the TRIM pins through the level shifters, instead of the core with ideal select levels (`benches/parts/core_static.inc`, now removed). Each point checks that every trim shifter sits at its rail for the code. At ff_hot the operating point ahead of the sweep put the bit-4 latch at the wrong state (S4 at 0.025 V with code 17), and the bench stopped. The nodesets in `benches/parts/nodeset.inc` steered only the shifter outputs, not the two latch nodes, so the solver was free to settle the latch either way. The nodesets now set X and Y of every shifter from the code, the enable and the select, and an operating point at ff_hot and code 17 then gave every shifter at its rail.

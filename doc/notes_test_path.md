@@ -52,13 +52,25 @@ Eight shifters are used: test_en, sel[1:0] and the five trim bits. The default t
 
 ## VDDD monitor
 
-An sg13_hv NMOS M1 (0.55/6 um) with its gate on VDDD pulls the sense node DET against a PMOS load MPL. The load is a 1:1 copy of a reference current set by a diode-connected PMOS MPD and an 8.9 MOhm rhigh resistor RREF from VDD to VSS, about 0.3 uA at 3.3 V. The trip sits where M1, in moderate inversion, carries that current. The three spreads partly cancel:
+The monitor compares VDDD with a threshold made from its own NMOS, in the manner of a bandgap comparator, so that no absolute resistor value sets the trip. Ten equal sg13_hv NMOS units (20/4 um) have their gates on VDDD. M1 is one unit with its source on S. M2 is eight units whose source S2 reaches S through R2 (rhigh, 500 um), and R1 (rhigh, 1250 um) runs from S to VSS. While VDDD is low the eight units carry more current than M1. As VDDD rises, R2 holds M2 back, and the two currents are equal once about U_T ln 8 falls across R2. At that point:
 
-- VDD moves the reference current only as VDD - |Vtp|, which M1's moderate-inversion slope turns into about 45 mV from 2.7 to 3.6 V.
-- Hot, M1's threshold falls, while the reference current rises (|Vtp| of MPD falls), so the trip moves about 50 mV over -40 to 125 C.
-- Slow MOS raise both M1's threshold and |Vtp| of MPD, so the current falls where the trip would rise, and the resistor corners (wcs at ss, bcs at ff) push the same way.
+- The current of each side, about 40 nA at tt and 27 C, is set by R2. It moves the gate-source voltage of M1 only through its logarithm, so bcs against wcs passives shift the trip by 11 to 25 mV, against 60 to 80 mV in the earlier cell.
+- S sits at 2.5 times (R1/R2) the PTAT voltage across R2. This lifts the trip from the gate-source voltage of M1 (about 0.55 V) to about 0.81 V and cancels most of its fall with temperature. The trip still rises 21 to 35 mV from -40 to 125 C.
+- VDD reaches the trip only through the drain voltages of long devices, within 5 mV from 2.7 to 3.6 V.
 
-In hold, MPS adds MPH (0.3/20 um, 5% of the load), which gives about 23 mV of hysteresis. A 54 fF MIM capacitor from DET to VDD keeps HOLD high during a VDD ramp with VDDD at 0. M1 is off then, and the load pulls DET up as soon as VDD passes |Vtp|. Two inverters give HOLD_N and HOLD, the first with 2 um channels to limit its current while the sense node crosses.
+What remains is the threshold spread of the sg13_hv NMOS, about 45 mV each way between ss and ff.
+
+MP1 and MP3 copy the M1 current into MN3, and MN4 (two units) pulls DET down with twice that current. MP2 and MP4 (two units) pull DET up with twice the M2 current. DET therefore swings from VSS to VDD, and two inverters give HOLD_N and HOLD, the first with 2 um channels to limit its current while DET crosses. The mirrors are long (40 and 50 um), so they run in strong inversion, where an offset of their thresholds moves the current less.
+
+In hold, MPS joins a ninth unit M2H to M2. The release then needs U_T ln 9/8 more across R2, about 22 mV more on VDDD at 27 C (17 mV at -40 C, 30 mV at 125 C). On a ramp of 1 mV/us the release comes about 16 mV later and the hold about 14 mV earlier still, because the comparator drives only about 0.17 nA per mV of VDDD into DET.
+
+The comparator's currents vanish with VDDD, so three parts keep HOLD high without it:
+
+- During a VDD ramp with VDDD at 0, C1 (6 fF) and the drain junctions of MP4 hold DET near VDD.
+- When VDDD falls faster than the comparator can follow, CK (54 fF from VDDD to D2) pulls the gate of MP4 down, and MP4 charges DET. On a rise CK only lifts D2 and turns MP4 off, so it cannot release the shifters early.
+- Once VDDD is gone, DET rests on leakage: the off current of the nine M2 units is copied onto DET against that of the one M1 unit.
+
+Note that the benches' 1 TOhm shunts outweigh these leakages below 27 C, so a DC operating point with VDDD at 0 V can settle with HOLD low. Every bench ramps VDD first, and in four scratch transients of 100 ms after the ramp with VDDD at 0 (ss, tt and ff, -40 and 27 C) DET stayed above 2.3 V.
 
 | Port | Direction | Meaning |
 |---|---|---|
@@ -68,21 +80,28 @@ In hold, MPS adds MPH (0.3/20 um, 5% of the load), which gives about 23 mV of hy
 | VDD | supply | 2.7 to 3.6 V |
 | VSS | ground | |
 
-The monitor draws 0.25 to 0.95 uA from VDD, with or without VDDD.
+With VDDD present the monitor draws 0.15 uA at ss_cold, 0.32 uA at tt and 0.72 uA at ff_hot from VDD, and below 3 nA without VDDD (scratch transients of the cell alone). The earlier cell drew 0.25 to 0.95 uA at all times. `signoff sim signoff/crivet.toml supply --corner tt` gives 42.23 uA on commit 819a393, against 42.41 uA on 2454884.
 
 ### Release and hold levels
 
-`benches/vddd_monitor.sp` ramps VDD in 10 us, then VDDD from 0 to 1.32 V and back at 1 mV/us with VDD fixed, and HOLD drives the chip's eight shifters. It prints `release_v` (VDDD when HOLD falls) and `hold_v` (VDDD when HOLD rises again), and `hold_faults` counts HOLD low before VDDD arrives, a shifter that does not follow its input after the release, and one that is not back at its default at the end. A measure that finds nothing leaves 9.99 V in `release_v` and -9.99 V in `hold_v`. The rows `vddd_release` (0.95 V max), `vddd_hold` (0.7 V min) and `vddd_monitor_function` run it at VDD 2.7 and 3.6 V and -40 and 125 C at every corner, `signoff sim signoff/crivet.toml vddd_monitor --corner CORNER --at vdd=2.7,3.6 --at temp=-40,125` on commit 89e4c7e:
+`benches/vddd_monitor.sp` ramps VDD in 10 us, then VDDD from 0 to 1.32 V and back at 1 mV/us with VDD fixed, and HOLD drives the chip's eight shifters. It prints `release_v` (VDDD when HOLD falls) and `hold_v` (VDDD when HOLD rises again), and `hold_faults` counts HOLD low before VDDD arrives, a shifter that does not follow its input after the release, and one that is not back at its default at the end. A measure that finds nothing leaves 9.99 V in `release_v` and -9.99 V in `hold_v`. The rows `vddd_release` (0.95 V max), `vddd_hold` (0.7 V min) and `vddd_monitor_function` run it at VDD 2.7 and 3.6 V and -40 and 125 C at every corner. The figures below are from commit 819a393, by `signoff sim signoff/crivet.toml vddd_monitor --corner CORNER` for the locked corners and `signoff sim benches/crossings.toml vddd_monitor --corner CORNER` for the crossings:
 
-| Corner | release_v, lowest / highest | hold_v, lowest / highest | hold_faults |
-|---|---|---|---|
-| tt | 0.787 / 0.880 V | 0.764 / 0.857 V | 0 |
-| ss_cold | 0.800 / 0.903 V | 0.775 / 0.878 V | 0 |
-| ff_hot | 0.784 / 0.863 V | 0.763 / 0.843 V | 0 |
+| Corner | MOS, passives | release_v, lowest / highest | hold_v, lowest / highest | hold_faults |
+|---|---|---|---|---|
+| tt | tt, typical | 0.835 / 0.863 V | 0.783 / 0.809 V | 0 |
+| ss_cold | ss, wcs | 0.877 / 0.899 V | 0.820 / 0.841 V | 0 |
+| ff_hot | ff, bcs | 0.793 / 0.828 V | 0.746 / 0.778 V | 0 |
+| ff_hot_low | ff, bcs | 0.793 / 0.828 V | 0.746 / 0.778 V | 0 |
+| ss_bcs | ss, bcs | 0.888 / 0.923 V | 0.841 / 0.874 V | 0 |
+| ff_wcs | ff, wcs | 0.782 / 0.804 V | 0.725 / 0.746 V | 0 |
 
-The highest release is always at -40 C and 3.6 V, the lowest hold at 125 C and 2.7 V. A scratch copy of the cell, with the same ramp and the sf and fs MOS sections at typical resistors, gave 0.760 to 0.908 V for the release and 0.734 to 0.882 V for the hold over the same four crossings, so the mixed corners stay inside the rows too.
+The highest release is always at 125 C and 3.6 V, the lowest hold at -40 C and 3.6 V. The worst cases keep 27 mV below the release limit (ss_bcs) and 25 mV above the hold limit (ff_wcs). ff_hot_low gives the same figures as ff_hot, because the bench sets its own supply and temperature and both corners take ff MOS with bcs passives. HOLD fell once and rose once on every ramp, with no chatter. A scratch copy of the cell with the sf and fs MOS sections at typical resistors gave 0.811 to 0.885 V for the release and 0.759 to 0.832 V for the hold over the same four points.
 
-The first monitor (a stack of five long PMOS with their gates on VSS as the load) failed both rows on this bench: it released at 1.048 V at ss_cold, -40 C, 3.6 V and held only below 0.654 V at ff_hot, 125 C, 2.7 V, because its load current grew with VDD squared.
+`signoff sim signoff/crivet.toml vddd_monitor --corner tt --samples 20 --at vdd=3.3 --at temp=27` gives a standard deviation of 8.9 mV for the release and 9.0 mV for the hold, against 3.8 mV for the earlier cell (the same command on commit 2454884). The offset of the pair is multiplied by the lift, about seven times, and a ratio error of 1% in any mirror moves the trip by about 1.9 mV. The worst crossings therefore keep about three standard deviations.
+
+Scratch runs of the cell alone, with VDDD falling from 1.32 V to 0 in 1, 10 and 100 us at tt, ss and ff with either passive corner, VDD 2.7 and 3.6 V and -40, 27 and 125 C, brought HOLD back at most 3 us after VDDD passed 0.66 V, and before it for the fall in 100 us. Without CK, the fall in 1 us left HOLD low at -40 and 27 C. Steps of VDDD from 0 to 0.6 and 0.75 V in 10 ns released nothing. The chip's `vddd_removed` and `power_sequence` rows pass at tt, ss_cold and ff_hot with this cell (see Figures below). At tt, `signoff sim signoff/crivet.toml BENCH --corner tt -j 2` for psrr, noise, test_gates and loop gave the figures of the README again (75.0 dB, 118 uVrms, 16.1 mV and 8.5 us, 73.2 deg), so the whole-chip operating points still converge with the new cell.
+
+Two earlier cells failed on this bench. The first (a stack of five long PMOS with their gates on VSS as the load) released at 1.048 V at ss_cold, -40 C, 3.6 V and held only below 0.654 V at ff_hot, 125 C, 2.7 V, because its load current grew with VDD squared. The second (M1 of 0.55/6 um against a copy of 0.3 uA from an 8.9 MOhm rhigh resistor) met the locked corners but released at 0.963 V at ss_bcs and held only below 0.683 V at ff_wcs (doc/crossings.md).
 
 ## Select decoder and transmission gate
 
@@ -130,12 +149,12 @@ benches/test_logic_path.sp runs the logic in Icarus through d_cosim. The deck co
 | ramp_gate_samples | 0 | 0 | 0 | samples with any switch conducting, VDDD absent |
 | ramp_shifters_wrong | 0 | 0 | 0 | shifters not in default after the ramp, VDDD absent |
 | ramp_hold_low | 0 | 0 | 0 | HOLD low after the ramp, VDDD absent |
-| hold_release_vddd | 0.957 V | 0.969 V | 0.961 V | VDDD when HOLD fell on the 10 us VDDD ramp |
-| idle_current_ua | 0.50 uA | 0.25 uA | 0.95 uA | VDD current after command 0, monitor included |
+| hold_release_vddd | 1.200 V | 1.080 V | 1.160 V | VDDD when HOLD fell on the 10 us VDDD ramp |
+| idle_current_ua | 0.32 uA | 0.15 uA | 0.72 uA | VDD current after command 0, monitor included |
 
-The figures are from `signoff sim signoff/crivet.toml test_logic_path --corner CORNER` on commit 89e4c7e. With the first monitor, HOLD fell at 1.06, 1.08 and 0.98 V, so at ss it fell only after VDDD had reached its final 1.08 V.
+The figures are from `signoff sim signoff/crivet.toml test_logic_path --corner CORNER` on commit 819a393. With the monitor of commit 89e4c7e, hold_release_vddd was 0.957, 0.969 and 0.961 V and idle_current_ua 0.50, 0.25 and 0.95 uA.
 
-hold_release_vddd lies above the slow-ramp release of the `vddd_monitor` bench because the sense node slews slowly near the trip, about 1 us on this ramp.
+On this ramp (0.12 V/us) the monitor's small currents cannot follow VDDD, so HOLD falls at 24.7 us at tt, 28.1 us at ss and 22.8 us at ff (a scratch copy of the deck with one more measure), against 24 us when VDDD settles. That is still before the first frame, whose TST_CSB falls at 30.1 us, and the closing edges that move the shifters come later still.
 
 Block figures from scratch runs at the corners (not benches of the project):
 
@@ -189,6 +208,9 @@ A preset latch does not hold its wrong state for long. At ff_hot with all eight 
 
 The share with the pin released is given as power_sequence / vddd_removed. It comes from the pin's own capacitance, as in the system bench.
 
+The rows were run again on the netlist of commit 819a393, with the new VDDD monitor, by `signoff sim signoff/crivet.toml power_sequence --corner CORNER -j 2` and `signoff sim signoff/crivet.toml vddd_removed --corner CORNER -j 2` at the three corners. wrong_states was 0 in every run, vref_error_pct at most 8.5e-6 % (power_sequence) and 6.4e-5 % (vddd_removed), and read_error_mv 0.051, 0.036 and 0.095 mV.
+
 ## Open points
 
-- Mismatch has not been simulated.
+- Mismatch has been simulated for the VDDD monitor only (8.9 mV standard deviation of the trip at tt and 27 C, 20 samples).
+- With VDDD absent, the monitor's state rests on a ratio of leakage currents. A pull-up on DET from a VDD-powered bias would remove that, at the cost of a reference current (the earlier cell's drew 0.3 uA).
