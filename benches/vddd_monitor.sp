@@ -32,7 +32,21 @@ xlsen 0 en en_n hold vdd vddd 0 level_shifter
 xlss1 vddd sel1_h sel1_hn hold vdd vddd 0 level_shifter
 xlss0 0 sel0_h sel0_hn hold vdd vddd 0 level_shifter
 
+* MONITOR ALONE, VDDD ABSENT AND LOW
+* Two further copies on fixed supplies give a DC operating point with VDDD at 0 and 0.6 V, with no nodeset.
+vdd_fixed vdd_fixed 0 {vdd}
+vddd_off vddd_off 0 0
+vddd_low vddd_low 0 0.6
+xmonitor_off vddd_off hold_off hold_n_off vdd_fixed 0 vddd_monitor
+xmonitor_low vddd_low hold_low hold_n_low vdd_fixed 0 vddd_monitor
+
 .control
+op
+let supply_dc = v(vdd_fixed)
+let hold_faults_dc = (v(hold_off) lt 0.9 * supply_dc) + (v(hold_n_off) gt 0.1 * supply_dc)
+let hold_faults_dc = hold_faults_dc + (v(hold_low) lt 0.9 * supply_dc) + (v(hold_n_low) gt 0.1 * supply_dc)
+print hold_faults_dc
+
 save vdd vddd hold s3 sel1_h
 tran 0.5u 2700u 0 1u
 let end_time = time[length(time) - 1]

@@ -87,6 +87,23 @@ C {sg13g2_pr/cap_cmim.sym} 2600 650 0 0 {name=CK model=cap_cmim w=6u l=6u m=1}
 C {lab_pin.sym} 2600 620 0 0 {name=l47 lab=VDDD}
 C {lab_pin.sym} 2600 680 0 0 {name=l48 lab=D2}
 T {lowers D2 when VDDD falls fast, so HOLD returns without VDDD} 2620 640 0 0 0.2 0.2 {}
+T {HOLD KEEPER} 1400 850 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 1000 0 0 {name=MB l=1u w=2u ng=1 m=2 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1420 970 0 1 {name=l77 lab=VDD}
+C {lab_pin.sym} 1380 1000 0 0 {name=l78 lab=PB}
+C {lab_pin.sym} 1420 1030 0 1 {name=l79 lab=PB}
+C {lab_pin.sym} 1420 1000 0 1 {name=l80 lab=VDD}
+T {wide and short, 300 to 600 times the keeper current} 1380 1045 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1400 1300 0 0 {name=RB w=0.5e-6 l=5000e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1400 1270 0 0 {name=l81 lab=PB}
+C {lab_pin.sym} 1400 1330 0 0 {name=l82 lab=VSS}
+T {0.08 to 0.33 uA, set by VDD alone} 1420 1290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1800 1000 0 0 {name=MK l=40u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1820 970 0 1 {name=l83 lab=VDD}
+C {lab_pin.sym} 1780 1000 0 0 {name=l84 lab=PB}
+C {lab_pin.sym} 1820 1030 0 1 {name=l85 lab=DET}
+C {lab_pin.sym} 1820 1000 0 1 {name=l86 lab=VDD}
+T {0.2 to 0.6 nA toward hold without VDDD, 1.5 to 3 mV on the trip} 1780 1045 0 0 0.2 0.2 {}
 T {OUTPUT} 3200 -250 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3200 0 0 0 {name=M8 l=2u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 3220 -30 0 1 {name=l49 lab=VDD}
@@ -131,3 +148,6 @@ C {lab_pin.sym} 5600 30 0 0 {name=l74 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 6000 0 0 0 {name=C7 model=cparasitic C=1f spiceprefix=X}
 C {lab_pin.sym} 6000 -30 0 0 {name=l75 lab=DH}
 C {lab_pin.sym} 6000 30 0 0 {name=l76 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 6400 0 0 0 {name=C8 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 6400 -30 0 0 {name=l87 lab=PB}
+C {lab_pin.sym} 6400 30 0 0 {name=l88 lab=VSS}
