@@ -129,6 +129,12 @@ Three faults of the new cell were met on the way:
 - The first version released about 36 mV late and held about 32 mV early against its static trip on the 1 mV/us ramp, because the comparator gives only about 0.09 nA per mV of VDDD and had to charge 54 fF on DET and large mirror gates. DET now has 6 fF, the mirrors are smaller, and DET gets two copies of each current, which leaves about 16 and 14 mV.
 - VDDD falling in 1 us, as in the `vddd_removed` bench, left HOLD low in scratch runs at -40 and 27 C, since the comparator's currents, including the pull-up of DET, vanish with VDDD. CK from VDDD to the gate of the pull-up mirror now turns it on when VDDD falls, and HOLD returned within 3 us in scratch runs at tt, ss and ff.
 
+## VDDD monitor released with VDDD absent
+
+With VDDD at 0 every sensing unit of the monitor of commit 819a393 is off, both mirrors carry only leakage, and DET rests on the balance of off currents and the benches' 1 TOhm shunts. At -40 C that balance pulled DET toward release. A DC operating point of the cell alone with VDDD at 0 and no nodeset settled with DET at 0.85 to 1.09 V and HOLD low at 9 of 10 points at -40 C over tt, ss_cold, ff_hot, ss_bcs and ff_wcs at 2.7 and 3.6 V, and at ss, 27 C and 3.6 V, which would release the shifters with no logic supply. The first inverter then drew 1.1 to 4.2 uA. The transient benches missed it because they ramp VDD with DET held high by C1.
+
+A keeper now sources 0.2 to 0.6 nA into DET from a PMOS mirror whose bias (a PMOS diode and a 5000 um rhigh resistor) depends on VDD alone. It is not switched by HOLD_N, since a keeper that acts only in hold leaves the released state as a second DC solution with VDDD at 0. The keeper moves release and hold up by 1.5 to 3.1 mV and costs 0.08 to 0.33 uA. DC operating points now give HOLD at VDD at every corner, supply and temperature with VDDD at 0 and 0.6 V, also when a nodeset starts DET at 0. `benches/vddd_monitor.sp` prints `hold_faults_dc` for this case (`doc/notes_test_path.md`).
+
 ## Shifter latch at the wrong code in the whole-chip TC sweep
 
 The trim bench now sweeps temperature on the whole chip, with the chosen code on the TRIM pins through the level shifters, instead of the core with ideal select levels (`benches/parts/core_static.inc`, now removed). Each point checks that every trim shifter sits at its rail for the code. At ff_hot the operating point ahead of the sweep put the bit-4 latch at the wrong state (S4 at 0.025 V with code 17), and the bench stopped. The nodesets in `benches/parts/nodeset.inc` steered only the shifter outputs, not the two latch nodes, so the solver was free to settle the latch either way. The nodesets now set X and Y of every shifter from the code, the enable and the select, and an operating point at ff_hot and code 17 then gave every shifter at its rail.

@@ -66,11 +66,13 @@ In hold, MPS joins a ninth unit M2H to M2. The release then needs U_T ln 9/8 mor
 
 The comparator's currents vanish with VDDD, so three parts keep HOLD high without it:
 
-- During a VDD ramp with VDDD at 0, C1 (6 fF) and the drain junctions of MP4 hold DET near VDD.
+- The keeper MK (0.3/40 um) sources 0.2 to 0.6 nA into DET at all times. Its gate PB is set by MB, a PMOS diode of two 2/1 um units fed through RB (rhigh, 5000 um) from VDD alone, so the pull is there whatever VDDD does.
+- During a VDD ramp with VDDD at 0, C1 (6 fF) and the drain junctions of MP4 hold DET near VDD while PB forms.
 - When VDDD falls faster than the comparator can follow, CK (54 fF from VDDD to D2) pulls the gate of MP4 down, and MP4 charges DET. On a rise CK only lifts D2 and turns MP4 off, so it cannot release the shifters early.
-- Once VDDD is gone, DET rests on leakage: the off current of the nine M2 units is copied onto DET against that of the one M1 unit.
 
-Note that the benches' 1 TOhm shunts outweigh these leakages below 27 C, so a DC operating point with VDDD at 0 V can settle with HOLD low. Every bench ramps VDD first, and in four scratch transients of 100 ms after the ramp with VDDD at 0 (ss, tt and ff, -40 and 27 C) DET stayed above 2.3 V.
+Without the keeper, DET rested on leakage once VDDD was gone, and at -40 C the benches' 1 TOhm shunts outweighed the off currents of the units. A DC operating point of the cell alone with VDDD at 0 then settled with DET between 0.85 and 1.32 V and HOLD low at 9 of the 10 points at -40 C (five corners, 2.7 and 3.6 V) and at ss, 27 C and 3.6 V, with 1.1 to 4.2 uA through the first inverter. The keeper is deliberately not switched by HOLD_N. A keeper that acts only in hold is off while DET is low, so it would leave that released state standing as a second solution with VDDD at 0. A constant pull moves the release and the hold alike, by 1.5 to 3.1 mV at the corners of the table below, because the comparator gives about 0.17 nA per mV of VDDD into DET. It therefore adds no hysteresis and no chatter.
+
+With DET forced by a source from 0 to 80% of VDD in scratch DC sweeps of the cell alone, the cell pushed at least 0.21 nA into DET with VDDD at 0 and at least 11 nA with VDDD at 0.6 V, at tt, ss_cold, ff_hot, ss_bcs and ff_wcs, 2.7 and 3.6 V and -40 and 125 C. The only point where the net current is zero lies within 0.2 V of VDD, so the hold is the one DC solution. The cell of commit 819a393 drew 0.2 to 1.5 pA out of DET at -40 C with VDDD at 0, a pull toward release, and crossed zero between 0.85 and 1.09 V. DC operating points of the new cell alone, with no nodeset, gave HOLD at VDD and HOLD_N at VSS at all 60 points (the five corners, 2.7 and 3.6 V, -40, 27 and 125 C, VDDD at 0 and 0.6 V), and so did the 40 points at -40 and 125 C with a nodeset that starts DET and HOLD at 0.
 
 | Port | Direction | Meaning |
 |---|---|---|
@@ -80,26 +82,36 @@ Note that the benches' 1 TOhm shunts outweigh these leakages below 27 C, so a DC
 | VDD | supply | 2.7 to 3.6 V |
 | VSS | ground | |
 
-With VDDD present the monitor draws 0.15 uA at ss_cold, 0.32 uA at tt and 0.72 uA at ff_hot from VDD, and below 3 nA without VDDD (scratch transients of the cell alone). The earlier cell drew 0.25 to 0.95 uA at all times. `signoff sim signoff/crivet.toml supply --corner tt` gives 42.23 uA on commit 819a393, against 42.41 uA on 2454884.
+The monitor's current from VDD, from DC operating points of the cell alone at 2.7 and 3.6 V and -40, 27 and 125 C on commit cb7ad4a, is given below. RB and MB take 0.08 to 0.33 uA of it at every VDDD, and the rest flows only with VDDD present.
+
+| Corner | VDDD at 0 | VDDD from 1.08 to 1.32 V |
+|---|---|---|
+| tt | 0.11 to 0.24 uA | 0.31 to 0.76 uA |
+| ss_cold | 0.08 to 0.19 uA | 0.24 to 0.59 uA |
+| ff_hot | 0.15 to 0.33 uA | 0.44 to 1.04 uA |
+| ss_bcs | 0.14 to 0.31 uA | 0.39 to 0.97 uA |
+| ff_wcs | 0.09 to 0.20 uA | 0.27 to 0.64 uA |
+
+The cell of commit 819a393 drew 0.15 to 0.72 uA with VDDD present and below 3 nA without it while DET stayed high, and the earlier cell 0.25 to 0.95 uA at all times. `signoff sim signoff/crivet.toml supply --corner tt` gives 42.40 uA on commit cb7ad4a, against 42.23 uA on 819a393 and 42.41 uA on 2454884.
 
 ### Release and hold levels
 
-`benches/vddd_monitor.sp` ramps VDD in 10 us, then VDDD from 0 to 1.32 V and back at 1 mV/us with VDD fixed, and HOLD drives the chip's eight shifters. It prints `release_v` (VDDD when HOLD falls) and `hold_v` (VDDD when HOLD rises again), and `hold_faults` counts HOLD low before VDDD arrives, a shifter that does not follow its input after the release, and one that is not back at its default at the end. A measure that finds nothing leaves 9.99 V in `release_v` and -9.99 V in `hold_v`. The rows `vddd_release` (0.95 V max), `vddd_hold` (0.7 V min) and `vddd_monitor_function` run it at VDD 2.7 and 3.6 V and -40 and 125 C at every corner. The figures below are from commit 819a393, by `signoff sim signoff/crivet.toml vddd_monitor --corner CORNER` for the locked corners and `signoff sim benches/crossings.toml vddd_monitor --corner CORNER` for the crossings:
+`benches/vddd_monitor.sp` ramps VDD in 10 us, then VDDD from 0 to 1.32 V and back at 1 mV/us with VDD fixed, and HOLD drives the chip's eight shifters. It prints `release_v` (VDDD when HOLD falls) and `hold_v` (VDDD when HOLD rises again), and `hold_faults` counts HOLD low before VDDD arrives, a shifter that does not follow its input after the release, and one that is not back at its default at the end. A measure that finds nothing leaves 9.99 V in `release_v` and -9.99 V in `hold_v`. Two further copies of the monitor sit on fixed supplies with VDDD at 0 and 0.6 V, and `hold_faults_dc` counts HOLD below 90% of VDD or HOLD_N above 10% of VDD in their DC operating point, which has no nodeset (0 to 4). No row judges `hold_faults_dc` yet. A scratch copy of the bench with the cell of commit 819a393 printed 2 at tt and at ss_bcs, -40 C and 3.6 V. The rows `vddd_release` (0.95 V max), `vddd_hold` (0.7 V min) and `vddd_monitor_function` run it at VDD 2.7 and 3.6 V and -40 and 125 C at every corner. The figures below are from commit cb7ad4a, by `signoff sim signoff/crivet.toml vddd_monitor --corner CORNER` for the locked corners and `signoff sim benches/crossings.toml vddd_monitor --corner CORNER` for the crossings:
 
-| Corner | MOS, passives | release_v, lowest / highest | hold_v, lowest / highest | hold_faults |
-|---|---|---|---|---|
-| tt | tt, typical | 0.835 / 0.863 V | 0.783 / 0.809 V | 0 |
-| ss_cold | ss, wcs | 0.877 / 0.899 V | 0.820 / 0.841 V | 0 |
-| ff_hot | ff, bcs | 0.793 / 0.828 V | 0.746 / 0.778 V | 0 |
-| ff_hot_low | ff, bcs | 0.793 / 0.828 V | 0.746 / 0.778 V | 0 |
-| ss_bcs | ss, bcs | 0.888 / 0.923 V | 0.841 / 0.874 V | 0 |
-| ff_wcs | ff, wcs | 0.782 / 0.804 V | 0.725 / 0.746 V | 0 |
+| Corner | MOS, passives | release_v, lowest / highest | hold_v, lowest / highest | hold_faults | hold_faults_dc |
+|---|---|---|---|---|---|
+| tt | tt, typical | 0.837 / 0.865 V | 0.786 / 0.810 V | 0 | 0 |
+| ss_cold | ss, wcs | 0.879 / 0.901 V | 0.823 / 0.843 V | 0 | 0 |
+| ff_hot | ff, bcs | 0.794 / 0.830 V | 0.748 / 0.780 V | 0 | 0 |
+| ff_hot_low | ff, bcs | 0.794 / 0.830 V | 0.748 / 0.780 V | 0 | 0 |
+| ss_bcs | ss, bcs | 0.890 / 0.926 V | 0.844 / 0.875 V | 0 | 0 |
+| ff_wcs | ff, wcs | 0.784 / 0.806 V | 0.727 / 0.748 V | 0 | 0 |
 
-The highest release is always at 125 C and 3.6 V, the lowest hold at -40 C and 3.6 V. The worst cases keep 27 mV below the release limit (ss_bcs) and 25 mV above the hold limit (ff_wcs). ff_hot_low gives the same figures as ff_hot, because the bench sets its own supply and temperature and both corners take ff MOS with bcs passives. HOLD fell once and rose once on every ramp, with no chatter. A scratch copy of the cell with the sf and fs MOS sections at typical resistors gave 0.811 to 0.885 V for the release and 0.759 to 0.832 V for the hold over the same four points.
+The highest release is always at 125 C and 3.6 V, the lowest hold at -40 C and 3.6 V. The worst cases keep 24 mV below the release limit (ss_bcs) and 27 mV above the hold limit (ff_wcs). Against commit 819a393 every release and hold is 1.5 to 3.1 mV higher. ff_hot_low gives the same figures as ff_hot, because the bench sets its own supply and temperature and both corners take ff MOS with bcs passives. HOLD fell once and rose once on every ramp, with no chatter (scratch copies of the bench that write HOLD out, at all 20 points). A scratch copy of the cell of commit 819a393 with the sf and fs MOS sections at typical resistors gave 0.811 to 0.885 V for the release and 0.759 to 0.832 V for the hold over the same four points.
 
-`signoff sim signoff/crivet.toml vddd_monitor --corner tt --samples 20 --at vdd=3.3 --at temp=27` gives a standard deviation of 8.9 mV for the release and 9.0 mV for the hold, against 3.8 mV for the earlier cell (the same command on commit 2454884). The offset of the pair is multiplied by the lift, about seven times, and a ratio error of 1% in any mirror moves the trip by about 1.9 mV. The worst crossings therefore keep about three standard deviations.
+`signoff sim signoff/crivet.toml vddd_monitor --corner tt --samples 20 --at vdd=3.3 --at temp=27` on commit cb7ad4a gives a mean of 0.847 V and a standard deviation of 8.9 mV for the release, and 0.794 V and 9.0 mV for the hold (0.852 and 0.799 V without mismatch). hold_faults_dc was 0 in every sample. On commit 819a393 the same command gave 8.9 and 9.0 mV with means 2 mV lower, and 3.8 mV for the earlier cell (commit 2454884). The offset of the pair is multiplied by the lift, about seven times, and a ratio error of 1% in any mirror moves the trip by about 1.9 mV. The worst crossings therefore keep about three standard deviations.
 
-Scratch runs of the cell alone, with VDDD falling from 1.32 V to 0 in 1, 10 and 100 us at tt, ss and ff with either passive corner, VDD 2.7 and 3.6 V and -40, 27 and 125 C, brought HOLD back at most 3 us after VDDD passed 0.66 V, and before it for the fall in 100 us. Without CK, the fall in 1 us left HOLD low at -40 and 27 C. Steps of VDDD from 0 to 0.6 and 0.75 V in 10 ns released nothing. The chip's `vddd_removed` and `power_sequence` rows pass at tt, ss_cold and ff_hot with this cell (see Figures below). At tt, `signoff sim signoff/crivet.toml BENCH --corner tt -j 2` for psrr, noise, test_gates and loop gave the figures of the README again (75.0 dB, 118 uVrms, 16.1 mV and 8.5 us, 73.2 deg), so the whole-chip operating points still converge with the new cell.
+Scratch runs of the cell of commit 819a393 alone, with VDDD falling from 1.32 V to 0 in 1, 10 and 100 us at tt, ss and ff with either passive corner, VDD 2.7 and 3.6 V and -40, 27 and 125 C, brought HOLD back at most 3 us after VDDD passed 0.66 V, and before it for the fall in 100 us. Without CK, the fall in 1 us left HOLD low at -40 and 27 C. Steps of VDDD from 0 to 0.6 and 0.75 V in 10 ns released nothing. The chip's `vddd_removed` and `power_sequence` rows pass at tt, ss_cold and ff_hot with this cell (see Figures below). At tt, `signoff sim signoff/crivet.toml BENCH --corner tt -j 2` for psrr, noise, test_gates and loop gave the figures of the README again (75.0 dB, 118 uVrms, 16.1 mV and 8.5 us, 73.2 deg), so the whole-chip operating points still converge with the new cell.
 
 Two earlier cells failed on this bench. The first (a stack of five long PMOS with their gates on VSS as the load) released at 1.048 V at ss_cold, -40 C, 3.6 V and held only below 0.654 V at ff_hot, 125 C, 2.7 V, because its load current grew with VDD squared. The second (M1 of 0.55/6 um against a copy of 0.3 uA from an 8.9 MOhm rhigh resistor) met the locked corners but released at 0.963 V at ss_bcs and held only below 0.683 V at ff_wcs (doc/crossings.md).
 
@@ -150,9 +162,9 @@ benches/test_logic_path.sp runs the logic in Icarus through d_cosim. The deck co
 | ramp_shifters_wrong | 0 | 0 | 0 | shifters not in default after the ramp, VDDD absent |
 | ramp_hold_low | 0 | 0 | 0 | HOLD low after the ramp, VDDD absent |
 | hold_release_vddd | 1.200 V | 1.080 V | 1.160 V | VDDD when HOLD fell on the 10 us VDDD ramp |
-| idle_current_ua | 0.32 uA | 0.15 uA | 0.72 uA | VDD current after command 0, monitor included |
+| idle_current_ua | 0.48 uA | 0.24 uA | 1.05 uA | VDD current after command 0, monitor included |
 
-The figures are from `signoff sim signoff/crivet.toml test_logic_path --corner CORNER` on commit 819a393. With the monitor of commit 89e4c7e, hold_release_vddd was 0.957, 0.969 and 0.961 V and idle_current_ua 0.50, 0.25 and 0.95 uA.
+The figures are from `signoff sim signoff/crivet.toml test_logic_path --corner CORNER` on commit cb7ad4a. On commit 819a393, before the keeper of the VDDD monitor, idle_current_ua was 0.32, 0.15 and 0.72 uA and every other figure the same. With the monitor of commit 89e4c7e, hold_release_vddd was 0.957, 0.969 and 0.961 V and idle_current_ua 0.50, 0.25 and 0.95 uA.
 
 On this ramp (0.12 V/us) the monitor's small currents cannot follow VDDD, so HOLD falls at 24.7 us at tt, 28.1 us at ss and 22.8 us at ff (a scratch copy of the deck with one more measure), against 24 us when VDDD settles. That is still before the first frame, whose TST_CSB falls at 30.1 us, and the closing edges that move the shifters come later still.
 
@@ -208,9 +220,8 @@ A preset latch does not hold its wrong state for long. At ff_hot with all eight 
 
 The share with the pin released is given as power_sequence / vddd_removed. It comes from the pin's own capacitance, as in the system bench.
 
-The rows were run again on the netlist of commit 819a393, with the new VDDD monitor, by `signoff sim signoff/crivet.toml power_sequence --corner CORNER -j 2` and `signoff sim signoff/crivet.toml vddd_removed --corner CORNER -j 2` at the three corners. wrong_states was 0 in every run, vref_error_pct at most 8.5e-6 % (power_sequence) and 6.4e-5 % (vddd_removed), and read_error_mv 0.051, 0.036 and 0.095 mV.
+The rows were run again on the netlist of commit 819a393, with the new VDDD monitor, by `signoff sim signoff/crivet.toml power_sequence --corner CORNER -j 2` and `signoff sim signoff/crivet.toml vddd_removed --corner CORNER -j 2` at the three corners. wrong_states was 0 in every run, vref_error_pct at most 8.5e-6 % (power_sequence) and 6.4e-5 % (vddd_removed), and read_error_mv 0.051, 0.036 and 0.095 mV. The same rows on commit cb7ad4a, with the keeper in the monitor, gave wrong_states 0 in every run, vref_error_pct at most 8.5e-6 % (power_sequence) and 6.5e-5 % (vddd_removed), and read_error_mv 0.051, 0.036 and 0.095 mV.
 
 ## Open points
 
 - Mismatch has been simulated for the VDDD monitor only (8.9 mV standard deviation of the trip at tt and 27 C, 20 samples).
-- With VDDD absent, the monitor's state rests on a ratio of leakage currents. A pull-up on DET from a VDD-powered bias would remove that, at the cost of a reference current (the earlier cell's drew 0.3 uA).
