@@ -32,8 +32,11 @@ The command was `make crossings` with `JOBS=8` (about 10 minutes on 8 cores). It
 | trim_span | trim_span_low / high (-4% / +4%) | -4.03 / +4.06% | -4.06 / +4.10% | -4.06 / +4.10% | -4.03 / +4.06% |
 | trim_span | trim_steps (0.5 LSB max) | 0.008 LSB | 0.011 LSB | 0.011 LSB | 0.008 LSB |
 | test_logic_path | test_gates_exclusive, shifters_held_without_vddd | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
-| vddd_monitor | vddd_release (0.95 V max) | 0.903 V | 0.863 V | **0.963 V, missed** | 0.806 V |
-| vddd_monitor | vddd_hold (0.7 V min) | 0.775 V | 0.763 V | 0.857 V | **0.683 V, missed** |
+| vddd_monitor | vddd_release (0.95 V max), cell of c8d97c7 | 0.903 V | 0.863 V | **0.963 V, missed** | 0.806 V |
+| vddd_monitor | vddd_release (0.95 V max), cell of cb7ad4a | 0.901 V | 0.830 V | 0.926 V | 0.806 V |
+| vddd_monitor | vddd_hold (0.7 V min), cell of c8d97c7 | 0.775 V | 0.763 V | 0.857 V | **0.683 V, missed** |
+| vddd_monitor | vddd_hold (0.7 V min), cell of cb7ad4a | 0.823 V | 0.748 V | 0.844 V | 0.727 V |
+| vddd_monitor | vddd_hold_without_vddd (0 max), cell of cb7ad4a | 0 | 0 | 0 | 0 |
 | vddd_monitor | vddd_monitor_function (0 max) | 0 | 0 | 0 | 0 |
 
 The blocks without rows of their own gave:
@@ -47,13 +50,12 @@ The blocks without rows of their own gave:
 
 The supply current at ff_hot_low is the chip at 125 C and 2.7 V with fast devices. The 60 uA row holds at tt only, and the figure is kept as a record.
 
-## Misses
+## Misses and the mended monitor
 
-Every block works at every crossing, and the VDDD monitor misses its own project rows at the two crossings of passives against transistors:
+Every block works at every crossing. On the circuits of c8d97c7 the VDDD monitor missed its own project rows at the two crossings of passives against transistors: it released the shifters at 0.963 V against 0.95 V at ss MOS with bcs passives, -40 C and 3.6 V, and held them only below 0.683 V against 0.7 V at ff MOS with wcs passives, 125 C and 2.7 V. Its load current was set by an rhigh resistor and its sensing NMOS by the MOS corner, so a crossing of the two moved the threshold most.
 
-- At ss MOS with bcs passives, -40 C and 3.6 V, it releases the shifters at 0.963 V against 0.95 V. This is still 0.117 V below the 1.08 V that VDDD is rated down to, so the trim pins still act, but the margin is thinner than the row asks.
-- At ff MOS with wcs passives, 125 C and 2.7 V, it holds them only below 0.683 V against 0.7 V.
+The monitor now compares VDDD against a threshold made from matched NMOS units, where the resistors enter only through their ratio and a logarithm, and a keeper from a VDD-set bias holds it in hold while VDDD is absent (`doc/notes_test_path.md`). Its rows were run again on commit cb7ad4a with `signoff sim signoff/crivet.toml vddd_monitor --corner ss_cold` and `ff_hot`, and `signoff sim benches/crossings.toml vddd_monitor --corner ss_bcs` and `ff_wcs`. The bench sets its own supply and temperature, so ff_hot_low gives the figures of ff_hot. The worst release is 0.926 V at ss_bcs, 125 C, 3.6 V, and the worst hold 0.727 V at ff_wcs, -40 C, 3.6 V, so both rows hold at every crossing with about 25 mV to spare. The other benches of the table were not run again on the new cell.
 
-The monitor's load current is set by an rhigh resistor and its sensing NMOS by the MOS corner, so a crossing of the two moves the threshold most. It is not mended yet. The locked corners cannot express these crossings as project rows in `signoff/crivet.toml`, so both stand in `signoff/pending` with these figures.
+The locked corners cannot carry the crossings as rows. In CI, `vddd_release_mismatch` and `vddd_hold_mismatch` hold the monitor's worst locked corner over 20 fixed seeds, where the trip's sigma is about 9 mV at tt.
 
 `loop` was not run here (it takes about 8 minutes a corner at ff), and `error_amp_ac` and `trim_mux` are block decks outside the sign-off.

@@ -2,44 +2,73 @@
 
 Each seed is one draw of the kit's mismatch at tt. The `trim` bench reads nodes A, B, C and VREF through ATEST at code 0 and 27 C, picks the code with the tester procedure, applies it, checks it with one more read, and sweeps the whole chip from -40 to 125 C at that code for the box-method TC. The offset column is B - A at code 0, the amplifier's offset as the tester reads it.
 
-The command was `make population` (`signoff sim signoff/crivet.toml trim --corner tt --samples 50 -j 8`, then `benches/population.py build/population`) on the circuits of commit c8d97c7, with the four drawn leaves simulated from their schematics. The run was stopped after 25 minutes of wall time, when the session's time ran out. Seeds 1 to 23 had finished and are all below. Seeds 24 to 31 were stopped mid-run, and seeds 32 to 50 never started. Every seed that finished gave every figure, and none failed. The whole run of 50 seeds has still to be recorded.
+The command was `make population JOBS=4` (`signoff sim signoff/crivet.toml trim --corner tt --samples 50 -j 4`, then `benches/population.py build/population`) on commit 8f86689, with the four drawn leaves extracted (the npn array through `make pex`). It took about 105 minutes of wall time beside other runs. All 50 seeds gave every figure, and none failed.
 
-In every seed the sweep's VREF at 27 C equals the verify read to six digits, so the reads and the sweep simulate the same die.
+Over the 50 seeds the trimmed error stays under 0.17% against the specification's 0.25%, and the TC under 16 ppm/C against 30 ppm/C. Nine seeds lie above the 12 ppm/C stretch aim, and 15 above 0.1% of error. The TC follows the offset that the tester reads: the correlation over the 50 seeds is -0.54, and a straight-line fit gives about -8.9 ppm/C per mV of B - A, so the seeds near 15 ppm/C are those with B - A between -0.21 and -0.46 mV. That is three times the 2.8 ppm/C per mV that the plan's review estimated for the slope alone, and the box method also takes each seed's bow, so the slope estimate is a lower bound. We have not split the rest of the spread among the other mismatched parts. The code (14 to 19) and the die temperature read (22.7 to 29.3 C) do not follow the TC.
 
-| Seed | Code | Offset B - A (mV) | Die temperature read (C) | Error at 27 C (%) | TC (ppm/C) |
-|---|---|---|---|---|---|
-| 1 | 17 | 0.208 | 24.11 | 0.0088 | 5.63 |
-| 2 | 15 | 0.141 | 26.65 | 0.0617 | 7.03 |
-| 3 | 15 | 0.040 | 26.94 | 0.1094 | 6.99 |
-| 4 | 14 | 0.574 | 28.16 | 0.1603 | 8.41 |
-| 5 | 17 | -0.168 | 25.48 | 0.0433 | 9.69 |
-| 6 | 16 | 0.203 | 25.45 | 0.0516 | 8.20 |
-| 7 | 16 | 0.090 | 24.99 | 0.1218 | 8.61 |
-| 8 | 16 | 0.258 | 24.73 | 0.1394 | 10.54 |
-| 9 | 15 | 0.092 | 28.08 | 0.1123 | 6.36 |
-| 10 | 15 | 0.237 | 27.28 | 0.0283 | 7.23 |
-| 11 | 14 | 0.154 | 27.63 | 0.1138 | 9.12 |
-| 12 | 16 | 0.092 | 26.06 | 0.0673 | 4.71 |
-| 13 | 17 | -0.231 | 25.49 | 0.0533 | 9.41 |
-| 14 | 15 | 0.119 | 27.95 | 0.1118 | 5.76 |
-| 15 | 15 | 0.344 | 27.12 | 0.0688 | 8.36 |
-| 16 | 19 | 0.026 | 22.67 | 0.0384 | 5.70 |
-| 17 | 17 | -0.184 | 25.06 | 0.0205 | 8.38 |
-| 18 | 14 | 0.170 | 29.51 | 0.1230 | 5.22 |
-| 19 | 17 | -0.005 | 24.26 | 0.0758 | 6.71 |
-| 20 | 15 | 0.090 | 27.10 | 0.0465 | 6.75 |
-| 21 | 16 | 0.138 | 26.22 | 0.0646 | 4.66 |
-| 22 | 16 | -0.120 | 26.24 | 0.0607 | 6.73 |
-| 23 | 17 | -0.140 | 24.32 | 0.0922 | 4.62 |
+An earlier run on the schematics of commit c8d97c7 was stopped after 23 seeds (error 0.16% and TC 10.5 ppm/C at worst). The model's prediction of each seed's trimmed error and TC is not built yet.
 
-Over the 23 seeds:
+50 of 50 samples gave every figure.
 
 | Figure | Worst | Mean | Sigma |
 |---|---|---|---|
-| vref_error_pct (%) | 0.1603 | 0.07711 | 0.0404 |
-| tc_ppm (ppm/C) | 10.54 | 7.166 | 1.71 |
-| offset_mv (mV) | 0.5735 | 0.09241 | 0.184 |
+| vref_error_pct (%) | 0.1622 | 0.0765 | 0.0421 |
+| tc_ppm (ppm/C) | 15.91 | 8.227 | 3.31 |
+| offset_mv (mV) | -0.4597 | -0.02092 | 0.199 |
 
 Codes from 14 to 19.
 
-The nominal chip (no mismatch) trims to code 16 with 0.0003% error and 4.8 ppm/C (run S3 of the README). Over the 23 seeds the trimmed error stays under 0.17% and the TC under 10.6 ppm/C, about a third of the specification's 30 ppm/C. We have not yet set each seed's TC against its offset, which is the comparison that shows how much of the spread the PTAT trim makes out of offset.
+## Results
+
+| Seed | Code | Offset B - A (mV) | Die temperature read (C) | Error at 27 C (%) | TC (ppm/C) |
+|---|---|---|---|---|---|
+| 1 | 16 | 0.071 | 26.33 | 0.0583 | 5.08 |
+| 2 | 17 | -0.460 | 26.14 | 0.0328 | 15.83 |
+| 3 | 15 | 0.378 | 26.63 | 0.0583 | 8.43 |
+| 4 | 17 | 0.056 | 25.05 | 0.1363 | 8.56 |
+| 5 | 16 | 0.326 | 24.40 | 0.1502 | 12.28 |
+| 6 | 17 | 0.090 | 24.62 | 0.0797 | 6.33 |
+| 7 | 15 | 0.058 | 26.66 | 0.1192 | 7.24 |
+| 8 | 17 | 0.414 | 24.25 | 0.0561 | 8.46 |
+| 9 | 17 | -0.282 | 25.58 | 0.0079 | 11.40 |
+| 10 | 17 | -0.214 | 26.34 | 0.1386 | 15.26 |
+| 11 | 17 | -0.032 | 24.32 | 0.1324 | 6.02 |
+| 12 | 19 | -0.263 | 23.35 | 0.0208 | 14.04 |
+| 13 | 16 | 0.096 | 25.28 | 0.0515 | 6.33 |
+| 14 | 17 | 0.190 | 24.18 | 0.0787 | 5.74 |
+| 15 | 17 | -0.174 | 25.09 | 0.0665 | 7.01 |
+| 16 | 15 | 0.157 | 27.66 | 0.1154 | 6.31 |
+| 17 | 17 | -0.250 | 25.77 | 0.0717 | 12.12 |
+| 18 | 17 | -0.395 | 26.10 | 0.0652 | 15.91 |
+| 19 | 18 | 0.172 | 23.09 | 0.0198 | 5.34 |
+| 20 | 14 | -0.250 | 29.28 | 0.1257 | 7.16 |
+| 21 | 19 | -0.019 | 22.67 | 0.0270 | 6.32 |
+| 22 | 19 | -0.435 | 23.91 | 0.0282 | 14.78 |
+| 23 | 16 | -0.135 | 25.95 | 0.0696 | 4.64 |
+| 24 | 16 | -0.174 | 27.50 | 0.0681 | 13.13 |
+| 25 | 15 | 0.192 | 25.93 | 0.1537 | 10.20 |
+| 26 | 16 | 0.207 | 26.27 | 0.0998 | 5.14 |
+| 27 | 17 | -0.092 | 25.78 | 0.0652 | 9.68 |
+| 28 | 15 | 0.050 | 28.64 | 0.1026 | 8.56 |
+| 29 | 17 | -0.263 | 26.46 | 0.0531 | 15.28 |
+| 30 | 16 | 0.014 | 25.78 | 0.0672 | 5.58 |
+| 31 | 14 | -0.171 | 29.12 | 0.0896 | 5.98 |
+| 32 | 16 | 0.198 | 25.05 | 0.0394 | 6.69 |
+| 33 | 15 | 0.003 | 27.26 | 0.0732 | 5.22 |
+| 34 | 14 | 0.182 | 28.49 | 0.0292 | 7.33 |
+| 35 | 16 | 0.021 | 26.97 | 0.1139 | 6.81 |
+| 36 | 17 | -0.081 | 25.04 | 0.0618 | 6.68 |
+| 37 | 17 | -0.124 | 25.49 | 0.0013 | 10.14 |
+| 38 | 15 | -0.049 | 27.40 | 0.1622 | 7.25 |
+| 39 | 17 | 0.124 | 25.18 | 0.0818 | 4.70 |
+| 40 | 17 | 0.076 | 24.41 | 0.0907 | 6.39 |
+| 41 | 16 | 0.035 | 25.95 | 0.0474 | 4.71 |
+| 42 | 18 | -0.062 | 22.94 | 0.1312 | 5.49 |
+| 43 | 16 | -0.051 | 25.50 | 0.0965 | 4.66 |
+| 44 | 15 | 0.087 | 26.90 | 0.1105 | 7.02 |
+| 45 | 16 | -0.059 | 26.38 | 0.1063 | 5.55 |
+| 46 | 15 | 0.247 | 26.60 | 0.0435 | 6.76 |
+| 47 | 17 | -0.103 | 25.02 | 0.0135 | 7.92 |
+| 48 | 16 | -0.200 | 26.34 | 0.1185 | 5.72 |
+| 49 | 17 | -0.137 | 25.23 | 0.0027 | 9.39 |
+| 50 | 17 | -0.012 | 25.77 | 0.0920 | 8.83 |
