@@ -125,15 +125,27 @@ The first monitor released at 1.048 V at ss_cold, -40 C and VDD 3.6 V, close to 
 
 The trim bench now sweeps temperature on the whole chip, with the chosen code on the TRIM pins through the level shifters, instead of the core with ideal select levels (`benches/parts/core_static.inc`, now removed). Each point checks that every trim shifter sits at its rail for the code. At ff_hot the operating point ahead of the sweep put the bit-4 latch at the wrong state (S4 at 0.025 V with code 17), and the bench stopped. The nodesets in `benches/parts/nodeset.inc` steered only the shifter outputs, not the two latch nodes, so the solver was free to settle the latch either way. The nodesets now set X and Y of every shifter from the code, the enable and the select, and an operating point at ff_hot and code 17 then gave every shifter at its rail.
 
-## Loop gain in test mode not measured
+## Operating point of the loop bench in test mode
 
-The loop bench was meant to give the phase margin with each test gate closed as well as in normal mode. Once the core at twice the leg current, the new VDDD monitor and the I4-off sink were in, the operating point of the whole chip with a test gate closed no longer converged at any corner: gmin and source stepping fail, and ngspice's transient fallback starts the pins from their values at time zero, so it ends with every shifter at test off. Normal mode at codes 16 and 0 converges and is what `loop_stability` now judges. Swapping back either the earlier VDDD monitor or the earlier bias cell made the test-mode point converge at ss_cold, so the failure depends on the starting point rather than on one block. Three attempts did not restore it:
+The loop bench is meant to give the phase margin with each test gate closed as well as in normal mode. Once the core at twice the leg current, the new VDDD monitor and the I4-off sink were in, the operating point of the whole chip with a test gate closed no longer converged at any corner: gmin and source stepping fail, and ngspice's transient fallback starts the pins from their values at time zero, so it ends with every shifter at test off. Normal mode at codes 16 and 0 converged, and for a while `loop_stability` judged only that. Swapping back either the earlier VDDD monitor or the earlier bias cell made the test-mode point converge at ss_cold, so the failure depends on the starting point rather than on one block. Three attempts did not restore it:
 
 1. Nodesets for both latch nodes of every shifter, from the code, the enable and the select, as the trim bench has them: no change.
 2. Nodesets for the VDDD monitor (PB, DET, H), the bias cell (SU, I4D, IREP), the amplifier (TAIL, D1, D2) and the test follower (DLY, ENB, READY, TAIL, NM), from a converged normal-mode point: no change.
 3. The pins as plain DC sources with `optran 0 0 0 50n 60u 10u`, so that the transient fallback ramps them with the supplies: the state checks then passed (node A selected at code 0, VREF 1.1657 V at ss_cold), but the AC analysis around that point gave -155 dB of loop gain at 10 Hz, which is no usable point.
 
-The test-mode margin therefore stands in `signoff/pending`. The `test_gates` bench still closes each gate in a transient at every corner and holds the departure, the recovery and the absence of a re-arm.
+The nodesets had no effect because the direct Newton step of every operating point of the chip fails. The 96 unbiased npn13G2 of the extracted array, with all four terminals on VSS, keep the kit's self-heating (`doc/notes_layout.md`), and the step gives them a NaN (ngspice prints "The temperature limiting function received NaN"). A lone npn13G2 with its terminals on VSS does the same, and with `selft=0` its direct step still fails, without the NaN. Dynamic gmin stepping then restarts every node from zero with 1 mS to ground, and nodesets act only in its first iterations, so they are lost.
+
+4. Each case was settled in a transient from the supply ramp (150 us, TEST_EN rising at 50 us, pins from `benches/parts/pins.inc`), and the voltages of all 1423 named nodes at its end were given as nodesets. Normal mode gave the same point, but its operating point took 45 s instead of 5 s at tt, and with node A selected the operating point had not converged after 9 minutes. The same voltages as `.ic` with `optran 0 0 0 100n 10u 0`, whose transient starts from the initial conditions, stopped at once on a singular matrix at the array's inner nodes and a NaN, because that start leaves the unbiased devices' inner nodes at zero.
+
+What holds is to tie the settled voltage of every node outside the resistor network, the trim string and the npn array (254 nodes) to its node through 100 kOhm in series with 1e12 H, and to skip the direct Newton step (`option noopiter`). The ties steer the operating point to the settled state and hold it there. At DC they carry at most 7 pA in test mode, and 2.2 to 2.7 nA on ATEST in normal mode, where the tester's 100 pF is still discharging through its 10 MOhm. From 10 Hz up each tie is above 6e13 Ohm. The bench rejects a point with more than 10 nA in any tie. On scratch copies with node B selected at tt, a tie holding one shifter latch node at the wrong rail carried 32 uA, and a tie holding VREF 50 mV high carried 0.49 uA. In normal mode the tied bench gives the margins of the untied one to 0.001 deg (75.588 and 73.230 deg at tt).
+
+The tie strength and the direct step were settled on scratch runs:
+
+- Ties of 1 MOhm without `noopiter` converged in every case, with 2 pA to 2.4 nA in the ties and the same margins as the 100 kOhm ties, but the operating point with node C selected at ff_hot took 75 s, because dynamic gmin stepping after the NaN failed and true gmin stepping took over, and the bench ran 18 minutes at ff_hot against its 20.
+- Skipping the direct step cut that point to 1.6 s and halved the settling transients (103 s to 54 s of analysis at ff_hot, with the same iteration count). With 1 MOhm ties the point with VREF selected at tt then failed to converge (gmin and source stepping, stopped after 8 minutes), also with `itl2=200`. With 100 kOhm ties it converged in 92 iterations.
+- Ties of 100 MOhm left the point with node A selected at tt unconverged, and without ties skipping the direct step alone does not help (nodes B and C at ff_hot, still in source stepping after 4 minutes).
+
+The test-mode margins are in `doc/notes_test_follower.md`.
 
 ## Overlapping port pins in the test follower
 

@@ -76,7 +76,7 @@ PDK=ihp-sg13g2 ngspice -b ../../../benches/error_amp_ac.sp
 | idd_ua | 11.97 uA |
 | systematic_offset_mv | 0.005 mV |
 
-The 0 dB crossing of the open-loop gain is lower than the gain-bandwidth, because above about 500 kHz the gain falls faster than 20 dB per decade (second stage and mirror poles, with the follower gates on OUT). It costs the reference loop little at its 170 to 470 kHz crossover. The real loop is measured by benches/loop.sp, where the node-B pole adds lag that this stand-in does not have.
+The 0 dB crossing of the open-loop gain is lower than the gain-bandwidth, because above about 500 kHz the gain falls faster than 20 dB per decade (second stage and mirror poles, with the follower gates on OUT). It costs the reference loop little at its 170 to 470 kHz crossover. The real loop is measured by benches/loop.py, where the node-B pole adds lag that this stand-in does not have.
 
 ## Quick look at other corners
 

@@ -97,21 +97,21 @@ The offset moves by 12 uV from 0.35 V to 1.30 V at typical and at ss, -40 C, and
 
 ## Reference loop in test mode
 
-In test mode the selected gate puts the follower's input on node A, B (the amplifier input), C or VREF. `benches/loop.sp` places the chip's leaves with the loop opened at the output follower and the pins at the VDDD level (`doc/simulation.md`). On commit 90c5e0f, before the core, the VDDD monitor and the bias cell changed, it ran every select and gave the margins below. Since those changes the whole chip's operating point with a gate closed no longer converges, so the bench now runs normal mode only and the test-mode margin stands in `signoff/pending` (`doc/failures.md`). The table is kept as the last test-mode figures, not as figures of the present design.
+In test mode the selected gate puts the follower's input on node A, B (the amplifier input), C or VREF. `benches/loop.py` places the chip's leaves with the loop opened at the output follower and the pins at the VDDD level. Each case settles in a transient from the supply ramp, and its operating point is held at the settled state by ties that are open at the AC frequencies (`doc/simulation.md`). The reads are taken at code 0, as the tester makes them, and normal mode at codes 16 and 0. The bench prints each case's margin and the worst as `phase_margin_deg`.
 
-Figures from `signoff sim signoff/crivet.toml loop --corner CORNER` on commit 90c5e0f (phase margin in deg):
+Figures from `signoff sim signoff/crivet.toml loop --corner CORNER` on commit 85fa61d (phase margin in deg):
 
-| Case | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| Normal, code 16 | 72.2 | 75.0 | 66.2 |
-| Normal, code 0 | 68.9 | 71.9 | 62.8 |
-| Node A, code 0 | 69.2 | 72.2 | 63.1 |
-| Node B, code 0 | 63.8 | 67.6 | 57.2 |
-| Node C, code 0 | 68.9 | 71.9 | 62.8 |
-| VREF, code 16 | 71.5 | 74.4 | 65.5 |
-| phase_margin_deg | 63.8 | 67.6 | 57.2 |
+| Case | Code | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| Normal | 16 | 75.6 | 78.4 | 70.8 |
+| Normal | 0 | 73.2 | 76.1 | 68.4 |
+| Node A | 0 | 73.4 | 76.3 | 68.6 |
+| Node B | 0 | 66.5 | 69.6 | 61.3 |
+| Node C | 0 | 72.9 | 75.8 | 68.0 |
+| VREF | 0 | 72.8 | 75.7 | 67.9 |
+| phase_margin_deg | | 66.5 | 69.6 | 61.3 |
 
-With VREF selected at code 0 the margin was 68.2 deg at tt (same bench with that case, commit 90c5e0f) and 62.0 deg at ff_hot (0.3/0.55 um gates). At ss_cold that operating point does not converge, so the bench runs VREF at code 16. Node B is lowest because the pair hangs on the amplifier's input.
+The loop gain at 10 Hz is 39.1 to 39.3 dB at tt, 41.3 to 41.6 dB at ss_cold and 36.7 dB at ff_hot in every case, and the crossover lies between 241 and 314 kHz. Node B is lowest, 6.5 to 7.2 deg below normal mode at the same code, because the follower's input pair hangs on the amplifier's input through the closed gate and adds lag near the crossover, which it also lowers by 8 to 9 kHz. Every case holds the 50 deg row, node B at ff_hot by 11 deg. The bench took 5.6 to 7.6 minutes a corner on a shared machine, two runs at a time.
 
 ## Gate closing on the chip
 
