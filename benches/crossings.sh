@@ -4,7 +4,7 @@ cd "$(dirname "$0")/.."
 
 # BLOCKS AND CROSSINGS
 # The shortest bench of each block, at the corners of benches/crossings.toml beyond tt and ff_hot.
-BENCHES=${BENCHES:-"release startup loop_sweep error_amp_ac psrr follower readout trim_mux trim_span test_logic_path vddd_monitor stress supply"}
+BENCHES=${BENCHES:-"release startup loop loop_sweep error_amp_ac psrr follower readout trim_mux trim_span test_logic_path vddd_monitor stress supply"}
 CORNERS=${CORNERS:-"ss_cold ff_hot_low ss_bcs ff_wcs"}
 JOBS=${JOBS:-4}
 OUT=build/crossings

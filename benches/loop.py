@@ -68,9 +68,8 @@ def deck_head(title):
     ])
 
 
-# The direct Newton step is skipped. The unbiased npn13G2 of the extracted array, which keep the kit's
-# self-heating, turn it into a NaN, and the gmin stepping and the transient after it then run two to fifty times
-# slower.
+# The direct Newton step is skipped. The unbiased npn13G2 dummies of the extracted array, every terminal on VSS,
+# make it singular, and the gmin stepping and the transient after it then run slower.
 def case_parameters(code, enable, select):
     return "\n".join([f"alterparam trim={code}", f"alterparam enable={enable}", f"alterparam select={select}",
                       "reset", "option noopiter"])
