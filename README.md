@@ -71,8 +71,9 @@ The machine image provides ngspice, xschem, Magic, Icarus Verilog, the IHP SG13G
 | Command | What it does |
 |---|---|
 | `make sim` | netlists the schematics and runs the whole circuit with its logic at tt, printing its figures |
-| `make check` | runs the project's tests, draws the four core leaves in Magic and runs our own LU.b and wide-metal checks on them, then `signoff run` whole on every configuration in `signoff/`, after printing `signoff/pending` |
+| `make check` | runs the project's tests, draws the four core leaves in Magic and runs our own LU.b and wide-metal checks on them, writes the npn array's extraction for the chip (`make pex`), then `signoff run` whole on every configuration in `signoff/`, after printing `signoff/pending` |
 | `make layout`, `make rules` | the drawn leaves alone (`build/layout/*.gds`), and the own rule checks on them |
+| `make pex` | signoff's extraction of the npn array with the kit's self-heating turned off, as in the schematic (`build/pex/npn_array.spice`), which `signoff/crivet.toml` simulates |
 | `make startup-grid`, `make startup-seeds` | start-up over 7 temperatures and 3 supplies at every corner, and over 10 mismatch seeds at ss_cold and -40 C, outside CI (`doc/startup_grid.md`, `doc/startup_seeds.md`) |
 | `make crossings`, `make population` | the shortest bench of each block at the crossings of the ranges, and the 50-seed trimmed population, outside CI |
 
@@ -84,12 +85,12 @@ A whole `.ci/run` on a clean clone of commit c8d97c7 (packages, netlists, tests,
 |---|---|
 | `cells/` | xschem leaf schematics; the three arrays (`npn_array`, `trim_string`, `trim_mux`) are typed by `make_arrays.py` beside them (`make schematics`), the rest are edited directly |
 | `netlist/` | hand-written SPICE above the cells: `crivet_core`, `test_path` and the top `crivet` |
-| `layout/` | one Magic Tcl script per drawn leaf (`npn_array`, `trim_string`, `core_res`, `error_amp`), the EXTBlock step for Magic's rppd, our own LU.b and wide-metal check, and the picture script |
+| `layout/` | one Magic Tcl script per drawn leaf (`npn_array`, `trim_string`, `core_res`, `error_amp`), the EXTBlock step for Magic's rppd, the self-heating step for the extracted npn array, our own LU.b and wide-metal check, and the picture script |
 | `rtl/` | the test logic `crivet_test_ctrl` and its d_cosim wrapper |
 | `benches/` | ngspice decks and command benches, one per figure group, with shared parts in `benches/parts/` |
 | `model/` | the tester procedure (the Python model of the core comes later) |
 | `signoff/` | the configurations (`crivet.toml` for the chip, `crivet_core.toml` for the drawn core), the locked limits' copies and `pending` |
-| `tests/` | pytest for the tester procedure, the start-up sweep, the population summary and the rule checks, with `cases/` (the rule checks' GDS cases are written by `tests/cases/make_rule_cases.py` at test time) and `faults/` (planted faults) |
+| `tests/` | pytest for the tester procedure, the start-up sweep, the population summary, the self-heating step and the rule checks, with `cases/` (the rule checks' GDS cases are written by `tests/cases/make_rule_cases.py` at test time, and `cases/pex/` holds small extracted netlists for the self-heating step) and `faults/` (planted faults) |
 | `doc/` | design review table, failure notes, block notes and the datasheet |
 
 Build output goes to `build/` and is never committed.
