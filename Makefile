@@ -5,7 +5,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/cells/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlist schematics check-schematics layout rules pex layout-png sim test check clean startup-grid startup-seeds crossings population
+.PHONY: all netlist schematics check-schematics layout rules pex layout-png sim test check clean startup-grid startup-seeds crossings population tc-codes
 
 all: netlist
 
@@ -97,6 +97,11 @@ startup-seeds: netlist layout pex
 
 crossings: netlist layout pex
 	bash benches/crossings.sh
+
+tc-codes: netlist layout pex
+	for corner in tt ss_cold ff_hot; do \
+	  signoff sim benches/records.toml tc_codes --corner $$corner --out build/tc_codes/$$corner || exit 1; \
+	done
 
 population: netlist layout pex
 	signoff sim signoff/crivet.toml trim --corner tt --samples 50 -j $(JOBS) --out build/population > build/population.log 2>&1 || true

@@ -193,9 +193,31 @@ def temperature_sweep(folder, code):
     return points, temperatures, values
 
 
+# TC AT FIXED CODES
+# Record run outside CI: the whole-chip sweep at each code given, with no reads and no trim.
+def code_sweeps(folder, codes):
+    for code in codes:
+        if not 0 <= code <= 31:
+            raise BenchError(f"code {code} is outside 0 to 31")
+        place = folder / f"code_{code}"
+        place.mkdir(exist_ok=True)
+        points, temperatures, values = temperature_sweep(place, code)
+        print(f"vref_code{code}_v = {points[27.0]:.6f}")
+        print(f"tc_code{code}_ppm = {(max(values) - min(values)) / (points[27.0] * 165) * 1e6:.3f}")
+    return 0
+
+
 # PROCEDURE
 def main():
     folder = Path(environment("SIGNOFF_DIR"))
+    if sys.argv[1:2] == ["--codes"]:
+        try:
+            codes = [int(code) for code in sys.argv[2:]]
+        except ValueError:
+            raise BenchError(f"--codes takes whole numbers, not {' '.join(sys.argv[2:])}") from None
+        if not codes:
+            raise BenchError("--codes needs at least one code")
+        return code_sweeps(folder, codes)
     temperature = float(environment("SIGNOFF_TEMP"))
 
     reads = read_through_atest(folder, "reads", 0, ("a", "b", "c", "vref"))

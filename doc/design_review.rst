@@ -164,7 +164,7 @@ The review of the first cut named fourteen repairs. Each row gives the failing c
      - The phase margin was shown in normal mode only, and closing the VREF gate dumped the follower's input charge onto the node, dipping VREF to 0.843 V at ss_cold and re-arming the start-up.
      - serious
      - Always-on follower bias branch, input resting on node A, gate closed by READY 10 us after EN, gates 0.6/3 um.
-     - ``test_gates`` (rows ``test_gate_departure``, ``test_gate_recovery``, ``test_gate_rearm``) at codes 0 and 16 at every corner. The loop margin in test mode has no figure and stands in ``signoff/pending`` (``loop_test_mode``).
+     - ``test_gates`` (rows ``test_gate_departure``, ``test_gate_recovery``, ``test_gate_rearm``) at codes 0 and 16 at every corner. ``loop`` (``benches/loop.py``) settles each case in a transient and ties the chip to that point for the AC analysis, so ``loop_stability`` takes the worst of normal mode at codes 16 and 0 and the four selects at code 0: 66.5, 69.6 and 61.3 deg in run S4 of the README (``.ci/run`` on commit 136815f), node B the worst (``doc/notes_test_follower.md``).
    * - R6
      - PSRR at 1 kHz was 43.6, 42.3 and 44.9 dB; VDD reached the inputs through the pair's wells.
      - minor
@@ -199,7 +199,7 @@ The review of the first cut named fourteen repairs. Each row gives the failing c
      - From a 10 us ramp the first cut stayed at zero at points inside the ranges (tt at -20 and 0 C, ff at -40 and 0 C, 3.6 V at 27 C).
      - serious
      - The revised bias and start-up (R1).
-     - ``make startup-grid`` on commit 334f022: 126 of 126 runs settle, at most 48.3 us (``doc/startup_grid.md``, not rerun on the final core); row ``startup_inner`` at 0 and 27 C, 2.7 and 3.6 V: 34.8 us at worst in run S3.
+     - ``make startup-grid`` on commit 8f86689, drawn leaves extracted: 126 of 126 runs settle, at most 40.4 us (``doc/startup_grid.md``); row ``startup_inner`` at 0 and 27 C, 2.7 and 3.6 V: 35.6 us at worst in run S4.
    * - R13
      - A 0.6 V step of VDD in 1 us moved VREF by 47 to 99% and collapsed the core at ss_cold.
      - serious
@@ -208,5 +208,5 @@ The review of the first cut named fourteen repairs. Each row gives the failing c
    * - R14
      - The VDDD monitor released at 1.048 V at ss_cold, -40 C and 3.6 V, and held only below 0.654 V at ff_hot, 125 C and 2.7 V.
      - serious
-     - A monitor whose load mirrors an rhigh-defined current, with the sensing NMOS in moderate inversion.
-     - ``vddd_monitor`` at VDD 2.7 and 3.6 V and -40 and 125 C at every corner, rows ``vddd_release`` (0.95 V at most) and ``vddd_hold``: release 0.784 to 0.903 V.
+     - A monitor whose load mirrors an rhigh-defined current, with the sensing NMOS in moderate inversion. That cell still missed at the crossings of passives against transistors (0.963 V release at ss with bcs passives, 0.683 V hold at ff with wcs), so the trip now comes from matched NMOS units where the resistors enter only through a ratio and a logarithm. A keeper from a VDD-set bias holds the cell in hold while VDDD is absent, where the first form of the new cell rested on leakage.
+     - ``vddd_monitor`` at VDD 2.7 and 3.6 V and -40 and 125 C at every corner, rows ``vddd_release`` (0.95 V at most), ``vddd_hold`` (0.7 V at least), ``vddd_hold_without_vddd`` (DC points with VDDD at 0 and 0.6 V) and the 20-seed ``vddd_release_mismatch`` and ``vddd_hold_mismatch``; ``make crossings`` on commit 6352d72: release 0.926 V and hold 0.727 V at the worst crossings (``doc/crossings.md``).

@@ -18,47 +18,51 @@ CRIVET is a curvature-corrected 1.200 V bandgap reference on IHP SG13G2 for the 
 
 ## Results
 
-Figures of the chip are from run S3, `signoff run signoff/crivet.toml -j 8` on commit 18b2ce9 (23 min 11 s of wall time on 8 cores). In that configuration the benches that place the whole chip simulate the schematics of every block, the four drawn leaves included (now without wire loads), because the levels above them are listed and hide their layouts; `loop` and `loop_sweep` place the leaves themselves and simulate the drawn ones extracted. The drawn core is judged extracted by `signoff run signoff/crivet_core.toml` on the same tree (run C1): DRC and LVS clean on all four leaves, and `core_function` 0.0048% at tt. Where a row runs at two temperatures both are given as -40 / 125 C. A row that does not hold is listed in `signoff/pending` with its reason.
+Figures of the chip are from run S4, the `.ci/run` of a clean clone of commit 136815f with HOME empty (27 min 49 s of wall time on 8 cores, packages, netlists, tests, layout, own rule checks and both sign-offs included). Every bench that places the chip or the core simulates the four drawn leaves (`npn_array`, `core_res`, `trim_string`, `error_amp`) extracted, capacitance only, and the other leaves from their schematics, so signoff labels these runs "schematic". The drawn core alone is judged by `signoff/crivet_core.toml` in the same run: DRC and LVS clean on all four leaves, and `core_function` 0.0048% at tt, every cell extracted. Rows of blocks alone (`release`, `follower`, `vddd_monitor`, `test_logic_path`) are schematic. Where a row runs at two temperatures both are given as -40 / 125 C. A row that does not hold is listed in `signoff/pending` with its reason.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Output at code 16 after the test sequence, whole chip with logic (function_typ) | 1% max | 0.0003% | | |
+| Output at code 16 after the test sequence, whole chip with logic (function_typ) | 1% max | 0.006% | | |
 | Largest ATEST read error over the sequence (function_corners) | 1 mV max | 0.064 mV | 0.041 mV | 0.113 mV |
-| Output after the tester procedure's code, 27 C (trim_accuracy) | 0.25% max | 0.0003% (code 16) | 0.006% (code 14) | 0.046% (code 17) |
-| Box-method TC, -40 to 125 C, after that trim (trim_tc) | 30 ppm/C max | 4.8 ppm/C | 5.2 ppm/C | 5.2 ppm/C |
+| Output after the tester procedure's code, 27 C (trim_accuracy) | 0.25% max | 0.006% (code 16) | 0.003% (code 14) | 0.044% (code 17) |
+| Box-method TC, -40 to 125 C, after that trim (trim_tc) | 30 ppm/C max | 5.1 ppm/C | 5.4 ppm/C | 5.0 ppm/C |
 | VREF at 125 C less VREF at 100 C after trim (hot_rise) | 1.5 mV max | 0.91 mV | 1.01 mV | 0.81 mV |
-| Output sigma before trim, 50 seeds (untrimmed_sigma) | 8 mV max | 4.15 mV | | |
-| PSRR at 1 kHz, loaded output (psrr, psrr_target) | 40 dB min, 50 dB aim | 75.0 dB | 73.3 dB | 76.9 dB |
+| Output sigma before trim, 50 seeds (untrimmed_sigma) | 8 mV max | 3.97 mV | | |
+| PSRR at 1 kHz, loaded output (psrr, psrr_target) | 40 dB min, 50 dB aim | 75.1 dB | 73.4 dB | 77.0 dB |
 | Supply current at 3.3 V, 27 C (supply_current) | 60 uA max | 42.4 uA | | |
-| Start-up from a 10 us ramp, code 16 (startup) | 100 us max | 30.9 / 15.4 us | 39.1 / 19.9 us | 23.3 / 11.1 us |
-| Start-up from a 10 us ramp, code 0 (startup_code0) | 100 us max | 31.2 / 15.5 us | 39.6 / 19.8 us | 23.5 / 11.1 us |
-| Start-up at 0 and 27 C, 2.7 and 3.6 V, worst (startup_inner) | 100 us max | 28.1 us | 34.8 us | 22.2 us |
-| Start-up from the trapped state (startup_from_trap) | 100 us max | 20.1 us | 32.3 us | 8.5 us |
+| Start-up from a 10 us ramp, code 16 (startup) | 100 us max | 31.7 / 15.2 us | 39.9 / 19.9 us | 24.3 / 11.2 us |
+| Start-up from a 10 us ramp, code 0 (startup_code0) | 100 us max | 32.1 / 15.0 us | 40.4 / 19.7 us | 24.5 / 11.5 us |
+| Start-up at 0 and 27 C, 2.7 and 3.6 V, worst (startup_inner) | 100 us max | 28.9 us | 35.6 us | 23.1 us |
+| Start-up from the trapped state (startup_from_trap) | 100 us max | 20.5 us | 32.8 us | 8.4 us |
 | Start-up with 2 mV of either sign at the amplifier input, worst (startup_with_offset) | 100 us max | 32.2 us | 40.4 us | 24.8 us |
-| Recovery after VREF is pulled to VSS for 10 us (restart) | 100 us max | 12.5 / 6.8 us | 17.7 / 9.1 us | 8.9 / 5.0 us |
+| Recovery after VREF is pulled to VSS for 10 us (restart) | 100 us max | 12.5 / 6.8 us | 17.6 / 9.1 us | 8.9 / 5.0 us |
 | Start-up release level (start_release) | 0.9 to 1.1 V | 1.009 V | 1.042 V | 0.969 V |
 | Start-up re-arm level (start_rearm) | 0.85 V min | 0.892 V | 0.913 V | 0.870 V |
 | Start-up current after release (start_idle) | 0.5 uA max | 0.20 uA | 0.14 uA | 0.36 uA |
 | Rise margin with I4 off, loop open (rise_margin; 10 seeds at ss_cold) | 2.5 mV min | 17.8 mV | 5.02 mV (4.78 mV) | 18.8 mV |
-| Delta-V_BE from two ATEST reads (dvbe_readout) | 0.05 mV max | 0.0015 mV | 0.0010 mV | 0.0044 mV |
+| Delta-V_BE from two ATEST reads (dvbe_readout) | 0.05 mV max | 0.0015 mV | 0.0010 mV | 0.0034 mV |
 | Largest npn collector-emitter voltage at 3.6 V, -40 to 125 C (npn_vce) | 1.5 V max | 0.73 V | 0.73 V | 0.73 V |
-| Trim span, code 0 and code 31 against codes 15/16 (trim_span) | -4% / +4% | -4.04% / +4.08% | -4.03% / +4.06% | -4.06% / +4.10% |
-| Largest step error (trim_steps) | 0.5 LSB max | 0.009 LSB | 0.008 LSB | 0.011 LSB |
-| Reference loop phase margin, normal mode, drawn leaves extracted (loop_stability) | 50 deg min | 73.2 deg | 76.1 deg | 68.4 deg |
+| Trim span, code 0 and code 31 against codes 15/16 (trim_span) | -4% / +4% | -4.05% / +4.08% | -4.03% / +4.06% | -4.06% / +4.10% |
+| Largest step error (trim_steps) | 0.5 LSB max | 0.010 LSB | 0.008 LSB | 0.011 LSB |
+| Reference loop phase margin, worst of normal mode and the four test selects (loop_stability) | 50 deg min | 66.5 deg | 69.6 deg | 61.3 deg |
 | Test follower phase margin into 10 MOhm and 100 pF (follower_stability) | 50 deg min | 73.3 deg | 80.3 deg | 65.2 deg |
-| VREF departure while each test gate closes, worst code (test_gate_departure) | 40 mV max | 16.1 mV | 11.9 mV | 19.5 mV |
-| Recovery to 1 mV after a gate closes (test_gate_recovery) | 15 us max | 8.5 us | 2.1 us | 7.4 us |
-| Recovery to 0.1% after a 1 us VDD step of 0.9 V, either way (line_step_recovery) | 100 us max | 4.0 us | 4.3 us | 3.7 us |
-| VDDD monitor release, over 2.7/3.6 V and -40/125 C (vddd_release) | 0.95 V max | 0.88 V | 0.90 V | 0.86 V |
-| VDDD monitor hold, over the same (vddd_hold) | 0.7 V min | 0.76 V | 0.77 V | 0.76 V |
+| VREF departure while each test gate closes, worst code (test_gate_departure) | 40 mV max | 15.9 mV | 11.8 mV | 19.3 mV |
+| Recovery to 1 mV after a gate closes (test_gate_recovery) | 15 us max | 8.5 us | 2.1 us | 7.5 us |
+| Recovery to 0.1% after a 1 us VDD step of 0.9 V, either way (line_step_recovery) | 100 us max | 4.0 us | 4.5 us | 3.6 us |
+| VDDD monitor release, over 2.7/3.6 V and -40/125 C (vddd_release) | 0.95 V max | 0.86 V | 0.90 V | 0.83 V |
+| VDDD monitor hold, over the same (vddd_hold) | 0.7 V min | 0.79 V | 0.82 V | 0.75 V |
+| Monitor release and hold over 20 seeds at its worst corner (vddd_release_mismatch, vddd_hold_mismatch) | 0.95 V max, 0.7 V min | | 0.918 V | 0.733 V |
+| Monitor not in hold at DC with VDDD at 0 or 0.6 V (vddd_hold_without_vddd) | 0 max | 0 | 0 | 0 |
 | Failed checks after a VDD ramp with VDDD at 0, each latch preset wrong (supply_sequence) | 0 max | 0 | 0 | 0 |
 | Failed checks with VDDD removed while test mode reads VREF (vddd_removed) | 0 max | 0 | 0 | 0 |
 | Logic bench failures and unknown outputs after reset | 0 | 0 / 0 | | |
-| VREF departure on that supply step (stretch, aim) | 1% | 1.06% | 1.10% | 1.00% |
-| Output noise 10 Hz to 100 kHz (stretch) | 50 uVrms | 118 uVrms | | |
-| TC after trim (stretch) | 12 ppm/C | 4.8 ppm/C | | |
+| VREF departure on that supply step (stretch, aim) | 1% | 1.43%, missed | 1.41%, missed | 1.46%, missed |
+| Output noise 10 Hz to 100 kHz (stretch) | 50 uVrms | 119 uVrms, missed | | |
+| TC after trim (stretch) | 12 ppm/C | 5.1 ppm/C | | |
 
-The loop margin in test mode, the trim rows on the extracted core, the model agreement row and the logic's flow rows stand in `signoff/pending`, with the parts of the specification not built yet. The design failures met on the way are in `doc/failures.md`, the review of the plan, of the revised bias and start-up and of the fourteen repairs of the first cut in `doc/design_review.rst`, and the layout in `doc/notes_layout.md`.
+Over 50 fixed mismatch seeds at tt the tester procedure trims every part within 0.17% and 16 ppm/C (`make population` on commit 8f86689, `doc/population.md`). At the crossings of the ranges every block works and every row holds (`make crossings` on commit 6352d72, `doc/crossings.md`). The start-up settles at all 126 points of the temperature and supply grid (`doc/startup_grid.md`). The supply-step departure grew from 1.00 to 1.10% in run S3 (commit 18b2ce9, drawn leaves from their schematics) to 1.41 to 1.46% in run S4. The extraction of the drawn leaves and the new VDDD monitor came in between, and we have not separated their shares. It is a stretch row and stays missed.
+
+The model agreement row and the logic's flow rows stand in `signoff/pending`, with the parts of the specification not built yet. The design failures met on the way are in `doc/failures.md`, the review of the plan, of the revised bias and start-up and of the fourteen repairs of the first cut in `doc/design_review.rst`, and the layout in `doc/notes_layout.md`.
 
 ## Sign-off
 
@@ -77,7 +81,7 @@ The machine image provides ngspice, xschem, Magic, Icarus Verilog, the IHP SG13G
 | `make startup-grid`, `make startup-seeds` | start-up over 7 temperatures and 3 supplies at every corner, and over 10 mismatch seeds at ss_cold and -40 C, outside CI (`doc/startup_grid.md`, `doc/startup_seeds.md`) |
 | `make crossings`, `make population` | the shortest bench of each block at the crossings of the ranges, and the 50-seed trimmed population, outside CI |
 
-A whole `.ci/run` on a clean clone of commit c8d97c7 (packages, netlists, tests, layout, own rule checks and sign-off) took 24 min 14 s of wall time on 8 cores, with HOME empty. It ended in `SIGNOFF OPEN` for `signoff/crivet.toml`, because of the rows in `signoff/pending`, and in `SIGNOFF PASS` for `signoff/crivet_core.toml`.
+A whole `.ci/run` on a clean clone of commit 136815f (run S4) took 27 min 49 s of wall time on 8 cores, with HOME empty. It ended in `SIGNOFF OPEN` for `signoff/crivet.toml`, because of the rows in `signoff/pending`, and in `SIGNOFF PASS` for `signoff/crivet_core.toml`.
 
 ## Layout of the repository
 
