@@ -159,7 +159,7 @@ def read_sweep(path, count, code, vdd):
     return points
 
 
-def temperature_sweep(folder, code):
+def temperature_sweep(folder, code, centre=tester.TARGET):
     text = "\n".join([
         deck_head(f"CRIVET trim, VREF from -40 to 125 C at code {code}"),
         f".include {PARTS / 'nodeset.inc'}",
@@ -185,7 +185,7 @@ def temperature_sweep(folder, code):
         raise BenchError("sweep.sp: the sweep does not cover -40 to 125 C in 1 K steps")
     values = [points[t] for t in temperatures]
     for celsius, value in zip(temperatures, values):
-        if abs(value - tester.TARGET) > 0.05 * tester.TARGET:
+        if abs(value - centre) > 0.05 * centre:
             raise BenchError(f"sweep.sp: VREF at {celsius:g} C is {value:.4f} V, not the working state")
     jumps = max(abs(b - a) for a, b in zip(values, values[1:]))
     if jumps > 1e-3:
@@ -201,7 +201,8 @@ def code_sweeps(folder, codes):
             raise BenchError(f"code {code} is outside 0 to 31")
         place = folder / f"code_{code}"
         place.mkdir(exist_ok=True)
-        points, temperatures, values = temperature_sweep(place, code)
+        nominal = tester.TARGET * (1 + tester.SPAN_LOW + tester.SPAN * code / (tester.CODES - 1))
+        points, temperatures, values = temperature_sweep(place, code, nominal)
         print(f"vref_code{code}_v = {points[27.0]:.6f}")
         print(f"tc_code{code}_ppm = {(max(values) - min(values)) / (points[27.0] * 165) * 1e6:.3f}")
     return 0
