@@ -5,7 +5,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/cells/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlist schematics check-schematics layout rules pex layout-png sim test check clean startup-grid startup-seeds crossings population
+.PHONY: all netlist schematics check-schematics layout rules pex layout-png sim test check clean startup-grid startup-seeds crossings population flow
 
 all: netlist
 
@@ -68,6 +68,11 @@ pex: build/pex/npn_array.spice
 build/pex/npn_array.spice: build/layout/npn_array.gds layout/selft_off.py
 	signoff extract signoff/crivet_core.toml npn_array
 	$(PYTHON) layout/selft_off.py build/extracted/npn_array.spice $@
+
+# TEST LOGIC THROUGH THE OPENROAD FLOW
+# Synthesis to routed GDS in build/flow/, then the violation counts and the derated slack at both corners.
+flow:
+	bash flow/run.sh
 
 # WHOLE CIRCUIT AT TYPICAL
 sim: netlist layout pex
