@@ -20,7 +20,8 @@ set_input_delay -clock sck -clock_fall -max 5.0 [get_ports {TST_SDI TST_CSB}]
 set_input_delay -clock sck -clock_fall -min 0.0 [get_ports {TST_SDI TST_CSB}]
 
 # RESET
-# RST_N comes from the chip's power-on reset while TST_SCK stands still, so no clock edge is timed against it.
+# RST_N is driven at its pin and must be applied and released while TST_SCK stands still, so no clock edge
+# is timed against it.
 set_false_path -from [get_ports RST_N]
 
 # OUTPUTS
