@@ -54,11 +54,14 @@ Figures of the chip are from run S3, `signoff run signoff/crivet.toml -j 8` on c
 | Failed checks after a VDD ramp with VDDD at 0, each latch preset wrong (supply_sequence) | 0 max | 0 | 0 | 0 |
 | Failed checks with VDDD removed while test mode reads VREF (vddd_removed) | 0 max | 0 | 0 | 0 |
 | Logic bench failures and unknown outputs after reset | 0 | 0 / 0 | | |
+| Routing DRC and antenna violations of the test logic (flow_violations) | 0 max | 0 | | |
+| Worst setup slack of the test logic, slow and fast, 5% derate (flow_setup) | 0 ns min | 18.55 ns | | |
+| Worst hold slack of the test logic, slow and fast, 5% derate (flow_hold) | 0 ns min | 0.103 ns | | |
 | VREF departure on that supply step (stretch, aim) | 1% | 1.06% | 1.10% | 1.00% |
 | Output noise 10 Hz to 100 kHz (stretch) | 50 uVrms | 118 uVrms | | |
 | TC after trim (stretch) | 12 ppm/C | 4.8 ppm/C | | |
 
-The loop margin in test mode, the trim rows on the extracted core, the model agreement row and the logic's flow rows stand in `signoff/pending`, with the parts of the specification not built yet. The design failures met on the way are in `doc/failures.md`, the review of the plan, of the revised bias and start-up and of the fourteen repairs of the first cut in `doc/design_review.rst`, and the layout in `doc/notes_layout.md`.
+The three rows of the test logic's flow are from `signoff sim signoff/crivet.toml flow` on commit c734c67 (`doc/notes_flow.md`). The loop margin in test mode, the trim rows on the extracted core and the model agreement row stand in `signoff/pending`, with the parts of the specification not built yet. The design failures met on the way are in `doc/failures.md`, the review of the plan, of the revised bias and start-up and of the fourteen repairs of the first cut in `doc/design_review.rst`, and the layout in `doc/notes_layout.md`.
 
 ## Sign-off
 
@@ -66,7 +69,7 @@ The project needs `signoff`, the sign-off command installed on the project's mac
 
 ## Set-up and commands
 
-The machine image provides ngspice, xschem, Magic, Icarus Verilog, the IHP SG13G2 kit under `$PDK_ROOT` and `signoff`. `.ci/run` installs the rest (make, pytest, numpy, scipy and the klayout Python package) and runs the test command.
+The machine image provides ngspice, xschem, Magic, Icarus Verilog, the OpenROAD-flow-scripts under `$FLOW_HOME` (default `/opt/orfs/flow`), the IHP SG13G2 kit under `$PDK_ROOT` and `signoff`. `.ci/run` installs the rest (make, pytest, numpy, scipy and the klayout Python package) and runs the test command.
 
 | Command | What it does |
 |---|---|
@@ -75,6 +78,7 @@ The machine image provides ngspice, xschem, Magic, Icarus Verilog, the IHP SG13G
 | `make layout`, `make rules` | the drawn leaves alone (`build/layout/*.gds`), and the own rule checks on them |
 | `make pex` | signoff's extraction of the npn array with the kit's self-heating turned off, as in the schematic (`build/pex/npn_array.spice`), which `signoff/crivet.toml` simulates |
 | `make startup-grid`, `make startup-seeds` | start-up over 7 temperatures and 3 supplies at every corner, and over 10 mismatch seeds at ss_cold and -40 C, outside CI (`doc/startup_grid.md`, `doc/startup_seeds.md`) |
+| `make flow` | takes the test logic through the stock OpenROAD flow for ihp-sg13g2 into `build/flow/` (about 50 s), then prints its routing DRC and antenna violations and its worst setup and hold slack at the slow and fast corners with a 5% derate, as the bench `flow` does |
 | `make crossings`, `make population` | the shortest bench of each block at the crossings of the ranges, and the 50-seed trimmed population, outside CI |
 
 A whole `.ci/run` on a clean clone of commit c8d97c7 (packages, netlists, tests, layout, own rule checks and sign-off) took 24 min 14 s of wall time on 8 cores, with HOME empty. It ended in `SIGNOFF OPEN` for `signoff/crivet.toml`, because of the rows in `signoff/pending`, and in `SIGNOFF PASS` for `signoff/crivet_core.toml`.
@@ -87,6 +91,7 @@ A whole `.ci/run` on a clean clone of commit c8d97c7 (packages, netlists, tests,
 | `netlist/` | hand-written SPICE above the cells: `crivet_core`, `test_path` and the top `crivet` |
 | `layout/` | one Magic Tcl script per drawn leaf (`npn_array`, `trim_string`, `core_res`, `error_amp`), the EXTBlock step for Magic's rppd, the self-heating step for the extracted npn array, our own LU.b and wide-metal check, and the picture script |
 | `rtl/` | the test logic `crivet_test_ctrl` and its d_cosim wrapper |
+| `flow/` | the OpenROAD flow of the test logic: `run.sh`, `config.mk`, the SDC and the flow's Tcl hooks |
 | `benches/` | ngspice decks and command benches, one per figure group, with shared parts in `benches/parts/` |
 | `model/` | the tester procedure (the Python model of the core comes later) |
 | `signoff/` | the configurations (`crivet.toml` for the chip, `crivet_core.toml` for the drawn core), the locked limits' copies and `pending` |
