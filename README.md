@@ -56,13 +56,16 @@ Figures of the chip are from run S4, the `.ci/run` of a clean clone of commit 13
 | Failed checks after a VDD ramp with VDDD at 0, each latch preset wrong (supply_sequence) | 0 max | 0 | 0 | 0 |
 | Failed checks with VDDD removed while test mode reads VREF (vddd_removed) | 0 max | 0 | 0 | 0 |
 | Logic bench failures and unknown outputs after reset | 0 | 0 / 0 | | |
+| Routing DRC and antenna violations of the test logic (flow_violations) | 0 max | 0 | | |
+| Worst setup slack of the test logic, slow and fast, 5% derate (flow_setup) | 0 ns min | 18.55 ns | | |
+| Worst hold slack of the test logic, slow and fast, 5% derate (flow_hold) | 0 ns min | 0.103 ns | | |
 | VREF departure on that supply step (stretch, aim) | 1% | 1.43%, missed | 1.41%, missed | 1.46%, missed |
 | Output noise 10 Hz to 100 kHz (stretch) | 50 uVrms | 119 uVrms, missed | | |
 | TC after trim (stretch) | 12 ppm/C | 5.1 ppm/C | | |
 
 Over 50 fixed mismatch seeds at tt the tester procedure trims every part within 0.17% and 16 ppm/C (`make population` on commit 8f86689, `doc/population.md`). At the crossings of the ranges every block works and every row holds (`make crossings` on commit 6352d72, `doc/crossings.md`). The start-up settles at all 126 points of the temperature and supply grid (`doc/startup_grid.md`). The supply-step departure grew from 1.00 to 1.10% in run S3 (commit 18b2ce9, drawn leaves from their schematics) to 1.41 to 1.46% in run S4. The extraction of the drawn leaves and the new VDDD monitor came in between, and we have not separated their shares. It is a stretch row and stays missed.
 
-The model agreement row and the logic's flow rows stand in `signoff/pending`, with the parts of the specification not built yet. The design failures met on the way are in `doc/failures.md`, the review of the plan, of the revised bias and start-up and of the fourteen repairs of the first cut in `doc/design_review.rst`, and the layout in `doc/notes_layout.md`.
+The three rows of the test logic's flow are from `signoff sim signoff/crivet.toml flow` on commit c734c67 (`doc/notes_flow.md`). The model agreement row stands in `signoff/pending`, with the parts of the specification not built yet. The design failures met on the way are in `doc/failures.md`, the review of the plan, of the revised bias and start-up and of the fourteen repairs of the first cut in `doc/design_review.rst`, and the layout in `doc/notes_layout.md`.
 
 ## Sign-off
 
@@ -70,7 +73,7 @@ The project needs `signoff`, the sign-off command installed on the project's mac
 
 ## Set-up and commands
 
-The machine image provides ngspice, xschem, Magic, Icarus Verilog, the IHP SG13G2 kit under `$PDK_ROOT` and `signoff`. `.ci/run` installs the rest (make, pytest, numpy, scipy and the klayout Python package) and runs the test command.
+The machine image provides ngspice, xschem, Magic, Icarus Verilog, the OpenROAD-flow-scripts under `$FLOW_HOME` (default `/opt/orfs/flow`), the IHP SG13G2 kit under `$PDK_ROOT` and `signoff`. `.ci/run` installs the rest (make, pytest, numpy, scipy and the klayout Python package) and runs the test command.
 
 | Command | What it does |
 |---|---|
@@ -79,6 +82,7 @@ The machine image provides ngspice, xschem, Magic, Icarus Verilog, the IHP SG13G
 | `make layout`, `make rules` | the drawn leaves alone (`build/layout/*.gds`), and the own rule checks on them |
 | `make pex` | signoff's extraction of the npn array with the kit's self-heating turned off, as in the schematic (`build/pex/npn_array.spice`), which `signoff/crivet.toml` simulates |
 | `make startup-grid`, `make startup-seeds` | start-up over 7 temperatures and 3 supplies at every corner, and over 10 mismatch seeds at ss_cold and -40 C, outside CI (`doc/startup_grid.md`, `doc/startup_seeds.md`) |
+| `make flow` | takes the test logic through the stock OpenROAD flow for ihp-sg13g2 into `build/flow/` (about 50 s), then prints its routing DRC and antenna violations and its worst setup and hold slack at the slow and fast corners with a 5% derate, as the bench `flow` does |
 | `make crossings`, `make population` | the shortest bench of each block at the crossings of the ranges, and the 50-seed trimmed population, outside CI |
 
 A whole `.ci/run` on a clean clone of commit 136815f (run S4) took 27 min 49 s of wall time on 8 cores, with HOME empty. It ended in `SIGNOFF OPEN` for `signoff/crivet.toml`, because of the rows in `signoff/pending`, and in `SIGNOFF PASS` for `signoff/crivet_core.toml`.
@@ -91,6 +95,7 @@ A whole `.ci/run` on a clean clone of commit 136815f (run S4) took 27 min 49 s o
 | `netlist/` | hand-written SPICE above the cells: `crivet_core`, `test_path` and the top `crivet` |
 | `layout/` | one Magic Tcl script per drawn leaf (`npn_array`, `trim_string`, `core_res`, `error_amp`), the EXTBlock step for Magic's rppd, the self-heating step for the extracted npn array, our own LU.b and wide-metal check, and the picture script |
 | `rtl/` | the test logic `crivet_test_ctrl` and its d_cosim wrapper |
+| `flow/` | the OpenROAD flow of the test logic: `run.sh`, `config.mk`, the SDC and the flow's Tcl hooks |
 | `benches/` | ngspice decks and command benches, one per figure group, with shared parts in `benches/parts/` |
 | `model/` | the tester procedure (the Python model of the core comes later) |
 | `signoff/` | the configurations (`crivet.toml` for the chip, `crivet_core.toml` for the drawn core), the locked limits' copies and `pending` |
