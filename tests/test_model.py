@@ -1,0 +1,114 @@
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from model import core
+
+CASES = Path(__file__).resolve().parent / "cases" / "model"
+
+
+# BANDGAP
+@pytest.mark.parametrize("temperature", [300.0, 350.0, 400.0])
+def test_extrapolated_bandgap_and_slope_above_knee(temperature):
+    assert core.extrapolated_bandgap(temperature) == pytest.approx(1.20595, abs=1e-9)
+    assert core.bandgap_slope(temperature) == pytest.approx(-2.7325e-4, rel=1e-9)
+
+
+def test_bandgap_values():
+    assert core.bandgap(350.0) == pytest.approx(1.20595 - 2.7325e-4 * 350, abs=1e-12)
+    assert core.bandgap(250.0) == pytest.approx(1.1785 - 9.025e-5 * 250 - 3.05e-7 * 250**2, abs=1e-12)
+    assert core.extrapolated_bandgap(250.0) == pytest.approx(1.1785 + 3.05e-7 * 250**2, abs=1e-12)
+
+
+def test_bandgap_continuous_at_knee():
+    below, above = 300.0 - 1e-6, 300.0 + 1e-6
+    assert core.bandgap(below) == pytest.approx(core.bandgap(above), abs=1e-9)
+    assert core.bandgap_slope(below) == pytest.approx(core.bandgap_slope(above), abs=1e-9)
+    assert core.bandgap(300.0) == pytest.approx(1.123975, abs=1e-9)
+
+
+# BASE-EMITTER VOLTAGE
+def linear_gap(temperature):
+    return 1.2 - 2.5e-4 * np.asarray(temperature, dtype=float)
+
+
+def test_classic_expression_with_linear_bandgap(monkeypatch):
+    monkeypatch.setattr(core, "NF", 1.0)
+    monkeypatch.setattr(core, "ideality", lambda t: np.ones_like(np.asarray(t, dtype=float)))
+    t = np.linspace(233.15, 398.15, 12)
+    current = 1e-7 * (t / 300.15)
+    ours = core.vbe_ideal(t, current, 0.70, 1e-7, 3.6, gap=linear_gap)
+    classic = core.vbe_classic(t, current, 0.70, 1e-7, 3.6, 1.2)
+    assert np.max(np.abs(ours - classic)) < 1e-12
+
+
+def test_vbe_falls_with_temperature_and_rises_with_current():
+    t = np.array([250.0, 300.15, 350.0])
+    vbe = core.vbe_ideal(t, 1e-7, 0.70, 1e-7, 3.5)
+    assert vbe[1] == pytest.approx(0.70, abs=1e-12)
+    assert vbe[0] > vbe[1] > vbe[2]
+    slope = (vbe[2] - vbe[0]) / 100
+    assert -2.5e-3 < slope < -1.2e-3
+    doubled = core.vbe_ideal(350.0, 2e-7, 0.70, 1e-7, 3.5) - vbe[2]
+    assert doubled == pytest.approx(core.ideality(350.0) * core.thermal_voltage(350.0) * math.log(2), rel=1e-9)
+
+
+@pytest.mark.parametrize("eta,offset", [(3.2, 0.0), (4.1, -0.030), (2.0, 0.015)])
+def test_known_eta_recovered(eta, offset):
+    t = np.linspace(233.15, 398.15, 166)
+    current = 2e-7 * t / 300.15
+    vbe = core.vbe_ideal(t, current, 0.68, 2e-7, eta, offset)
+    fitted_eta, fitted_offset, reference, _ = core.fit_eta(t, vbe, current)
+    assert fitted_eta == pytest.approx(eta, abs=1e-6)
+    assert fitted_offset == pytest.approx(offset, abs=1e-8)
+    assert reference == pytest.approx(0.68, abs=1e-6)
+
+
+def test_eta_sign():
+    t = np.linspace(233.15, 398.15, 166)
+    low = core.vbe_ideal(t, 1e-7, 0.7, 1e-7, 2.0)
+    high = core.vbe_ideal(t, 1e-7, 0.7, 1e-7, 4.0)
+    assert core.fit_eta(t, high, np.full_like(t, 1e-7))[0] > core.fit_eta(t, low, np.full_like(t, 1e-7))[0]
+
+
+# NOISE AND TC
+def test_flat_spectrum_integral():
+    frequency = np.logspace(1, 5, 81)
+    assert core.integrated_noise(frequency, np.full_like(frequency, 1e-6)) == pytest.approx(
+        1e-6 * math.sqrt(1e5 - 10), rel=1e-9)
+
+
+def test_band_is_cut_from_a_wider_spectrum():
+    frequency = np.array([1.0, 10.0, 1e5, 1e6])
+    density = np.array([1.0, 2e-7, 2e-7, 1.0])
+    assert core.integrated_noise(frequency, density) == pytest.approx(2e-7 * math.sqrt(1e5 - 10), rel=1e-9)
+
+
+def test_box_tc():
+    values = 1.2 + np.array([0.0, 1e-3, -0.5e-3])
+    assert core.box_tc_ppm(values) == pytest.approx(1.5e-3 / (1.2 * 165) * 1e6, rel=1e-12)
+    assert core.box_tc_ppm(values[::-1]) == core.box_tc_ppm(values)
+
+
+# BAD INPUTS
+def test_missing_sweep():
+    with pytest.raises(core.SweepError, match="missing"):
+        core.read_table(CASES / "no_such_sweep.txt", 1)
+
+
+def test_short_sweep():
+    with pytest.raises(core.SweepError, match="2 points, expected 166"):
+        core.read_table(CASES / "short_sweep.txt", 2, np.arange(-40.0, 125.5, 1.0))
+
+
+def test_garbled_sweep():
+    with pytest.raises(core.SweepError, match="not a number"):
+        core.read_table(CASES / "garbled_sweep.txt", 2)
+
+
+def test_short_noise_spectrum():
+    table = core.read_table(CASES / "short_noise.txt", 1)
+    with pytest.raises(core.SweepError, match="not 10 to 100000 Hz"):
+        core.integrated_noise(table[:, 0], table[:, 1])
