@@ -18,7 +18,7 @@ COLD = np.arange(27.0, -40.5, -1.0)
 NODES = ("vref", "x", "a", "b", "c", "z", "tap", "top", "pbias", "g")
 PROBES = {"vref": "v(vref)", "x": "v(xcore.x)", "a": "v(a)", "b": "v(b)", "c": "v(c)", "z": "v(xcore.z)",
           "tap": "v(xcore.tap)", "top": "v(xcore.top)", "pbias": "v(pbias)", "g": "v(xcore.g)"}
-RESISTORS = ("rtop", "rbot", "ra", "rb", "r1", "rc")
+RC_DRIVE = 0.05                     # V
 
 
 class BenchError(RuntimeError):
@@ -135,6 +135,10 @@ def core_sweep(folder, code):
 def block_sweep(folder, sweep):
     celsius = sweep["celsius"]
     source = {node: temperature_table(celsius, sweep[node]) for node in NODES}
+
+    # Rc carries a few nA across a few mV in the core, too little to measure, so it is driven with 50 mV.
+    rc_drive = sweep["b"] - RC_DRIVE
+    source["z"] = temperature_table(celsius, rc_drive)
     taps = " ".join(f"t{k}" for k in range(31, 0, -1))
     probes = ["i(vr_vref)", "i(vr_x)", "i(vr_top)", "i(vr_b)", "i(vr_c)", "i(vr_z)", "i(vs_top)"]
     probes += [f"v(t{k})" for k in range(1, 32)]
@@ -191,7 +195,7 @@ def block_sweep(folder, sweep):
         "ra": (v["x"] - v["top"]) / i_ra,
         "rb": (v["x"] - v["b"]) / i_rb,
         "r1": (v["b"] - v["c"]) / i_r1,
-        "rc": (v["b"] - v["z"]) / i_rc,
+        "rc": RC_DRIVE / i_rc,
     }
     for name, value in resistors.items():
         if not np.all(np.isfinite(value)) or np.any(value <= 0):
@@ -214,9 +218,9 @@ def main():
     blocks = block_sweep(folder, first)
 
     ohms = {name: value for name, value in blocks.resistors.items()}
-    device, fit_error = core.fit_devices(first, ohms, blocks.string_ohms)
-    i4, i4_slope = core.fit_curvature_current(first, device, ohms)
-    model = core.CoreModel(blocks, device, i4, i4_slope)
+    q1, q2, fit_error = core.fit_devices(first, ohms, blocks.string_ohms)
+    i4, i4_slope = core.fit_curvature_current(first, q1, ohms)
+    model = core.CoreModel(blocks, q1, q2, i4, i4_slope)
 
     code, _ = model.trim_code()
     trimmed, spectrum_trimmed, simulated_noise_trimmed = (first, spectrum, simulated_noise)
@@ -231,9 +235,11 @@ def main():
     print(f"code = {code}")
     print(f"agreement_mv = {abs(difference[worst]) * 1e3:.4f}")
     print(f"agreement_worst_c = {trimmed['celsius'][worst]:g}")
-    print(f"eta = {device.eta:.4f}")
-    print(f"bandgap_offset_mv = {device.offset * 1e3:.3f}")
-    print(f"leakage_fa = {device.leakage * 1e15:.4f}")
+    print(f"eta = {q1.eta:.4f}")
+    print(f"eta_q2 = {q2.eta:.4f}")
+    print(f"bandgap_offset_mv = {q1.offset * 1e3:.3f}")
+    print(f"bandgap_offset_q2_mv = {q2.offset * 1e3:.3f}")
+    print(f"leakage_q2_fa = {q2.leakage * 1e15:.4f}")
     print(f"vbe_fit_error_mv = {fit_error * 1e3:.4f}")
     print(f"i4_ua = {i4 * 1e6:.4f}")
     print(f"i4_tc_ppm = {i4_slope * 1e6:.1f}")
