@@ -1,0 +1,58 @@
+# Python model of the core
+
+The model (`model/core.py`) computes VREF(T) of the core for every trim code from the node equations of the Kuijk core, with V_BE of each leg written over the silicon bandgap. Its parameters come from the simulations that the bench `model` (`benches/model_bench.py`) makes at the same corner, through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, so the drawn leaves are extracted.
+
+## Equations
+
+The silicon bandgap is V_G(T) = 1.20595 - 2.7325e-4 T above 300 K and 1.1785 - 9.025e-5 T - 3.05e-7 T^2 below. The two meet in value and slope at 300 K, and at or above 300 K the extrapolated bandgap V_G(T) - T V_G'(T) is 1.20595 V.
+
+V_BE follows Tsividis, "Accurate Analysis of Temperature Effects in I_C-V_BE Characteristics with Application to Bandgap Reference Sources" (section II), with I_C = C T^eta exp((V_BE - V_G(T) - dV_G) / (n(T) V_T)):
+
+V_BE(T) = n(T) [V_G(T) + dV_G + (T/Tr)(V_BE(Tr)/n(Tr) - V_G(Tr) - dV_G) - eta V_T ln(T/Tr) + V_T ln(I_C(T)/I_C(Tr))]
+
+with n(T) = NF (1 + TNF (T - Tnom)), NF = 1.018 and TNF = 1.5e-4 at Tnom = Tr = 300.15 K. The collector current is the leg current a unit less a collector-substrate leakage that follows T^3 exp(-V_G0/V_T), with V_G0 the extrapolated bandgap. With a linear bandgap and n = 1 the expression is the classic V_G0 (1 - T/Tr) + V_BE(Tr) T/Tr - eta V_T ln(T/Tr) + V_T ln(I_C/I_C(Tr)), which a test checks.
+
+The node equations are solved at each temperature for X, A, B, C and Z:
+
+- Q1 (32 units) carries (V_X - V_A)/(Ra + R_string), and Q2 (256 units) carries (V_B - V_C)/R1.
+- Q4 (16 units) carries I4 + (V_B - V_Z)/Rc.
+- The current through Rb equals the currents through R1 and Rc.
+- The tap, V_A + f(code) (V_TOP - V_A), equals V_B plus the amplifier's offset.
+- VREF = V_X + Rtop (V_X/Rbot + I_Q1 + I_Rb).
+
+The trim code is the one whose VREF at 27 C is nearest to 1.200 V. The TC is the box TC from -40 to 125 C at that code, and the noise is the `.noise` spectrum of the core at the corner's temperature, integrated from 10 Hz to 100 kHz.
+
+## What is fitted from which simulation
+
+| Parameter | Simulation |
+|---|---|
+| Rtop, Rbot, Ra, Rb, R1 at each temperature | `core_res` alone, its ports held at the core sweep's node voltages (sources that follow temperature) |
+| Rc | the same, with Z driven 50 mV below B, because the core puts only a few mV across Rc |
+| R_string and the 32 tap fractions | `trim_string` alone between the core's V_TOP and V_A |
+| amplifier offset | `error_amp` alone, INP at the core's tap voltage, PBIAS at the core's own, and OUT returned to INN around the core's G |
+| eta, dV_G, V_BE(Tr), leakage of Q1 and of Q2 | least squares over the core's DC temperature sweep at code 16 (-40 to 125 C in 1 K steps), leg currents from the node voltages and the resistors above |
+| I4 and its slope | least squares of Q4's V_BE over the same sweep, with Q1's law |
+
+Each leg has its own eta and dV_G. A single unit law for Q1 and Q2 left 0.5 mV in delta-V_BE at 27 C, and the PTAT gain of about 6 made that 3 mV at the output. The kit's npn13G2 is a SiGe HBT whose VBIC card has a constant activation energy instead of the silicon bandgap, so dV_G comes out near -145 mV and absorbs the narrowed bandgap of the SiGe base. Without it the fit has no constant term and cannot follow V_BE with the bandgap fixed.
+
+When the model's code differs from 16, the core is swept again at that code and the comparison is made there, so the model also predicts a code that it was not fitted on.
+
+## Figures
+
+`signoff sim signoff/crivet.toml model --corner CORNER --out build/w/model_CORNER` on commit 098d5e6, drawn leaves extracted, the other leaves schematic:
+
+| Corner | Code | agreement_mv | eta (Q1 / Q2) | dV_G (Q1) | TC model / sim | Noise model / sim |
+|---|---|---|---|---|---|---|
+| tt | 16 | 0.203 mV (at -40 C) | 1.523 / 1.567 | -145.0 mV | 5.93 / 5.13 ppm/C | 118.7 / 118.7 uVrms |
+| ss_cold | 14 | 0.239 mV (at -40 C) | 1.524 / 1.567 | -145.0 mV | 5.73 / 5.40 ppm/C | 105.4 / 105.4 uVrms |
+| ff_hot | 17 | 0.186 mV (at -40 C) | 1.522 / 1.566 | -145.0 mV | 5.46 / 5.00 ppm/C | 135.0 / 135.0 uVrms |
+
+The row `model_agreement` (0.5 mV at every corner) holds. The fitted I4 was 4.13 uA at tt with a slope of -47 ppm/K. The amplifier's offset in the block was -0.005 mV at 27 C, and the core's own TAP less B agreed with it to within 0.01 uV.
+
+## Not done
+
+- The prediction of the 50-seed trimmed population (`doc/population.md`) with the model.
+- The tester procedure does not yet use the model for its code. It still scales the code-0 read linearly.
+- The model's delta-V_BE(T) is not yet used for the tester's die temperature.
+- Q1's law stands in for Q4, and I4 is fitted from the core sweep, not from a block simulation of the bias mirror.
+- The fit of eta and dV_G is made on the core sweep at code 16, not on the npn array alone.
