@@ -26,12 +26,12 @@ The plan was reviewed before any circuit was drawn, with only the requirements a
      - A PTAT trim turns a constant amplifier offset into slope, 2.8 ppm/C per mV at VREF, which the corner rows cannot see.
      - serious
      - The input pair is 4 x 80/5 um per side (1600 um2, the same area as the planned 80/20 um in four fingers) for about 0.19 mV of offset sigma, by hand estimate.
-     - The 50-seed ``mismatch`` row. The 50-seed trimmed TC run and the model's trimmed population come with the model and are pending.
+     - The 50-seed ``mismatch`` row. ``make population`` on commit 8f86689 trims 50 seeds within 0.17% and 16 ppm/C, with -8.9 ppm/C per mV of read offset (``doc/population.md``). The model's prediction of that population is not built yet and stands in ``signoff/pending``.
    * - 4
      - NF and TNF of the kit were left out of delta-V_BE, which moves VREF by 8.7 mV in the model and the die temperature by 5.7 K.
      - serious
      - The tester procedure takes NF(T) = 1.018 (1 + 1.5e-4 (T - 300.15 K)) from the kit's npn13G2 card, and reads the offset as B - A.
-     - ``tests/test_tester.py`` (91.25 mV gives 27 C within 0.5 K). ``readout`` reads A - C = 91.56 mV through ATEST at tt, 27 C. The model agreement row is pending.
+     - ``tests/test_tester.py`` (91.25 mV gives 27 C within 0.5 K). ``readout`` reads A - C = 91.56 mV through ATEST at tt, 27 C. The model takes NF(T) as well, and ``model_agreement`` holds at 0.20, 0.24 and 0.19 mV in run S5 of the README.
    * - 5
      - The sigma budget ignored the diodes' emitter resistance, so the gain from the amplifier input to VREF is about 10, not 8.1.
      - serious
@@ -51,12 +51,12 @@ The plan was reviewed before any circuit was drawn, with only the requirements a
      - The Rc current also shifts the leg ratio, so the curvature term is about 1.4 Rb/Rc and Rb/Rc = eta - 1 over-corrects.
      - serious
      - Rc was set from a temperature sweep of the core with an ideal amplifier (2 MOhm, Rb/Rc = 0.14 in this network).
-     - ``trim`` reports TC at each corner. The model's node equations come with the model and are pending.
+     - ``trim`` reports TC at each corner. The model's node equations include the Rc current (``doc/notes_model.md``), and ``model_agreement`` holds at every corner in run S5.
    * - 9
      - rppd contact heads in a trim segment cost about 1 ppm/C for every code away from the centre at 2 um width.
      - minor
      - Segments are 18.5 um wide, so the heads are under 5% of the smallest segment.
-     - TC of the extracted core at codes 0, 16 and 31 comes with the drawn core and is pending.
+     - ``make tc-codes`` (``benches/records.toml``) on commit c0a15ec, drawn leaves extracted, at tt: 146.7, 5.1 and 136.8 ppm/C at codes 0, 16 and 31. At the end codes the PTAT slope of the mis-trim hides a head term of about 1 ppm/C a code, so this run does not separate it. At ss_cold the DC sweep at code 0 left the working state at -40 C (VREF 0.11 V) and stopped the run, so ss_cold and ff_hot have no figure.
    * - 10
      - The noise budget named the wrong limit. The input pair alone gives 52 to 58 uVrms.
      - minor

@@ -18,7 +18,7 @@ CRIVET is a curvature-corrected 1.200 V bandgap reference on IHP SG13G2 for the 
 
 ## Results
 
-Figures of the chip are from run S4, the `.ci/run` of a clean clone of commit 136815f with HOME empty (27 min 49 s of wall time on 8 cores, packages, netlists, tests, layout, own rule checks and both sign-offs included). Every bench that places the chip or the core simulates the four drawn leaves (`npn_array`, `core_res`, `trim_string`, `error_amp`) extracted, capacitance only, and the other leaves from their schematics, so signoff labels these runs "schematic". The drawn core alone is judged by `signoff/crivet_core.toml` in the same run: DRC and LVS clean on all four leaves, and `core_function` 0.0048% at tt, every cell extracted. Rows of blocks alone (`release`, `follower`, `vddd_monitor`, `test_logic_path`) are schematic. Where a row runs at two temperatures both are given as -40 / 125 C. A row that does not hold is listed in `signoff/pending` with its reason.
+Figures of the chip are from run S5, the `.ci/run` of a clean clone of commit 5caa890 with HOME empty (27 min 47 s of wall time on 8 cores, packages, netlists, tests, layout, own rule checks and both sign-offs included). Every figure of the analog rows equals that of run S4 on commit 136815f, the same circuits before the flow and the model were merged. Every bench that places the chip or the core simulates the four drawn leaves (`npn_array`, `core_res`, `trim_string`, `error_amp`) extracted, capacitance only, and the other leaves from their schematics, so signoff labels these runs "schematic". The drawn core alone is judged by `signoff/crivet_core.toml` in the same run: DRC and LVS clean on all four leaves, and `core_function` 0.0048% at tt, every cell extracted. Rows of blocks alone (`release`, `follower`, `vddd_monitor`, `test_logic_path`) are schematic. Where a row runs at two temperatures both are given as -40 / 125 C. A row that does not hold is listed in `signoff/pending` with its reason.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -56,6 +56,8 @@ Figures of the chip are from run S4, the `.ci/run` of a clean clone of commit 13
 | Failed checks after a VDD ramp with VDDD at 0, each latch preset wrong (supply_sequence) | 0 max | 0 | 0 | 0 |
 | Failed checks with VDDD removed while test mode reads VREF (vddd_removed) | 0 max | 0 | 0 | 0 |
 | Logic bench failures and unknown outputs after reset | 0 | 0 / 0 | | |
+| Model VREF against the transistors', -40 to 125 C at the trimmed code, drawn leaves extracted (model_agreement) | 0.5 mV max | 0.20 mV | 0.24 mV | 0.19 mV |
+| Box TC after trim, model against transistors (model bench) | | 5.9 / 5.1 ppm/C | 5.7 / 5.4 ppm/C | 5.5 / 5.0 ppm/C |
 | Routing DRC and antenna violations of the test logic (flow_violations) | 0 max | 0 | | |
 | Worst setup slack of the test logic, slow and fast, 5% derate (flow_setup) | 0 ns min | 18.55 ns | | |
 | Worst hold slack of the test logic, slow and fast, 5% derate (flow_hold) | 0 ns min | 0.103 ns | | |
@@ -65,11 +67,11 @@ Figures of the chip are from run S4, the `.ci/run` of a clean clone of commit 13
 
 Over 50 fixed mismatch seeds at tt the tester procedure trims every part within 0.17% and 16 ppm/C (`make population` on commit 8f86689, `doc/population.md`). At the crossings of the ranges every block works and every row holds (`make crossings` on commit 6352d72, `doc/crossings.md`). The start-up settles at all 126 points of the temperature and supply grid (`doc/startup_grid.md`). The supply-step departure grew from 1.00 to 1.10% in run S3 (commit 18b2ce9, drawn leaves from their schematics) to 1.41 to 1.46% in run S4. The extraction of the drawn leaves and the new VDDD monitor came in between, and we have not separated their shares. It is a stretch row and stays missed.
 
-The three rows of the test logic's flow are from `signoff sim signoff/crivet.toml flow` on commit c734c67 (`doc/notes_flow.md`). The model agreement row stands in `signoff/pending`, with the parts of the specification not built yet. The design failures met on the way are in `doc/failures.md`, the review of the plan, of the revised bias and start-up and of the fourteen repairs of the first cut in `doc/design_review.rst`, and the layout in `doc/notes_layout.md`.
+The model's equations and fits are in `doc/notes_model.md`, and the test logic's flow in `doc/notes_flow.md`. Both sign-offs of run S5 end in `SIGNOFF PASS`, because every row is met. The parts of the specification that are not built yet (the model's population prediction and the tester procedure's code from the model, the model's circuit fault and the datasheet) stand in `signoff/pending`, so the IP is not released. The design failures met on the way are in `doc/failures.md`, the review of the plan, of the revised bias and start-up and of the fourteen repairs of the first cut in `doc/design_review.rst`, and the layout in `doc/notes_layout.md`.
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on the project's machines. Only a last line of `SIGNOFF PASS` is signed off. While rows stand in `signoff/pending` the verdict is `SIGNOFF OPEN`, which is not a sign-off.
+The project needs `signoff`, the sign-off command installed on the project's machines. Only a last line of `SIGNOFF PASS` is signed off. While rows stand in `signoff/pending` the verdict is `SIGNOFF OPEN`, which is not a sign-off. Items of `signoff/pending` without a colon are parts of the specification that are not built yet, and the IP is not released while any stands.
 
 ## Set-up and commands
 
@@ -85,7 +87,7 @@ The machine image provides ngspice, xschem, Magic, Icarus Verilog, the OpenROAD-
 | `make flow` | takes the test logic through the stock OpenROAD flow for ihp-sg13g2 into `build/flow/` (about 50 s), then prints its routing DRC and antenna violations and its worst setup and hold slack at the slow and fast corners with a 5% derate, as the bench `flow` does |
 | `make crossings`, `make population` | the shortest bench of each block at the crossings of the ranges, and the 50-seed trimmed population, outside CI |
 
-A whole `.ci/run` on a clean clone of commit 136815f (run S4) took 27 min 49 s of wall time on 8 cores, with HOME empty. It ended in `SIGNOFF OPEN` for `signoff/crivet.toml`, because of the rows in `signoff/pending`, and in `SIGNOFF PASS` for `signoff/crivet_core.toml`.
+A whole `.ci/run` on a clean clone of commit 5caa890 (run S5) took 27 min 47 s of wall time on 8 cores, with HOME empty. It ended in `SIGNOFF PASS` for both `signoff/crivet.toml` and `signoff/crivet_core.toml`; the parts listed in `signoff/pending` are not built yet.
 
 ## Layout of the repository
 
@@ -97,7 +99,7 @@ A whole `.ci/run` on a clean clone of commit 136815f (run S4) took 27 min 49 s o
 | `rtl/` | the test logic `crivet_test_ctrl` and its d_cosim wrapper |
 | `flow/` | the OpenROAD flow of the test logic: `run.sh`, `config.mk`, the SDC and the flow's Tcl hooks |
 | `benches/` | ngspice decks and command benches, one per figure group, with shared parts in `benches/parts/` |
-| `model/` | the tester procedure (the Python model of the core comes later) |
+| `model/` | the Python model of the core (`core.py`) and the tester procedure (`tester.py`) |
 | `signoff/` | the configurations (`crivet.toml` for the chip, `crivet_core.toml` for the drawn core), the locked limits' copies and `pending` |
 | `tests/` | pytest for the tester procedure, the start-up sweep, the population summary, the self-heating step and the rule checks, with `cases/` (the rule checks' GDS cases are written by `tests/cases/make_rule_cases.py` at test time, and `cases/pex/` holds small extracted netlists for the self-heating step) and `faults/` (planted faults) |
 | `doc/` | design review table, failure notes, block notes and the datasheet |

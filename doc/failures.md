@@ -178,3 +178,7 @@ xschem exited with code 10 on `cells/test_follower.sch`, and `make netlist` stop
 Once the whole-chip benches took the drawn leaves extracted, the trim bench stopped at ss_cold and ff_hot on "singular matrix" at one dummy of the npn array, with ngspice's "temperature limiting function received NaN" just before it. The extracted npn13G2 devices keep the kit's default self-heating (`selft=1`), which the schematic turns off. A single npn13G2 with every terminal on ground gives the same NaN and singular matrix in a one-device deck with each of the hbt_typ, hbt_wcs and hbt_bcs libraries, and gmin stepping then solves the point. The reads in that run were good (VREF 1.1563 V at code 0). The bench had treated any singular-matrix warning as fatal, and now stops only when no gmin or source stepping completes after it.
 
 The same self-heating also brought back the transient stalls of the npn array. `startup` at ss_cold, 0 C and 2.7 V made no progress for 15 minutes on the extracted array, and the same deck with `selft=0` on the 400 extracted devices finished in 58 s with VREF settled at 35.6 us. `make pex` now writes that netlist from signoff's extraction (`layout/selft_off.py`), and `signoff/crivet.toml` names it as the array's extraction, so the chip simulates the drawn array with the schematic's model settings.
+
+## DC temperature sweep leaving the working state at code 0
+
+`make tc-codes` sweeps the whole chip from 27 C down to -40 C in 1 K steps at codes 0, 16 and 31. At ss_cold the sweep at code 0 ended at -40 C with VREF at 0.11 V, and the run stopped on its working-state check. The transient start-up at ss_cold, -40 C and code 0 settles at 1.1656 V (`startup_code0` in CI), so the working point exists there, and a DC continuation that steps into the zero state is the likely cause. The trim bench's own sweeps at the chosen codes have not met it. It is not mended yet: a sweep that starts each point from a transient, or from -40 C upward, is the next thing to try.
