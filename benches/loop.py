@@ -1,10 +1,11 @@
 #!/usr/bin/env python3
 import math
-import os
 import re
-import subprocess
 import sys
 from pathlib import Path
+
+import ngspice_run
+from ngspice_run import BenchError, environment
 
 ROOT = Path(__file__).resolve().parents[1]
 PARTS = ROOT / "benches" / "parts"
@@ -39,21 +40,12 @@ TIE_OHMS = "100k"
 TIE_HENRY = "1e12"
 TIE_CURRENT_LIMIT = 10e-9           # A
 
+HAZARDS = ngspice_run.HAZARDS + ("error:", "could not be simulated")
+
 # LOOP LIMITS
 GAIN_FLOOR_DB = 20                  # loop gain at 10 Hz below this is no working loop
 STATE_LIMIT = 0.05                  # output within 5% of its code's value
 DVBE_FLOOR = 0.05                   # V between A and C
-
-
-class BenchError(RuntimeError):
-    pass
-
-
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise BenchError(f"{name} is not set (run through signoff)")
-    return value
 
 
 def deck_head(title):
@@ -76,18 +68,7 @@ def case_parameters(code, enable, select):
 
 
 def run_deck(folder, name, text):
-    deck = folder / f"{name}.sp"
-    deck.write_text(text)
-    run = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True)
-    log = run.stdout + run.stderr
-    (folder / f"{name}.log").write_text(log)
-    if run.returncode != 0:
-        raise BenchError(f"ngspice stopped on {deck.name} with code {run.returncode}, see {name}.log")
-    for hazard in ("timestep too small", "simulation(s) aborted", "no simulations run", "failed!",
-                   "no such vector", "error:", "could not be simulated"):
-        if hazard in log.lower():
-            raise BenchError(f"{deck.name}: '{hazard}' in {name}.log")
-    return log
+    return ngspice_run.run_deck(folder, name, text, HAZARDS, singular_check=False)
 
 
 def printed(log, name, deck):

@@ -1,7 +1,5 @@
 #!/usr/bin/env python3
-import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -11,6 +9,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from model import core  # noqa: E402
+from ngspice_run import BenchError, environment, run_deck  # noqa: E402
 
 FIRST_CODE = 16
 HOT = np.arange(27.0, 125.5, 1.0)
@@ -19,35 +18,6 @@ NODES = ("vref", "x", "a", "b", "c", "z", "tap", "top", "pbias", "g")
 PROBES = {"vref": "v(vref)", "x": "v(xcore.x)", "a": "v(a)", "b": "v(b)", "c": "v(c)", "z": "v(xcore.z)",
           "tap": "v(xcore.tap)", "top": "v(xcore.top)", "pbias": "v(pbias)", "g": "v(xcore.g)"}
 RC_DRIVE = 0.05                     # V
-
-
-class BenchError(RuntimeError):
-    pass
-
-
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise BenchError(f"{name} is not set (run through signoff)")
-    return value
-
-
-def run_deck(folder, name, text):
-    deck = folder / f"{name}.sp"
-    deck.write_text(text)
-    run = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True)
-    log = run.stdout + run.stderr
-    (folder / f"{name}.log").write_text(log)
-    if run.returncode != 0:
-        raise BenchError(f"ngspice stopped on {deck.name} with code {run.returncode}, see {name}.log")
-    for hazard in ("timestep too small", "simulation(s) aborted", "no simulations run", "failed!",
-                   "no such vector"):
-        if hazard in log.lower():
-            raise BenchError(f"{deck.name}: '{hazard}' in {name}.log")
-    for found in re.finditer(r"singular matrix", log, re.IGNORECASE):
-        if "stepping completed" not in log[found.end():found.end() + 400]:
-            raise BenchError(f"{deck.name}: unresolved 'singular matrix' in {name}.log")
-    return log
 
 
 def head(title, levels=()):

@@ -1,8 +1,6 @@
 #!/usr/bin/env python3
 import math
-import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -10,6 +8,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from model import tester  # noqa: E402
+from ngspice_run import BenchError, environment, run_deck  # noqa: E402
 
 PARTS = ROOT / "benches" / "parts"
 # The levels above the leaves come from the hand-written netlists, so that signoff supplies every leaf, the drawn
@@ -30,17 +29,6 @@ LATE = ("130u", "150u")
 STOP_SECONDS = 150e-6
 
 
-class BenchError(RuntimeError):
-    pass
-
-
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise BenchError(f"{name} is not set (run through signoff)")
-    return value
-
-
 def deck_head(title):
     return "\n".join([
         title,
@@ -51,27 +39,6 @@ def deck_head(title):
         f".include {PARTS / 'board.inc'}",
         f".include {PARTS / 'pins.inc'}",
     ])
-
-
-def run_deck(folder, name, text):
-    deck = folder / f"{name}.sp"
-    deck.write_text(text)
-    run = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True)
-    log = run.stdout + run.stderr
-    (folder / f"{name}.log").write_text(log)
-    if run.returncode != 0:
-        raise BenchError(f"ngspice stopped on {deck.name} with code {run.returncode}, see {name}.log")
-    for hazard in ("timestep too small", "simulation(s) aborted", "no simulations run", "failed!",
-                   "no such vector"):
-        if hazard in log.lower():
-            raise BenchError(f"{deck.name}: '{hazard}' in {name}.log")
-
-    # The extracted npn dummies, every terminal on VSS and self-heating on, can give a singular matrix at an
-    # operating point, which gmin stepping then solves. Only a singular matrix that no stepping solved is fatal.
-    for found in re.finditer(r"singular matrix", log, re.IGNORECASE):
-        if "stepping completed" not in log[found.end():found.end() + 400]:
-            raise BenchError(f"{deck.name}: unresolved 'singular matrix' in {name}.log")
-    return log
 
 
 def figures(log, names, deck):
