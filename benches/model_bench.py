@@ -202,6 +202,12 @@ def main():
     worst = int(np.argmax(np.abs(difference)))
     noise = core.integrated_noise(spectrum_trimmed[:, 0], spectrum_trimmed[:, 1])
 
+    # curves for the datasheet's plots
+    np.savetxt(folder / "vref_curve.txt", np.column_stack([trimmed["celsius"], trimmed["vref"], predicted]),
+               fmt="%.9g", header=f"code {code}: celsius vref_transistors_v vref_model_v")
+    np.savetxt(folder / "noise_curve.txt", spectrum_trimmed[:, :2], fmt="%.6g",
+               header=f"code {code}: hz output_noise_v_per_root_hz")
+
     print(f"code = {code}")
     print(f"agreement_mv = {abs(difference[worst]) * 1e3:.4f}")
     print(f"agreement_worst_c = {trimmed['celsius'][worst]:g}")
