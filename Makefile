@@ -109,7 +109,7 @@ tc-codes: netlist layout pex
 	done
 
 population: netlist layout pex
-	signoff sim signoff/crivet.toml trim --corner tt --samples 50 -j $(JOBS) --out build/population > build/population.log 2>&1 || true
+	signoff sim benches/records.toml population --corner tt --samples 50 -j $(JOBS) --out build/population > build/population.log 2>&1 || true
 	$(PYTHON) benches/population.py build/population | tee build/population.md
 
 # PICTURE OF THE DRAWN LEAVES

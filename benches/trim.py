@@ -4,10 +4,13 @@ import re
 import sys
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from model import tester  # noqa: E402
+from model import core, tester  # noqa: E402
+from model_fit import fit_in_circuit, fit_model  # noqa: E402
 from ngspice_run import BenchError, environment, run_deck  # noqa: E402
 
 PARTS = ROOT / "benches" / "parts"
@@ -29,13 +32,14 @@ LATE = ("130u", "150u")
 STOP_SECONDS = 150e-6
 
 
-def deck_head(title):
+def deck_head(title, levels=None):
+    levels = levels or [ROOT / "netlist" / f"{name}.spice" for name in LEVELS]
     return "\n".join([
         title,
         f".include {environment('SIGNOFF_HEADER')}",
         f".include {environment('SIGNOFF_NETLIST')}",
         f".include {environment('PDK_ROOT')}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice",
-        *(f".include {ROOT / 'netlist' / name}.spice" for name in LEVELS),
+        *(f".include {level}" for level in levels),
         f".include {PARTS / 'board.inc'}",
         f".include {PARTS / 'pins.inc'}",
     ])
@@ -168,11 +172,94 @@ def code_sweeps(folder, codes):
             raise BenchError(f"code {code} is outside 0 to 31")
         place = folder / f"code_{code}"
         place.mkdir(exist_ok=True)
-        nominal = tester.TARGET * (1 + tester.SPAN_LOW + tester.SPAN * code / (tester.CODES - 1))
+        nominal = tester.TARGET * (0.96 + 0.08 * code / (tester.CODES - 1))
         points, temperatures, values = temperature_sweep(place, code, nominal)
         print(f"vref_code{code}_v = {points[27.0]:.6f}")
         print(f"tc_code{code}_ppm = {(max(values) - min(values)) / (points[27.0] * 165) * 1e6:.3f}")
     return 0
+
+
+# MODEL OF EACH DIE
+# Record run outside CI (make population). The model is fitted to this die's own core, swept at code 16 on the
+# whole chip with 0 V probes at the ports of core_res and at I4, and predicts the die's output and TC at the
+# tester's code. The probes draw no mismatch, so the die keeps the draws of the other decks.
+RESISTOR_PORTS = ("VREF", "X", "TOP", "B", "C", "Z", "VSS")
+BIAS_PORTS = ("PBIAS", "NBIAS", "IREP", "Z", "I4_N")
+FIT_CODE = 16
+
+
+def probed_core(folder):
+    out = []
+    for line in (ROOT / "netlist" / "crivet_core.spice").read_text().splitlines():
+        fields = line.split()
+        name = fields[0].lower() if fields else ""
+        if name == "xres" and tuple(fields[1:8]) == RESISTOR_PORTS:
+            for index, port in ((1, "VREF"), (3, "TOP"), (4, "B"), (5, "C"), (6, "Z")):
+                out.append(f"VPROBE_{port} {port} {port}_PROBE 0")
+                fields[index] = f"{port}_PROBE"
+        elif name == "xbias" and tuple(fields[1:6]) == BIAS_PORTS:
+            out.append("VPROBE_I4 I4_PROBE Z 0")
+            fields[4] = "I4_PROBE"
+        elif name in ("xres", "xbias"):
+            raise BenchError(f"netlist/crivet_core.spice: {fields[0]} has other ports than the probes expect")
+        out.append(" ".join(fields) if name in ("xres", "xbias") else line)
+    text = "\n".join(out) + "\n"
+    if text.count("VPROBE_") != 6:
+        raise BenchError("netlist/crivet_core.spice: the probes were not all placed")
+    path = folder / "crivet_core_probed.spice"
+    path.write_text(text)
+    return path
+
+
+PROBE_VECTORS = {"vref": "v(vref)", "x": "v(xdut.xcore.x)", "a": "v(xdut.a)", "b": "v(xdut.b)", "c": "v(xdut.c)",
+                 "z": "v(xdut.xcore.z)", "tap": "v(xdut.xcore.tap)", "top": "v(xdut.xcore.top)",
+                 "repl": "v(xdut.xcore.xbuf.repl)",
+                 **{f"t{k}": f"v(xdut.xcore.t{k})" for k in range(1, 32)},
+                 **{f"i_{port}": f"i(v.xdut.xcore.vprobe_{port})" for port in ("vref", "top", "b", "c", "z", "i4")}}
+
+
+def probed_sweep(folder):
+    levels = [probed_core(folder)] + [ROOT / "netlist" / f"{name}.spice" for name in LEVELS[1:]]
+    vectors = " ".join(PROBE_VECTORS.values())
+    text = "\n".join([
+        deck_head(f"CRIVET trim, probed core from -40 to 125 C at code {FIT_CODE}", levels),
+        f".include {PARTS / 'nodeset.inc'}",
+        ".control",
+        f"alterparam trim={FIT_CODE}",
+        "reset",
+        f"save {vectors}",
+        "dc temp 27 125 1",
+        f"wrdata probed_hot.txt {vectors}",
+        "dc temp 27 -40 -1",
+        f"wrdata probed_cold.txt {vectors}",
+        ".endc",
+        ".end",
+        "",
+    ])
+    run_deck(folder, "probed", text)
+    hot = core.read_table(folder / "probed_hot.txt", len(PROBE_VECTORS), np.arange(27.0, 125.5, 1.0))
+    cold = core.read_table(folder / "probed_cold.txt", len(PROBE_VECTORS), np.arange(27.0, -40.5, -1.0))
+    table = np.vstack([cold[::-1], hot[1:]])
+    sweep = {"celsius": table[:, 0], "temperature": core.celsius_to_kelvin(table[:, 0])}
+    sweep.update({name: table[:, k + 1] for k, name in enumerate(PROBE_VECTORS)})
+    sweep["taps"] = np.column_stack([sweep[f"t{k}"] for k in range(1, 32)])
+    nominal = tester.TARGET * (0.96 + 0.08 * FIT_CODE / (tester.CODES - 1))
+    if np.any(np.abs(sweep["vref"] - nominal) > 0.05 * nominal):
+        raise BenchError("probed.sp: VREF leaves the working state")
+    return sweep
+
+
+def die_model_figures(folder, code, temperatures, values):
+    model, fit_error = fit_in_circuit("probed.sp", probed_sweep(folder))
+    kelvin = core.celsius_to_kelvin(temperatures)
+    predicted = model.vref(kelvin, code)
+    at_27 = float(np.interp(core.T_NOMINAL, kelvin, predicted))
+    print(f"model_fit_error_mv = {fit_error * 1e3:.4f}")
+    print(f"model_code = {model.trim_code()[0]}")
+    print(f"model_vref_v = {at_27:.6f}")
+    print(f"model_error_pct = {abs(at_27 - tester.TARGET) / tester.TARGET * 100:.4f}")
+    print(f"model_tc_ppm = {core.box_tc_ppm(predicted):.3f}")
+    print(f"model_agreement_mv = {np.max(np.abs(predicted - np.array(values))) * 1e3:.4f}")
 
 
 # PROCEDURE
@@ -186,14 +273,22 @@ def main():
         if not codes:
             raise BenchError("--codes needs at least one code")
         return code_sweeps(folder, codes)
+    population = sys.argv[1:] == ["--population"]
+    if sys.argv[1:] and not population:
+        raise BenchError(f"unknown arguments: {' '.join(sys.argv[1:])}")
     temperature = float(environment("SIGNOFF_TEMP"))
 
-    reads = read_through_atest(folder, "reads", 0, ("a", "b", "c", "vref"))
+    # The tester's model is fitted at this corner from the core and its blocks, as the model bench does.
+    model_folder = folder / "model"
+    model_folder.mkdir(exist_ok=True)
+    model = fit_model(model_folder)[0]
+
+    reads = read_through_atest(folder, "reads", tester.READ_CODE, ("a", "b", "c", "vref"))
     readings = {name: reads[name]["atest"] for name in SELECTS}
-    first = tester.first_pass(readings)
+    first = tester.first_pass(readings, model)
 
     verify = read_through_atest(folder, "verify", first.code, ("vref",))["vref"]
-    final = tester.verify_move(first.code, verify["atest"], first.predicted_v)
+    final = tester.verify_move(first, verify["atest"])
     last = verify
     if final.move:
         last = read_through_atest(folder, "move", final.code, ("vref",))["vref"]
@@ -204,16 +299,18 @@ def main():
     read_errors.append(abs(verify["atest"] - verify["node"]))
 
     print(f"first_code = {first.code}")
+    print(f"predicted_v = {first.predicted_v:.6f}")
     print(f"verify_v = {verify['atest']:.6f}")
     print(f"verify_error_steps = {final.verify_error_steps:.3f}")
     print(f"code = {final.code}")
     for name in SELECTS:
         print(f"read_{name}_v = {reads[name]['atest']:.6f}")
     print(f"read_error_max_mv = {max(read_errors) * 1e3:.4f}")
-    print(f"dvbe_mv = {first.delta_vbe_v * 1e3:.4f}")
+    print(f"resistor_mv = {first.resistor_v * 1e3:.4f}")
     print(f"die_temp_c = {die_celsius:.3f}")
     print(f"temperature_error_k = {abs(die_celsius - temperature):.3f}")
     print(f"offset_mv = {first.offset_v * 1e3:.4f}")
+    print(f"model_scale = {first.scale:.6f}")
     print(f"vref_v = {last['vref']:.6f}")
     print(f"vref_error_pct = {abs(last['vref'] - tester.TARGET) / tester.TARGET * 100:.4f}")
     print(f"vref_op_v = {points[27.0]:.6f}")
@@ -223,6 +320,8 @@ def main():
     print(f"vref_min_v = {min(values):.6f}")
     print(f"vref_max_v = {max(values):.6f}")
     print(f"tc_ppm = {(max(values) - min(values)) / (tester.TARGET * 165) * 1e6:.3f}")
+    if population:
+        die_model_figures(folder, final.code, temperatures, values)
     if final.verify_far:
         print(f"warning: the verify read is {final.verify_error_steps:.2f} steps from the prediction", file=sys.stderr)
     return 0
@@ -231,6 +330,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (BenchError, tester.ReadingError, tester.TrimError) as error:
+    except (BenchError, tester.ReadingError, tester.TrimError, core.SweepError, ArithmeticError) as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)

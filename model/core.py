@@ -1,10 +1,19 @@
+import dataclasses
+import json
 import math
 from dataclasses import dataclass
 
 import numpy as np
 from scipy import optimize
 
-from model.tester import BOLTZMANN_OVER_CHARGE, NF, TNF, T_NOMINAL, ZERO_CELSIUS
+# KIT CONSTANTS
+# npn13G2 in the kit's HBT model card: NF = 1.018, TNF = 1.5e-4, TNOM = 27 C. ngspice's VBIC scales the
+# emission coefficient linearly, NF(T) = NF (1 + TNF (T - TNOM)), with T and TNOM in kelvin.
+NF = 1.018
+TNF = 1.5e-4
+T_NOMINAL = 300.15                  # K
+BOLTZMANN_OVER_CHARGE = 8.617333262e-5   # V/K
+ZERO_CELSIUS = 273.15
 
 # DEVICE COUNTS
 Q1_UNITS = 32
@@ -128,7 +137,7 @@ def fit_device(temperature, vbe, current, units):
 
 def fit_devices(sweep, resistors, string_ohms):
     # Q1 and Q2 get their own laws, because a shared unit law leaves about 0.5 mV in delta-V_BE at 27 C, which
-    # the PTAT gain makes 3 mV at the output. Q4 runs near Q1's current density and takes Q1's law.
+    # the PTAT gain makes 3 mV at the output.
     t = sweep["temperature"]
     q1_current = (sweep["x"] - sweep["a"]) / (resistors["ra"] + string_ohms)
     q2_current = (sweep["b"] - sweep["c"]) / resistors["r1"]
@@ -137,17 +146,20 @@ def fit_devices(sweep, resistors, string_ohms):
     return q1, q2, max(q1_error, q2_error)
 
 
-def fit_curvature_current(sweep, device, resistors):
-    # I4 = I4(Tr) (1 + k (T - Tr)), from the current that Q4 must carry at V_Z less the current through Rc
+def fit_curvature_device(sweep, q1, resistors, curvature):
+    # Q4 runs near Q1's current density and takes Q1's law with a saturation current of its own, fitted on V_Z
+    # with I4 from the bias block and the Rc current from the sweep.
     t = sweep["temperature"]
-    rc_current = (sweep["b"] - sweep["z"]) / resistors["rc"]
+    current = curvature + (sweep["b"] - sweep["z"]) / resistors["rc"]
+
+    def build(p):
+        return dataclasses.replace(q1, reference_vbe=p[0])
 
     def residual(p):
-        i4 = p[0] * 1e-6 * (1 + p[1] * 1e-3 * (t - T_NOMINAL))
-        return device.vbe(t, i4 + rc_current, Q4_UNITS) - sweep["z"]
+        return build(p).vbe(t, current, Q4_UNITS) - sweep["z"]
 
-    found = optimize.least_squares(residual, [4.0, 0.0], method="lm")
-    return found.x[0] * 1e-6, found.x[1] * 1e-3
+    found = optimize.least_squares(residual, [q1.reference_vbe], method="lm")
+    return build(found.x), float(np.max(np.abs(found.fun)))
 
 
 # RESISTORS, STRING AND AMPLIFIER
@@ -172,16 +184,29 @@ class CoreModel:
     blocks: Blocks
     q1: Device
     q2: Device
-    i4: float                       # A at T_NOMINAL
-    i4_slope: float                 # 1/K
+    q4: Device
+    curvature: np.ndarray           # I4 at each of blocks.temperature, A
+    curvature_slope: np.ndarray     # dI4/dVREF through the replica, A/V
+    reference_vref: np.ndarray      # VREF at which I4 was taken, V
+    offset_shift: float = 0.0       # added to the amplifier's offset of the blocks, V
 
-    def curvature_current(self, t):
-        return self.i4 * (1 + self.i4_slope * (t - T_NOMINAL))
+    # The replica Mz follows the output, so I4 moves with VREF: about 4% from code 16 to either end.
+    def curvature_current(self, t, vref=None):
+        i4 = float(np.interp(t, self.blocks.temperature, self.curvature))
+        if vref is None:
+            return i4
+        reference = float(np.interp(t, self.blocks.temperature, self.reference_vref))
+        return i4 + float(np.interp(t, self.blocks.temperature, self.curvature_slope)) * (vref - reference)
+
+    def with_offset(self, tap_minus_b, temperature=T_NOMINAL):
+        # a die whose amplifier balances at this TAP - B at the given temperature
+        _, _, _, block_offset = self.blocks.at(temperature)
+        return dataclasses.replace(self, offset_shift=tap_minus_b - block_offset)
 
     def solve(self, t, code, guess=None):
         ohms, string, fraction, offset = self.blocks.at(t)
+        offset += self.offset_shift
         leg_a = ohms["ra"] + string
-        i4 = self.curvature_current(t)
 
         def equations(v):
             x, a, b, c, z = v
@@ -190,10 +215,12 @@ class CoreModel:
             irc = (b - z) / ohms["rc"]
             irb = (x - b) / ohms["rb"]
             tap = a + fraction[code] * ia * string
+            vref = x + ohms["rtop"] * (x / ohms["rbot"] + ia + irb)
+            i4 = self.curvature_current(t, vref)
             return [
                 (a - self.q1.vbe(t, ia, Q1_UNITS)) * 10,
                 (c - self.q2.vbe(t, ic, Q2_UNITS)) * 10,
-                (z - self.q1.vbe(t, i4 + irc, Q4_UNITS)) * 10,
+                (z - self.q4.vbe(t, i4 + irc, Q4_UNITS)) * 10,
                 (irb - ic - irc) * 1e5,
                 (tap - b - offset) * 10,
             ]
@@ -208,6 +235,10 @@ class CoreModel:
         vref = x + ohms["rtop"] * (x / ohms["rbot"] + ia + irb)
         return vref, solution
 
+    def nodes(self, t, code):
+        vref, (x, a, b, c, z) = self.solve(float(t), code)
+        return {"vref": vref, "x": x, "a": a, "b": b, "c": c, "z": z}
+
     def vref(self, temperatures, code):
         values, guess = [], None
         for t in temperatures:
@@ -221,6 +252,55 @@ class CoreModel:
             value, guess = self.solve(temperature, code, guess)
             values.append(value)
         return int(np.argmin([abs(v - target) for v in values])), values
+
+    # The tester loads a model that the model bench fitted, so it is kept as plain numbers.
+    def save(self, path):
+        def plain(value):
+            return value.tolist() if isinstance(value, np.ndarray) else value
+
+        blocks = {field.name: plain(getattr(self.blocks, field.name)) for field in dataclasses.fields(Blocks)}
+        blocks["resistors"] = {name: plain(value) for name, value in self.blocks.resistors.items()}
+        text = {
+            "blocks": blocks,
+            "devices": {name: dataclasses.asdict(getattr(self, name)) for name in ("q1", "q2", "q4")},
+            "curvature": plain(self.curvature),
+            "curvature_slope": plain(self.curvature_slope),
+            "reference_vref": plain(self.reference_vref),
+            "offset_shift": self.offset_shift,
+        }
+        with open(path, "w") as handle:
+            json.dump(text, handle)
+
+    @classmethod
+    def load(cls, path):
+        try:
+            with open(path) as handle:
+                text = json.load(handle)
+        except OSError as error:
+            raise SweepError(f"model {path}: {error.strerror}") from None
+        except json.JSONDecodeError as error:
+            raise SweepError(f"model {path} is not a saved model: {error}") from None
+        try:
+            raw = text["blocks"]
+            temperature = np.array(raw["temperature"], dtype=float)
+            blocks = Blocks(temperature, {name: np.array(value, dtype=float) for name, value in raw["resistors"].items()},
+                            np.array(raw["string_ohms"], dtype=float), np.array(raw["tap_fraction"], dtype=float),
+                            np.array(raw["offset"], dtype=float))
+            devices = {name: Device(**text["devices"][name]) for name in ("q1", "q2", "q4")}
+            curvature = [np.array(text[name], dtype=float) for name in ("curvature", "curvature_slope",
+                                                                          "reference_vref")]
+            model = cls(blocks, devices["q1"], devices["q2"], devices["q4"], *curvature, float(text["offset_shift"]))
+        except (KeyError, TypeError, ValueError) as error:
+            raise SweepError(f"model {path} is not a saved model: {error!r}") from None
+        points = temperature.size
+        shapes = [value.shape for value in blocks.resistors.values()]
+        shapes += [blocks.string_ohms.shape, blocks.offset.shape, model.curvature.shape, model.curvature_slope.shape,
+                   model.reference_vref.shape]
+        if (points < 2 or any(shape != (points,) for shape in shapes)
+                or blocks.tap_fraction.shape != (points, CODES) or np.any(np.diff(temperature) <= 0)
+                or set(blocks.resistors) != {"rtop", "rbot", "ra", "rb", "r1", "rc"}):
+            raise SweepError(f"model {path} is not a saved model: its tables do not match")
+        return model
 
 
 # FIGURES

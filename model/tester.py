@@ -2,20 +2,16 @@ import math
 import sys
 from dataclasses import dataclass
 
-# KIT AND DESIGN CONSTANTS
-# npn13G2 in the kit's HBT model card: NF = 1.018, TNF = 1.5e-4, TNOM = 27 C. ngspice's VBIC scales the
-# emission coefficient linearly, NF(T) = NF (1 + TNF (T - TNOM)), with T and TNOM in kelvin.
-NF = 1.018
-TNF = 1.5e-4
-T_NOMINAL = 300.15                  # K
-BOLTZMANN_OVER_CHARGE = 8.617333262e-5   # V/K
-DENSITY_RATIO = 32                  # 1:8 emitters at 4:1 current
-ZERO_CELSIUS = 273.15
+from scipy import optimize
 
-TARGET = 1.200                      # V
-CODES = 32
-SPAN_LOW = -0.04                    # code 0 against the mid-code output
-SPAN = 0.08                         # code 0 to code 31
+from model import core
+
+TARGET = core.TARGET
+CODES = core.CODES
+T_NOMINAL = core.T_NOMINAL
+ZERO_CELSIUS = core.ZERO_CELSIUS
+READ_CODE = 0
+SEARCH = (223.15, 408.15)           # K, the die temperatures the model is solved over
 
 # READ LIMITS
 READ_LIMITS = {
@@ -42,9 +38,15 @@ class TrimError(ValueError):
 class FirstPass:
     code: int
     die_temperature_k: float
-    offset_v: float
-    delta_vbe_v: float
-    predicted_v: float
+    offset_v: float                 # b - a
+    resistor_v: float               # b - c, across the delta-V_BE resistor
+    scale: float                    # VREF read over the model's VREF at the die temperature
+    at_nominal: list                # VREF at 27 C for every code, model scaled to the die
+    at_die: list                    # the same at the die temperature
+
+    @property
+    def predicted_v(self):
+        return self.at_nominal[self.code]
 
 
 @dataclass
@@ -52,6 +54,7 @@ class FinalCode:
     code: int
     move: int
     step_v: float
+    estimate_v: float               # VREF at 27 C that the verify read and the model give for the final code
     verify_error_steps: float
     verify_far: bool
 
@@ -107,98 +110,101 @@ def check_readings(readings):
 
 
 # TEMPERATURE
-def ideality(temperature_k):
-    return NF * (1 + TNF * (temperature_k - T_NOMINAL))
+# The voltage across R1 at code 0, B - C, is the model's delta-V_BE of Q1 and Q2 at that code's currents plus
+# the amplifier's offset, and rises with temperature.
+def die_temperature(model, resistor_v, code=READ_CODE):
+    def excess(t):
+        nodes = model.nodes(t, code)
+        return nodes["b"] - nodes["c"] - resistor_v
 
-
-def delta_vbe(temperature_k):
-    return ideality(temperature_k) * BOLTZMANN_OVER_CHARGE * temperature_k * math.log(DENSITY_RATIO)
-
-
-def die_temperature(delta_vbe_v):
-    # delta-V_BE is quadratic in T through NF(T), so take the positive root
-    scale = NF * BOLTZMANN_OVER_CHARGE * math.log(DENSITY_RATIO)
-    quadratic = scale * TNF
-    linear = scale * (1 - TNF * T_NOMINAL)
-    return (-linear + math.sqrt(linear**2 + 4 * quadratic * delta_vbe_v)) / (2 * quadratic)
+    low, high = excess(SEARCH[0]), excess(SEARCH[1])
+    if low > 0 or high < 0:
+        raise ReadingError(f"b - c = {resistor_v * 1e3:.3f} mV is outside the model's {(low + resistor_v) * 1e3:.2f} "
+                           f"to {(high + resistor_v) * 1e3:.2f} mV from {SEARCH[0] - ZERO_CELSIUS:.0f} to "
+                           f"{SEARCH[1] - ZERO_CELSIUS:.0f} C")
+    return optimize.brentq(excess, *SEARCH, xtol=1e-4)
 
 
 # PREDICTION
-def code_fraction(code):
-    return 1 + SPAN_LOW + code * SPAN / (CODES - 1)
+def step_at(values, code):
+    neighbour = code + 1 if code < CODES - 1 else code - 1
+    return abs(values[neighbour] - values[code])
 
 
-def predict_vref(vref_code0, code):
-    return vref_code0 * code_fraction(code) / code_fraction(0)
-
-
-def step_at(vref, code):
-    return vref / code_fraction(code) * SPAN / (CODES - 1)
-
-
-def nearest_code(predict, target=TARGET):
+def nearest_code(values, target=TARGET):
     # ties go to the lower code
-    best = None
-    for code in range(CODES):
-        distance = abs(predict(code) - target)
-        if best is None or distance < best[1]:
-            best = (code, distance)
-    return best[0]
+    return min(range(CODES), key=lambda code: (abs(values[code] - target), code))
 
 
 # PROCEDURE
-def first_pass(readings, predict=predict_vref):
+def first_pass(readings, model):
     checked = check_readings(readings)
-    delta = checked["a"] - checked["c"]
-    code = nearest_code(lambda k: predict(checked["vref"], k))
-    predicted = predict(checked["vref"], code)
-    if abs(predicted - TARGET) > step_at(predicted, code):
-        raise TrimError(f"1.200 V is outside the trim span: code 0 reads {checked['vref']:.5f} V, "
-                        f"code {code} is predicted at {predicted:.5f} V")
-    return FirstPass(code=code, die_temperature_k=die_temperature(delta), offset_v=checked["b"] - checked["a"],
-                     delta_vbe_v=delta, predicted_v=predicted)
+    offset = checked["b"] - checked["a"]
+    resistor = checked["b"] - checked["c"]
+
+    # The model is solved with the die's own offset. Its TAP - B reads as a - b, because the tap is node A at code 0.
+    # A second pass takes the block's offset at the die temperature that the first pass found.
+    die = model.with_offset(-offset)
+    temperature = die_temperature(die, resistor)
+    die = model.with_offset(-offset, temperature)
+    temperature = die_temperature(die, resistor)
+
+    # What the model cannot know of the die (resistor ratios, V_BE spread) is taken as a gain from the VREF read.
+    _, at_die = die.trim_code(temperature)
+    scale = checked["vref"] / at_die[READ_CODE]
+    _, at_nominal = die.trim_code(T_NOMINAL)
+    at_die = [scale * value for value in at_die]
+    at_nominal = [scale * value for value in at_nominal]
+
+    code = nearest_code(at_nominal)
+    if abs(at_nominal[code] - TARGET) > step_at(at_nominal, code):
+        raise TrimError(f"1.200 V is outside the trim span: code 0 reads {checked['vref']:.5f} V at "
+                        f"{temperature - ZERO_CELSIUS:.1f} C, code {code} is predicted at {at_nominal[code]:.5f} V")
+    return FirstPass(code=code, die_temperature_k=temperature, offset_v=offset, resistor_v=resistor, scale=scale,
+                     at_nominal=at_nominal, at_die=at_die)
 
 
-def verify_move(code, verify_v, predicted_v=None):
-    if not 0 <= code < CODES or int(code) != code:
-        raise TrimError(f"code {code} is not a trim code")
+def verify_move(first, verify_v):
+    # The verify read is taken at the die temperature; its distance from the prediction there carries over to 27 C.
     verify_v = check_read("verify", verify_v)
-    step = step_at(verify_v, code)
-    error = abs(verify_v - TARGET)
-    move = 0
-    if code < CODES - 1 and abs(verify_v + step - TARGET) < error:
-        move = 1
-    elif code > 0 and abs(verify_v - step - TARGET) < error:
-        move = -1
-    steps = 0.0 if predicted_v is None else abs(verify_v - predicted_v) / step
+    code = first.code
+    shift = verify_v - first.at_die[code]
+    estimate = {k: first.at_nominal[k] + shift for k in (code - 1, code, code + 1) if 0 <= k < CODES}
+    final = min(estimate, key=lambda k: (abs(estimate[k] - TARGET), k != code))
+    step = step_at(first.at_nominal, code)
+    steps = abs(shift) / step
     # beyond 1.5 steps a single move may stop short of the nearest code
-    return FinalCode(code=code + move, move=move, step_v=step, verify_error_steps=steps, verify_far=steps > 1.5)
+    return FinalCode(code=final, move=final - code, step_v=step, estimate_v=estimate[final],
+                     verify_error_steps=steps, verify_far=steps > 1.5)
 
 
 # COMMAND LINE
 def main(argv):
-    if len(argv) != 2:
-        print("usage: python3 -m model.tester READINGS", file=sys.stderr)
+    if len(argv) != 3:
+        print("usage: python3 -m model.tester READINGS MODEL", file=sys.stderr)
         return 2
     try:
+        model = core.CoreModel.load(argv[2])
         with open(argv[1]) as handle:
             readings = parse_readings(handle.read())
-        result = first_pass(readings)
+        result = first_pass(readings, model)
         print(f"first_code = {result.code}")
         print(f"die_temperature_c = {result.die_temperature_k - ZERO_CELSIUS:.3f}")
         print(f"offset_mv = {result.offset_v * 1e3:.4f}")
+        print(f"predicted_v = {result.predicted_v:.6f}")
         code = result.code
         if "verify" in readings:
-            final = verify_move(result.code, readings["verify"], result.predicted_v)
+            final = verify_move(result, readings["verify"])
             if final.verify_far:
                 print(f"warning: verify read is {final.verify_error_steps:.2f} steps from the prediction",
                       file=sys.stderr)
             code = final.code
+            print(f"estimate_v = {final.estimate_v:.6f}")
         print(f"code = {code}")
     except OSError as error:
         print(f"error: cannot read {argv[1]}: {error.strerror}", file=sys.stderr)
         return 1
-    except (ReadingError, TrimError) as error:
+    except (ReadingError, TrimError, core.SweepError, ArithmeticError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     return 0

@@ -1,8 +1,10 @@
+import json
 import math
 from pathlib import Path
 
 import numpy as np
 import pytest
+from scipy import optimize
 
 from model import core
 
@@ -112,3 +114,60 @@ def test_short_noise_spectrum():
     table = core.read_table(CASES / "short_noise.txt", 1)
     with pytest.raises(core.SweepError, match="not 10 to 100000 Hz"):
         core.integrated_noise(table[:, 0], table[:, 1])
+
+
+# CURVATURE TRANSISTOR
+@pytest.mark.parametrize("shift", [-1.5e-3, 2.0e-3])
+def test_q4_saturation_current_recovered(core_model, shift):
+    t = np.linspace(233.15, 398.15, 34)
+    q1 = core_model.q1
+    q4 = core.Device(q1.eta, q1.offset, q1.reference_vbe + shift, q1.reference_current, q1.leakage)
+    curvature = 4e-6 * (1 - 3e-5 * (t - core.T_NOMINAL))
+    b = np.full_like(t, 0.62)
+    z = np.array([optimize.brentq(lambda v: q4.vbe(k, i + (0.62 - v) / 8e5, core.Q4_UNITS) - v, 0.3, 0.9)
+                  for k, i in zip(t, curvature)])
+    fitted, error = core.fit_curvature_device({"temperature": t, "b": b, "z": z}, q1, {"rc": np.full_like(t, 8e5)},
+                                              curvature)
+    assert fitted.reference_vbe - q1.reference_vbe == pytest.approx(shift, abs=1e-7)
+    assert error < 1e-7
+
+
+# SAVED MODEL
+def test_saved_model_solves_alike(core_model, model_file):
+    loaded = core.CoreModel.load(model_file)
+    for code in (0, 16, 31):
+        assert loaded.nodes(310.15, code)["vref"] == pytest.approx(core_model.nodes(310.15, code)["vref"], abs=1e-12)
+
+
+def test_offset_moves_tap_minus_b(core_model):
+    shifted = core_model.with_offset(-2e-4, 300.15)
+    nodes = shifted.nodes(300.15, 0)
+    assert nodes["b"] - nodes["a"] == pytest.approx(2e-4, abs=1e-9)
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda text: text.pop("devices"), "not a saved model"),
+    (lambda text: text["blocks"]["resistors"].pop("r1"), "do not match"),
+    (lambda text: text["blocks"]["offset"].append(0.0), "do not match"),
+])
+def test_garbled_model_fails(tmp_path, model_file, edit, message):
+    text = json.loads(model_file.read_text())
+    edit(text)
+    path = tmp_path / "model.json"
+    path.write_text(json.dumps(text))
+    with pytest.raises(core.SweepError, match=message):
+        core.CoreModel.load(path)
+
+
+def test_missing_model_fails(tmp_path):
+    with pytest.raises(core.SweepError, match="model"):
+        core.CoreModel.load(tmp_path / "none.json")
+
+
+def test_curvature_current_follows_vref(core_model):
+    # 4.13 uA at 1.2 V with 4.13 uA / 1.1 V of slope: 2% above the reference VREF gives 2.2% more I4
+    t = core.T_NOMINAL
+    assert core_model.curvature_current(t) == pytest.approx(4.13e-6, rel=1e-12)
+    assert core_model.curvature_current(t, 1.2) == pytest.approx(4.13e-6, rel=1e-12)
+    assert core_model.curvature_current(t, 1.224) == pytest.approx(4.13e-6 * (1 + 0.024 / 1.1), rel=1e-12)
+    assert core_model.curvature_current(t, 1.176) == pytest.approx(4.13e-6 * (1 - 0.024 / 1.1), rel=1e-12)

@@ -16,6 +16,10 @@ vref_error_pct = {error}
 tc_ppm = {tc}
 vref_min_v = 1.1990
 vref_max_v = 1.2010
+model_code = {code}
+model_error_pct = 0.04
+model_tc_ppm = {tc}
+model_agreement_mv = 0.2
 """
 
 
@@ -25,7 +29,7 @@ def run(folder):
 
 
 def write_sample(folder, number, code=16, error=0.05, tc=10.0, text=None):
-    sample = folder / "spec" / "trim" / f"tt_temp_27_sample_{number}"
+    sample = folder / "spec" / "population" / f"tt_temp_27_sample_{number}"
     sample.mkdir(parents=True)
     (sample / "command.log").write_text(text if text is not None else LOG.format(code=code, error=error, tc=tc))
 
@@ -56,7 +60,7 @@ def test_samples_sorted_by_number(tmp_path, capsys):
 def test_missing_or_garbled_sample_is_a_failure(tmp_path, capsys):
     write_sample(tmp_path, 1)
     write_sample(tmp_path, 2, text="code = 16\n")
-    (tmp_path / "spec" / "trim" / "tt_temp_27_sample_3").mkdir()
+    (tmp_path / "spec" / "population" / "tt_temp_27_sample_3").mkdir()
     assert run(tmp_path) == 1
     out = capsys.readouterr().out
     assert "sample 2: offset_mv printed 0 times" in out

@@ -11,172 +11,201 @@ sys.path.insert(0, str(ROOT))
 
 from model import tester  # noqa: E402
 
-READS = {"a": 0.607300, "b": 0.607400, "c": 0.516050, "vref": 1.146100}
+READS = {"a": 0.608091, "b": 0.608091, "c": 0.513851, "vref": 1.148212}
 
 
-def run_command(case):
-    return subprocess.run([sys.executable, "-m", "model.tester", str(CASES / case)], cwd=ROOT,
+def run_command(case, model_file):
+    return subprocess.run([sys.executable, "-m", "model.tester", str(CASES / case), str(model_file)], cwd=ROOT,
                           capture_output=True, text=True)
 
 
+# A STAND-IN CORE WITH KNOWN ANSWERS
+# B - C is 0.3 mV/K times T plus the offset B - A, and VREF rises 3.1 mV a code with a TC of 1000 ppm/K, so a die
+# temperature taken wrongly moves the code by several steps.
+class LineCore:
+    SLOPE = 0.3e-3                  # V/K
+
+    def __init__(self, base=1.152, offset=0.0):
+        self.base = base
+        self.offset = offset
+
+    def with_offset(self, tap_minus_b, temperature=tester.T_NOMINAL):
+        return LineCore(self.base, -tap_minus_b)
+
+    def nodes(self, t, code):
+        vref = (self.base + 0.0031 * code) * (1 + 1e-3 * (t - tester.T_NOMINAL))
+        return {"vref": vref, "a": 0.62, "b": 0.62 + self.offset, "c": 0.62 - self.SLOPE * t}
+
+    def trim_code(self, t):
+        values = [self.nodes(t, code)["vref"] for code in range(tester.CODES)]
+        return tester.nearest_code(values), values
+
+
+def line_reads(celsius, offset=0.0, gain=1.0, base=1.152):
+    kelvin = celsius + tester.ZERO_CELSIUS
+    nodes = LineCore(base, offset).nodes(kelvin, 0)
+    return {"a": nodes["a"], "b": nodes["b"], "c": nodes["c"], "vref": gain * nodes["vref"]}
+
+
 # TEMPERATURE
-def test_delta_vbe_at_27c_is_91_25_mv():
-    assert tester.delta_vbe(300.15) == pytest.approx(0.09125, abs=0.01e-3)
+@pytest.mark.parametrize("celsius", [-40.0, 17.0, 37.0, 125.0])
+def test_temperature_from_the_resistor_read(celsius):
+    found = tester.first_pass(line_reads(celsius), LineCore()).die_temperature_k
+    assert found - tester.ZERO_CELSIUS == pytest.approx(celsius, abs=1e-3)
 
 
-def test_temperature_from_91_25_mv_is_27c():
-    assert tester.die_temperature(0.09125) - tester.ZERO_CELSIUS == pytest.approx(27.0, abs=0.5)
+@pytest.mark.parametrize("offset", [-0.2e-3, 0.2e-3])
+def test_temperature_takes_the_offset_out(offset):
+    # a sign slip lands 2 x 0.2 mV / 0.3 mV/K = 1.3 K off
+    result = tester.first_pass(line_reads(37.0, offset), LineCore())
+    assert result.offset_v == pytest.approx(offset, abs=1e-12)
+    assert result.die_temperature_k - tester.ZERO_CELSIUS == pytest.approx(37.0, abs=1e-3)
 
 
-@pytest.mark.parametrize("celsius, millivolts", [(-40.0, 70.17), (125.0, 122.83)])
-def test_temperature_at_range_ends(celsius, millivolts):
-    # TNF moves these by about 1.5% at the ends, so a swapped sign lands about 6 K off
-    assert tester.delta_vbe(celsius + tester.ZERO_CELSIUS) * 1e3 == pytest.approx(millivolts, abs=0.02)
-    found = tester.die_temperature(millivolts * 1e-3) - tester.ZERO_CELSIUS
-    assert found == pytest.approx(celsius, abs=0.1)
+def test_temperature_outside_the_model_fails():
+    with pytest.raises(tester.ReadingError, match="outside the model"):
+        tester.first_pass({"a": 0.62, "b": 0.62, "c": 0.47, "vref": 1.152}, LineCore())
 
 
-def test_temperature_inverts_delta_vbe():
-    for kelvin in (233.15, 273.15, 300.15, 350.0, 398.15):
-        assert tester.die_temperature(tester.delta_vbe(kelvin)) == pytest.approx(kelvin, abs=1e-6)
+# CODE FROM THE MODEL
+def test_code_known_answer():
+    # 1.152 + 15 x 3.1 mV = 1.1985 V lies nearer 1.200 V than 1.2016 V
+    result = tester.first_pass(line_reads(27.0), LineCore())
+    assert result.code == 15
+    assert result.scale == pytest.approx(1.0, abs=1e-12)
+    assert result.predicted_v == pytest.approx(1.1985, abs=1e-9)
 
 
-# PREDICTION
-def test_prediction_span():
-    assert tester.predict_vref(1.152, 0) == pytest.approx(1.152)
-    assert tester.predict_vref(1.152, 31) == pytest.approx(1.248)
-    middle = (tester.predict_vref(1.152, 15) + tester.predict_vref(1.152, 16)) / 2
-    assert middle == pytest.approx(1.200, abs=1e-12)
-    step = tester.predict_vref(1.152, 1) - tester.predict_vref(1.152, 0)
-    assert step == pytest.approx(1.2 * 0.08 / 31)
+def test_code_is_for_27c_when_read_at_37c():
+    # taking the die at 27 C would read a 1% gain and pick code 12
+    result = tester.first_pass(line_reads(37.0), LineCore())
+    assert result.code == 15
+    assert result.at_die[15] == pytest.approx(1.1985 * 1.01, abs=1e-9)
 
 
-@pytest.mark.parametrize("vref_code0, code", [(1.1521, 15), (1.1519, 16)])
-def test_nearest_code_both_sides(vref_code0, code):
-    # 1.152 puts 1.200 V half-way between codes 15 and 16
-    assert tester.nearest_code(lambda k: tester.predict_vref(vref_code0, k)) == code
+@pytest.mark.parametrize("gain, code", [(0.998, 16), (1.005, 14)])
+def test_die_gain_moves_the_code_both_ways(gain, code):
+    result = tester.first_pass(line_reads(27.0, gain=gain), LineCore())
+    assert result.scale == pytest.approx(gain, abs=1e-12)
+    assert result.code == code
 
 
-def test_nearest_code_at_the_ends():
-    assert tester.nearest_code(lambda k: tester.predict_vref(1.200, k)) == 0
-    assert tester.nearest_code(lambda k: tester.predict_vref(1.107, k)) == 31
-
-
-def test_prediction_is_replaceable():
-    result = tester.first_pass(READS, predict=lambda vref_code0, code: 1.19 + 0.001 * code)
-    assert result.code == 10
-
-
-# FIRST PASS
-def test_first_pass_known_answer():
-    result = tester.first_pass(READS)
-    assert result.code == 17
-    assert result.delta_vbe_v == pytest.approx(0.09125)
-    assert result.die_temperature_k - tester.ZERO_CELSIUS == pytest.approx(27.0, abs=0.5)
-    assert result.offset_v == pytest.approx(+0.0001)
-
-
-def test_offset_sign_follows_b_minus_a():
-    low = tester.first_pass({**READS, "b": READS["a"] - 0.0005})
-    high = tester.first_pass({**READS, "b": READS["a"] + 0.0005})
-    assert low.offset_v == pytest.approx(-0.0005)
-    assert high.offset_v == pytest.approx(+0.0005)
-
-
-def test_a_and_c_swapped_fails():
-    with pytest.raises(tester.ReadingError, match="a - c"):
-        tester.first_pass({**READS, "a": READS["c"], "c": READS["a"]})
-
-
-def test_a_and_b_swapped_flips_the_offset():
-    result = tester.first_pass({**READS, "a": READS["b"], "b": READS["a"]})
-    assert result.offset_v == pytest.approx(-0.0001)
-
-
-def test_vref_and_a_swapped_fails():
-    with pytest.raises(tester.ReadingError):
-        tester.first_pass({**READS, "a": READS["vref"], "vref": READS["a"]})
-
-
-def test_large_offset_fails():
-    with pytest.raises(tester.ReadingError, match="b - a"):
-        tester.first_pass({**READS, "b": READS["a"] + 0.02})
+def test_ties_go_to_the_lower_code():
+    assert tester.nearest_code([0.75 + 0.5 * code for code in range(tester.CODES)], target=1.0) == 0
+    assert tester.nearest_code([2.0 - 0.5 * code for code in range(tester.CODES)], target=1.0) == 2
 
 
 def test_unreachable_target_fails():
     with pytest.raises(tester.TrimError, match="outside the trim span"):
-        tester.first_pass({**READS, "vref": 1.0})
+        tester.first_pass(line_reads(27.0, gain=0.9), LineCore())
+
+
+# SYNTHETIC CORE
+@pytest.mark.parametrize("celsius", [17.0, 27.0, 37.0])
+def test_core_reads_give_the_same_code_at_any_temperature(core_model, celsius):
+    nodes = core_model.nodes(celsius + tester.ZERO_CELSIUS, 0)
+    reads = {name: nodes[name] for name in ("a", "b", "c", "vref")}
+    result = tester.first_pass(reads, core_model)
+    assert result.die_temperature_k - tester.ZERO_CELSIUS == pytest.approx(celsius, abs=0.01)
+    assert result.code == core_model.trim_code()[0]
+    assert result.scale == pytest.approx(1.0, abs=1e-6)
+
+
+def test_core_offset_read_enters_the_model(core_model):
+    # B held 0.1 mV above the tap raises the PTAT current, and VREF by about 0.9 mV through the core's gain
+    die = core_model.with_offset(-1e-4)
+    nodes = die.nodes(310.15, 0)
+    assert nodes["vref"] - core_model.nodes(310.15, 0)["vref"] == pytest.approx(0.0009, rel=0.3)
+    result = tester.first_pass({name: nodes[name] for name in ("a", "b", "c", "vref")}, core_model)
+    assert result.offset_v == pytest.approx(1e-4, abs=1e-9)
+    assert result.die_temperature_k == pytest.approx(310.15, abs=0.01)
+    assert result.scale == pytest.approx(1.0, abs=1e-6)
+
+
+def test_a_and_c_swapped_fails():
+    with pytest.raises(tester.ReadingError, match="a - c"):
+        tester.first_pass({**READS, "a": READS["c"], "c": READS["a"]}, LineCore())
+
+
+def test_a_and_b_swapped_flips_the_offset():
+    reads = {**READS, "b": READS["a"] + 1e-4}
+    result = tester.first_pass({**reads, "a": reads["b"], "b": reads["a"]}, LineCore())
+    assert result.offset_v == pytest.approx(-1e-4, abs=1e-12)
+
+
+def test_vref_and_a_swapped_fails():
+    with pytest.raises(tester.ReadingError):
+        tester.first_pass({**READS, "a": READS["vref"], "vref": READS["a"]}, LineCore())
+
+
+def test_large_offset_fails():
+    with pytest.raises(tester.ReadingError, match="b - a"):
+        tester.first_pass({**READS, "b": READS["a"] + 0.02}, LineCore())
 
 
 @pytest.mark.parametrize("name, value", [("a", 0.19), ("a", 1.01), ("c", 0.15), ("vref", 0.89), ("vref", 1.51)])
 def test_read_out_of_range_fails(name, value):
     with pytest.raises(tester.ReadingError, match=name):
-        tester.first_pass({**READS, name: value})
+        tester.first_pass({**READS, name: value}, LineCore())
 
 
 @pytest.mark.parametrize("millivolts", [39.0, 161.0])
 def test_delta_vbe_out_of_range_fails(millivolts):
     with pytest.raises(tester.ReadingError, match="a - c"):
-        tester.first_pass({**READS, "c": READS["a"] - millivolts * 1e-3})
+        tester.first_pass({**READS, "c": READS["a"] - millivolts * 1e-3}, LineCore())
 
 
 @pytest.mark.parametrize("name", ["a", "b", "c", "vref"])
 def test_missing_read_fails(name):
     readings = {key: value for key, value in READS.items() if key != name}
     with pytest.raises(tester.ReadingError, match="missing"):
-        tester.first_pass(readings)
+        tester.first_pass(readings, LineCore())
 
 
 @pytest.mark.parametrize("value", [float("nan"), float("inf"), "0.6", None, True])
 def test_non_number_read_fails(value):
     with pytest.raises(tester.ReadingError):
-        tester.first_pass({**READS, "b": value})
+        tester.first_pass({**READS, "b": value}, LineCore())
 
 
 # VERIFY READ
-def test_verify_moves_down_when_high():
-    step = tester.step_at(1.2, 17)
-    assert tester.verify_move(17, 1.2 + 0.6 * step).code == 16
-    assert tester.verify_move(17, 1.2 + 0.4 * step).code == 17
+# With base 1.1535 V, code 15 sits at 1.2000 V at 27 C; the reads are taken at 37 C.
+def centred_pass():
+    result = tester.first_pass(line_reads(37.0, base=1.1535), LineCore(base=1.1535))
+    assert result.code == 15
+    return result
 
 
-def test_verify_moves_up_when_low():
-    step = tester.step_at(1.2, 17)
-    assert tester.verify_move(17, 1.2 - 0.6 * step).code == 18
-    assert tester.verify_move(17, 1.2 - 0.4 * step).code == 17
+@pytest.mark.parametrize("steps, code", [(0.6, 14), (0.4, 15), (-0.4, 15), (-0.6, 16)])
+def test_verify_moves_both_ways(steps, code):
+    first = centred_pass()
+    final = tester.verify_move(first, first.at_die[15] + steps * 0.0031)
+    assert final.code == code
+    assert final.move == code - 15
+    assert final.verify_error_steps == pytest.approx(abs(steps), rel=1e-6)
+    assert final.estimate_v == pytest.approx(1.1535 + 0.0031 * code + steps * 0.0031, abs=1e-9)
 
 
 def test_verify_stays_inside_the_codes():
-    assert tester.verify_move(31, 1.19).code == 31
-    assert tester.verify_move(0, 1.21).code == 0
-    assert tester.verify_move(0, 1.19).code == 1
-
-
-def test_verify_known_answer():
-    first = tester.first_pass(READS)
-    final = tester.verify_move(first.code, 1.20196, first.predicted_v)
-    assert (final.code, final.move) == (16, -1)
-    assert final.step_v == pytest.approx(1.20196 / (0.96 + 17 * 0.08 / 31) * 0.08 / 31)
-    assert not final.verify_far
+    low = tester.first_pass(line_reads(27.0, base=1.2), LineCore(base=1.2))
+    high = tester.first_pass(line_reads(27.0, base=1.2 - 31 * 0.0031), LineCore(base=1.2 - 31 * 0.0031))
+    assert (low.code, high.code) == (0, 31)
+    assert tester.verify_move(low, 1.2 + 0.002).code == 0
+    assert tester.verify_move(low, 1.2 - 0.002).code == 1
+    assert tester.verify_move(high, 1.2 - 0.002).code == 31
+    assert tester.verify_move(high, 1.2 + 0.002).code == 30
 
 
 def test_verify_far_from_prediction_is_flagged():
-    first = tester.first_pass(READS)
-    step = tester.step_at(first.predicted_v, first.code)
-    assert tester.verify_move(first.code, first.predicted_v + 2 * step, first.predicted_v).verify_far
-    assert tester.verify_move(first.code, first.predicted_v - 2 * step, first.predicted_v).verify_far
-    assert not tester.verify_move(first.code, first.predicted_v + step, first.predicted_v).verify_far
-
-
-@pytest.mark.parametrize("code", [-1, 32, 3.5])
-def test_verify_rejects_a_bad_code(code):
-    with pytest.raises(tester.TrimError):
-        tester.verify_move(code, 1.2)
+    first = centred_pass()
+    assert tester.verify_move(first, first.at_die[15] + 2 * 0.0031).verify_far
+    assert tester.verify_move(first, first.at_die[15] - 2 * 0.0031).verify_far
+    assert not tester.verify_move(first, first.at_die[15] + 0.0031).verify_far
 
 
 def test_verify_read_out_of_range_fails():
     with pytest.raises(tester.ReadingError, match="verify"):
-        tester.verify_move(17, 0.6)
+        tester.verify_move(centred_pass(), 0.6)
 
 
 # READINGS FILE
@@ -197,17 +226,18 @@ def test_parse_rejects_garbled_lines(text, message):
         tester.parse_readings(text)
 
 
-def test_command_prints_first_code():
-    run = run_command("typical.txt")
+def test_command_prints_the_code(model_file):
+    run = run_command("typical.txt", model_file)
     assert run.returncode == 0, run.stderr
-    assert "code = 17" in run.stdout.splitlines()
-    assert "offset_mv = 0.1000" in run.stdout.splitlines()
-    celsius = float(next(line for line in run.stdout.splitlines() if line.startswith("die_temperature_c")).split()[-1])
-    assert math.isclose(celsius, 27.0, abs_tol=0.5)
+    lines = run.stdout.splitlines()
+    assert "code = 17" in lines
+    assert "offset_mv = 0.0000" in lines
+    celsius = float(next(line for line in lines if line.startswith("die_temperature_c")).split()[-1])
+    assert math.isclose(celsius, 37.0, abs_tol=0.01)
 
 
-def test_command_applies_verify_read():
-    run = run_command("typical_verify.txt")
+def test_command_applies_verify_read(model_file):
+    run = run_command("typical_verify.txt", model_file)
     assert run.returncode == 0, run.stderr
     assert "first_code = 17" in run.stdout.splitlines()
     assert "code = 16" in run.stdout.splitlines()
@@ -223,9 +253,19 @@ def test_command_applies_verify_read():
     ("extra_field.txt", "expected"),
     ("no_such_file.txt", "cannot read"),
 ])
-def test_command_fails_plainly(case, message):
-    run = run_command(case)
+def test_command_fails_plainly(model_file, case, message):
+    run = run_command(case, model_file)
     assert run.returncode == 1
     assert "code =" not in run.stdout
     assert message in run.stderr
     assert "Traceback" not in run.stderr
+
+
+def test_command_without_a_model_fails_plainly(tmp_path):
+    garbled = tmp_path / "model.json"
+    garbled.write_text('{"blocks": {}}')
+    for model_file, message in ((tmp_path / "none.json", "model"), (garbled, "not a saved model")):
+        run = run_command("typical.txt", model_file)
+        assert run.returncode == 1
+        assert message in run.stderr
+        assert "Traceback" not in run.stderr

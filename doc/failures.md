@@ -182,3 +182,7 @@ The same self-heating also brought back the transient stalls of the npn array. `
 ## DC temperature sweep leaving the working state at code 0
 
 `make tc-codes` sweeps the whole chip from 27 C down to -40 C in 1 K steps at codes 0, 16 and 31. At ss_cold the sweep at code 0 ended at -40 C with VREF at 0.11 V, and the run stopped on its working-state check. The transient start-up at ss_cold, -40 C and code 0 settles at 1.1656 V (`startup_code0` in CI), so the working point exists there, and a DC continuation that steps into the zero state is the likely cause. The trim bench's own sweeps at the chosen codes have not met it. It is not mended yet: a sweep that starts each point from a transient, or from -40 C upward, is the next thing to try.
+
+## Offset of the wrong sign in the model-based tester
+
+The first cut of the model-based tester passed the die's B - A read to the model as its amplifier offset. The model's offset is TAP - B, and at code 0 the tap is node A, so the read enters with the opposite sign. A die whose B sits 0.1 mV above the tap, whose VREF is 0.9 mV higher for it, was taken as one 0.9 mV lower, which is a quarter of a code step for each 0.1 mV. `tests/test_tester.py` caught it before any bench ran (`test_core_offset_read_enters_the_model`, on reads made by the synthetic core solved with that offset). The tester now gives the model a - b.
