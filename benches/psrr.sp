@@ -17,6 +17,7 @@ let vref_v = v(vref)
 print vref_v
 set vref_text = "$&vref_v"
 ac dec 10 10 10meg
+wrdata psrr_curve.txt v(vref) v(vdd_source)
 meas ac gain_1k find vdb(vref) at=1k
 let psrr_1k_db = -gain_1k
 

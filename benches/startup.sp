@@ -17,6 +17,7 @@ VTARGET target 0 {1.2*(1 + 0.08*(trim - 15.5)/31)}
 RTARGET target 0 1meg
 .control
 tran 0.1u 200u
+wrdata startup_wave.txt v(vref) v(vdd)
 meas tran v_end avg v(vref) from=190u to=200u
 meas tran a_end avg v(xdut.a) from=190u to=200u
 meas tran c_end avg v(xdut.c) from=190u to=200u

@@ -35,5 +35,13 @@ if state_error_pct > 5
   let dnl_lsb = 1000
 end
 print middle low_pct high_pct step_pct dnl_lsb state_error_pct
+
+* Each code's output goes to its own plot, whose scale is the code.
+set sweep_plot = $curplot
+setplot new
+let trim_code = vector(32)
+let vref_v = {$sweep_plot}.volts
+wrdata trim_curve.txt vref_v
+setplot $sweep_plot
 .endc
 .end
