@@ -5,7 +5,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/cells/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlist schematics check-schematics layout rules pex layout-png sim test check clean startup-grid startup-seeds crossings population tc-codes flow
+.PHONY: all netlist schematics check-schematics layout rules pex layout-png sim test check clean startup-grid startup-seeds crossings population tc-codes flow plots
 
 all: netlist
 
@@ -111,6 +111,11 @@ tc-codes: netlist layout pex
 population: netlist layout pex
 	signoff sim signoff/crivet.toml trim --corner tt --samples 50 -j $(JOBS) --out build/population > build/population.log 2>&1 || true
 	$(PYTHON) benches/population.py build/population | tee build/population.md
+
+# DATASHEET PLOTS
+# Runs its benches into build/plots/, three at a time, and redraws the PNGs in doc/ (about 10 minutes).
+plots: netlist layout pex
+	$(PYTHON) doc/plots.py
 
 # PICTURE OF THE DRAWN LEAVES
 # doc/layout.png is committed; this remakes it from the layouts.
