@@ -113,7 +113,7 @@ population: netlist layout pex
 	$(PYTHON) benches/population.py build/population | tee build/population.md
 
 # DATASHEET PLOTS
-# Runs its benches into build/plots/, three at a time, and redraws the PNGs in doc/ (about 10 minutes).
+# Runs its benches into build/plots/, three at a time, and redraws the PNGs in doc/ (about 7 minutes).
 plots: netlist layout pex
 	$(PYTHON) doc/plots.py
 

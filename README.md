@@ -67,7 +67,7 @@ Figures of the chip are from run S5, the `.ci/run` of a clean clone of commit 5c
 
 Over 50 fixed mismatch seeds at tt the tester procedure trims every part within 0.17% and 16 ppm/C (`make population` on commit 8f86689, `doc/population.md`). At the crossings of the ranges every block works and every row holds (`make crossings` on commit 6352d72, `doc/crossings.md`). The start-up settles at all 126 points of the temperature and supply grid (`doc/startup_grid.md`). The supply-step departure grew from 1.00 to 1.10% in run S3 (commit 18b2ce9, drawn leaves from their schematics) to 1.41 to 1.46% in run S4. The extraction of the drawn leaves and the new VDDD monitor came in between, and we have not separated their shares. It is a stretch row and stays missed.
 
-The model's equations and fits are in `doc/notes_model.md`, and the test logic's flow in `doc/notes_flow.md`. Both sign-offs of run S5 end in `SIGNOFF PASS`, because every row is met. The parts of the specification that are not built yet (the model's population prediction and the tester procedure's code from the model, the model's circuit fault and the datasheet) stand in `signoff/pending`, so the IP is not released. The design failures met on the way are in `doc/failures.md`, the review of the plan, of the revised bias and start-up and of the fourteen repairs of the first cut in `doc/design_review.rst`, and the layout in `doc/notes_layout.md`.
+The datasheet for integration is `doc/datasheet.md`. The model's equations and fits are in `doc/notes_model.md`, and the test logic's flow in `doc/notes_flow.md`. Both sign-offs of run S5 end in `SIGNOFF PASS`, because every row is met. The parts of the specification that are not built yet (the model's population prediction and the tester procedure's code from the model, the model's circuit fault and the datasheet) stand in `signoff/pending`, so the IP is not released. The design failures met on the way are in `doc/failures.md`, the review of the plan, of the revised bias and start-up and of the fourteen repairs of the first cut in `doc/design_review.rst`, and the layout in `doc/notes_layout.md`.
 
 ## Sign-off
 
@@ -86,6 +86,7 @@ The machine image provides ngspice, xschem, Magic, Icarus Verilog, the OpenROAD-
 | `make startup-grid`, `make startup-seeds` | start-up over 7 temperatures and 3 supplies at every corner, and over 10 mismatch seeds at ss_cold and -40 C, outside CI (`doc/startup_grid.md`, `doc/startup_seeds.md`) |
 | `make flow` | takes the test logic through the stock OpenROAD flow for ihp-sg13g2 into `build/flow/` (about 50 s), then prints its routing DRC and antenna violations and its worst setup and hold slack at the slow and fast corners with a 5% derate, as the bench `flow` does |
 | `make crossings`, `make population` | the shortest bench of each block at the crossings of the ranges, and the 50-seed trimmed population, outside CI |
+| `make plots` | runs the benches behind the datasheet's plots into `build/plots/`, three at a time, and redraws the PNGs in `doc/` (about 7 minutes), outside CI |
 
 A whole `.ci/run` on a clean clone of commit 5caa890 (run S5) took 27 min 47 s of wall time on 8 cores, with HOME empty. It ended in `SIGNOFF PASS` for both `signoff/crivet.toml` and `signoff/crivet_core.toml`; the parts listed in `signoff/pending` are not built yet.
 
