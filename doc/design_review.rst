@@ -30,8 +30,8 @@ The plan was reviewed before any circuit was drawn, with only the requirements a
    * - 4
      - NF and TNF of the kit were left out of delta-V_BE, which moves VREF by 8.7 mV in the model and the die temperature by 5.7 K.
      - serious
-     - The tester procedure takes NF(T) = 1.018 (1 + 1.5e-4 (T - 300.15 K)) from the kit's npn13G2 card, and reads the offset as B - A.
-     - ``tests/test_tester.py`` (91.25 mV gives 27 C within 0.5 K). ``readout`` reads A - C = 91.56 mV through ATEST at tt, 27 C. The model takes NF(T) as well, and ``model_agreement`` holds at 0.20, 0.24 and 0.19 mV in run S5 of the README.
+     - The tester finds the die temperature by solving the model's B - C at code 0 against the read, so NF(T) and the kit's own delta-V_BE at that code's currents enter, and it takes the offset B - A into the model. NF(T) V_T ln 32 alone read the die 0.7 K off.
+     - ``tests/test_tester.py`` (the temperature from B - C from -40 to 125 C, an offset of either sign taken out). ``trim`` finds the die within 0.004, 0.003 and 0.005 K at tt, ss_cold and ff_hot (row ``tester_temperature``, 0.5 K at most), and ``model_agreement`` holds at 0.17, 0.17 and 0.18 mV, in run S6 of the README. Read at 17 and 37 C at tt the procedure picks the same code as at 27 C (``doc/notes_tester.md``).
    * - 5
      - The sigma budget ignored the diodes' emitter resistance, so the gain from the amplifier input to VREF is about 10, not 8.1.
      - serious

@@ -79,3 +79,14 @@ def test_garbled_figure_is_a_failure(tmp_path, capsys):
 def test_no_samples_stops(tmp_path):
     with pytest.raises(SystemExit):
         run(tmp_path)
+
+
+@pytest.mark.parametrize("errors", [(0.05, 0.02), (0.02, 0.05)])
+def test_model_against_transistors_in_either_order(tmp_path, capsys, errors):
+    # the model prints 0.04% for every sample, so the differences are -0.01 and +0.02
+    for number, error in enumerate(errors, start=1):
+        write_sample(tmp_path, number, error=error)
+    assert run(tmp_path) == 0
+    out = capsys.readouterr().out
+    assert "| model_error_pct - vref_error_pct (%) | 0.02 | 0.005 |" in out
+    assert "equals the tester's in 2 of 2 samples" in out

@@ -53,6 +53,7 @@ Every figure below is from a simulation. The Source column gives the level of th
 | Grid | `make startup-grid` on commit 8f86689, 7 temperatures by 3 supplies at each corner (document *Start-up over the temperature and supply grid*) |
 | X | `make crossings` on commit 6352d72 (document *Crossings of the ranges*) |
 | TC | `make tc-codes` on commit c0a15ec at tt, as recorded in the design review |
+| TR | the trim bench at tt with the die at 17 and 37 C on commit 54afe39 and at 27 C on commit 6ee07db, same circuits and procedure (notes *Tester procedure*, section *Reads away from 27 C*) |
 | MN | model bench on commit 098d5e6 (notes *Python model of the core*, section *Figures*) |
 | TF | follower bench with the cell of commit 7c08040, and loop bench on commit 85fa61d (notes *Test follower*, sections *Results* and *Reference loop in test mode*) |
 | TP | monitor benches on commit cb7ad4a (notes *Test path: logic, level shifters, VDDD monitor, decoder and switches*, section *VDDD monitor*) |
@@ -261,25 +262,32 @@ The logic was timed in its routed layout only at the kit's slow (1.08 V, 125 C) 
 
 ## Tester procedure
 
-The part is trimmed once at a single temperature near 27 C. The procedure below is the one being built now. It uses the Python model of the core, fitted at the part's process corner from block simulations (notes *Python model of the core*, sections *Equations* and *What is fitted from which simulation*).
+The part is trimmed once at a single temperature near 27 C, with the Python model of the core fitted at the part's corner from block simulations (notes *Python model of the core*). The procedure is `model/tester.py`, and its command line takes a file of reads and the model that the model bench saves.
 
 Set-up:
 
 - VDD 2.7 to 3.6 V, VDDD 1.08 to 1.32 V, RST_N high, TRIM4 to TRIM0 at 0 (code 0).
 - ATEST to a meter of at least 10 MOhm with at most 100 pF of cable and fixture.
-- The die near 27 C. The procedure finds the die temperature itself.
+- The die near 27 C. The procedure finds the die temperature itself and carries the reads to 27 C.
 
 Steps:
 
 1. At code 0, read node A, node B, node C and VREF through ATEST (commands 1 to 4, each followed by its three closing edges and the settling of ATEST).
-2. Check the reads. The procedure of run S5 rejects a die whose V_BE reads (A, B, C) lie outside 0.2 to 1.0 V, whose VREF read lies outside 0.9 to 1.5 V, whose A - C lies outside 40 to 160 mV, or whose B - A exceeds 10 mV, so a swapped or missing selection is caught.
-3. Take the voltage across the delta-V_BE resistor R1 as B - C, and find the die temperature by solving the model's B - C at code 0 against temperature.
+2. Check the reads. A die is rejected when a V_BE read (A, B, C) lies outside 0.2 to 1.0 V, the VREF read outside 0.9 to 1.5 V, A - C outside 40 to 160 mV, or B - A beyond 10 mV, so a swapped or missing selection is caught.
+3. Take B - A as the amplifier's offset, and the voltage across the delta-V_BE resistor R1 as B - C. The die temperature is where the model's B - C at code 0, solved with that offset, equals the read.
 4. Compute VREF at 27 C for every code with the model, scaled by the ratio of the VREF read to the model's VREF at the die temperature, and pick the code nearest 1.200 V.
 5. Apply that code on TRIM4 to TRIM0 and read VREF once more.
-6. Move one code where the model says the neighbour is nearer 1.200 V at 27 C.
+6. Move one code where the model, shifted by the verify read's departure from its prediction, puts the neighbour nearer 1.200 V at 27 C.
 7. Send command 0 and keep the final code on the trim pins.
 
-Run S5 ran the earlier form of the procedure, which takes the die temperature from NF(T) V_T ln 32 and predicts every code from the code-0 read by equal steps. Its figures are the trim accuracy and TC in the tables above: 0.006%, 0.003% and 0.044% at 27 C (codes 16, 14 and 17 at tt, ss_cold and ff_hot) and 5.1, 5.4 and 5.0 ppm/C. The model-based procedure has not been run on the chip yet, and its figures will come from the next CI run.
+| Parameter | Conditions | Min | Typ | Max | Unit | Source |
+|---|---|---|---|---|---|---|
+| Die temperature found, less the true one | 27 C | 0.003 | 0.004 | 0.005 | K | E, S6 |
+| Verify read less the model's prediction | 27 C | 0.007 | 0.008 | 0.008 | steps | E, S6 |
+| Code chosen, die read at 17, 27 and 37 C | tt | | 16, 16, 16 | | | E, TR |
+| VREF at 27 C after that trim, die read at 17, 27 and 37 C | tt | | 1.200074 | | V | E, TR |
+
+Under mismatch the die temperature is read less well, because the area mismatch of Q1 and Q2 moves delta-V_BE (document *Trimmed population*). It enters the code only through the TC, a few ppm/C times the error, so it does not change the chosen code.
 
 ## Application notes
 

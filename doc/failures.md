@@ -36,9 +36,9 @@ A first answer to the spread made QB sixteen instances of two emitters, which ga
 
 The start-up comparator's npn QA saw 1.64 V from collector to emitter at 3.6 V (`stress` at tt), against the 1.5 V limit, because its cascode gate was G, which the pull-up drove to VDD during start-up. The cascode gate now follows VREF through a PMOS whose well is tied to its source, so V_CE tracks V_BE.
 
-## VREF dips when the VREF test gate closes (open)
+## VREF dips when the VREF test gate closes
 
-The test follower's input is held at VSS while it is off, so closing a test gate dumps the pair's gate charge onto the selected node. With VREF selected at ss_cold, VREF fell from 1.201 V to 0.874 V at the moment the gate closed, below the start-up's re-arm level of 0.913 V, so the start-up acted again and VREF was back within 3 mV after about 4 us (`benches/vddd_removed.sp` at ss_cold with ATEST and VREF written out). The part recovers, but a read of VREF disturbs the output a tester or a running ADC sees. It stands with the test-mode loop and gate-closing cases that the corner work still has to show.
+The test follower's input is held at VSS while it is off, so closing a test gate dumps the pair's gate charge onto the selected node. With VREF selected at ss_cold, VREF fell from 1.201 V to 0.874 V at the moment the gate closed, below the start-up's re-arm level of 0.913 V, so the start-up acted again and VREF was back within 3 mV after about 4 us (`benches/vddd_removed.sp` at ss_cold with ATEST and VREF written out). The part recovers, but a read of VREF disturbs the output a tester or a running ADC sees. The dip is mended in the test path ("VREF dip when a test gate closes" below).
 
 ## Supply-sequence checks before the start-up had settled
 
@@ -186,3 +186,11 @@ The same self-heating also brought back the transient stalls of the npn array. `
 ## Offset of the wrong sign in the model-based tester
 
 The first cut of the model-based tester passed the die's B - A read to the model as its amplifier offset. The model's offset is TAP - B, and at code 0 the tap is node A, so the read enters with the opposite sign. A die whose B sits 0.1 mV above the tap, whose VREF is 0.9 mV higher for it, was taken as one 0.9 mV lower, which is a quarter of a code step for each 0.1 mV. `tests/test_tester.py` caught it before any bench ran (`test_core_offset_read_enters_the_model`, on reads made by the synthetic core solved with that offset). The tester now gives the model a - b.
+
+## Model away from the code it was fitted at
+
+The model fitted at code 16 followed the transistors within 0.17 mV at that code, but a core sweep at code 0 departed by 1.26 mV at 125 C and one at code 31 by 0.98 mV at 119 C (tt, drawn leaves extracted, a scratch run of the model bench's core deck at those codes on the circuits of commit 6df5cdf). Node Z was off by +1.15 mV at code 0 and -1.01 mV at code 31 at 27 C and right at code 16. The model held I4 at the value of the code-16 sweep, while the replica Mz sets I4 from its own source voltage, which follows G and so VREF, by about 4% from code 16 to either end. That is V_T ln 1.04, about 1 mV, on Q4's V_BE, which reaches VREF through Rc and Rb. The bias block now also gives REPL, and the model moves I4 by I4/REPL for each volt of VREF. The same sweeps then agree with the model of commit 6ee07db within 0.33 mV at code 0 and 0.18 mV at code 31, and within 55 uV at 27 C at every code. The model bench now also prints its agreement at code 0, where the tester solves the model. A fault that moved the trim code to 31 had failed `model_agreement` for this reason alone, not for the slip.
+
+## Model bench refusing a working part
+
+The R1 slip of `tests/faults/r1_length.patch` lowers the untrimmed output by about 4%. Under it the model bench stopped with "not the working state" instead of giving a figure: at tt its new code-0 sweep sat 5.0% below code 0's design output at 89 C, and at ff_hot the fit sweep at code 16 5.0% below at 99 C (`signoff run signoff/crivet.toml --only faults` in a scratch tree on commit 6ee07db). A crash is no catch, and the part was working: the start-up had released and the legs were biased. The state check of the model's sweeps took the design's output within 5% as its test, so a slip of that size looked like a dead core. It now rejects what a dead or trapped core shows: a start-up that has not released, A - C below 50 mV, or VREF more than 15% from the expected output (the design's before the fit and the model's after it), since a trapped core rests below 0.8 V (`trap_ceiling`). The rows that judge the part are unchanged.

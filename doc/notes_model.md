@@ -19,10 +19,13 @@ The node equations are solved at each temperature for X, A, B, C and Z:
 - The current through Rb equals the currents through R1 and Rc.
 - The tap, V_A + f(code) (V_TOP - V_A), equals V_B plus the amplifier's offset.
 - VREF = V_X + Rtop (V_X/Rbot + I_Q1 + I_Rb).
+- I4 follows VREF through the replica: I4 = I4_0(T) (1 + (VREF - VREF_0(T))/V_REPL(T)), with I4_0 and V_REPL from the bias block at the fitted sweep's VREF_0.
 
 The trim code is the one whose VREF at 27 C is nearest to 1.200 V. The TC is the box TC from -40 to 125 C at that code, and the noise is the `.noise` spectrum of the core at the corner's temperature, integrated from 10 Hz to 100 kHz.
 
 ## What is fitted from which simulation
+
+The sweeps and the fit are in `benches/model_fit.py`, which the model bench and the trim bench share.
 
 | Parameter | Simulation |
 |---|---|
@@ -30,29 +33,30 @@ The trim code is the one whose VREF at 27 C is nearest to 1.200 V. The TC is the
 | Rc | the same, with Z driven 50 mV below B, because the core puts only a few mV across Rc |
 | R_string and the 32 tap fractions | `trim_string` alone between the core's V_TOP and V_A |
 | amplifier offset | `error_amp` alone, INP at the core's tap voltage, PBIAS at the core's own, and OUT returned to INN around the core's G |
+| I4 and V_REPL | `out_follower` and `bias_mirror` together, G and VREF at the core's own, I4 released, Z held at the core's V_Z |
 | eta, dV_G, V_BE(Tr), leakage of Q1 and of Q2 | least squares over the core's DC temperature sweep at code 16 (-40 to 125 C in 1 K steps), leg currents from the node voltages and the resistors above |
-| I4 and its slope | least squares of Q4's V_BE over the same sweep, with Q1's law |
+| V_BE(Tr) of Q4 | least squares of V_Z over the same sweep, with Q1's eta and dV_G and I4 from the bias block |
 
 Each leg has its own eta and dV_G. A single unit law for Q1 and Q2 left 0.5 mV in delta-V_BE at 27 C, and the PTAT gain of about 6 made that 3 mV at the output. The kit's npn13G2 is a SiGe HBT whose VBIC card has a constant activation energy instead of the silicon bandgap, so dV_G comes out near -145 mV and absorbs the narrowed bandgap of the SiGe base. Without it the fit has no constant term and cannot follow V_BE with the bandgap fixed.
 
-When the model's code differs from 16, the core is swept again at that code and the comparison is made there, so the model also predicts a code that it was not fitted on.
+I4 was first held at its value in the code-16 sweep. The replica sets it from VREF, so it moves by about 4% from code 16 to either end of the span, and the model then departed by 1.26 mV at code 0 (`doc/failures.md`). The model bench compares the model with the transistors at the model's own code and also at code 0, where the tester solves it.
+
+The bench writes the fitted model to `model.json` in its run folder, which the tester's command line loads.
 
 ## Figures
 
-`signoff sim signoff/crivet.toml model --corner CORNER --out build/w/model_CORNER` on commit 098d5e6, drawn leaves extracted, the other leaves schematic:
+The model bench at each corner in run S6 of the README, drawn leaves extracted, the other leaves schematic:
 
-| Corner | Code | agreement_mv | eta (Q1 / Q2) | dV_G (Q1) | TC model / sim | Noise model / sim |
-|---|---|---|---|---|---|---|
-| tt | 16 | 0.203 mV (at -40 C) | 1.523 / 1.567 | -145.0 mV | 5.93 / 5.13 ppm/C | 118.7 / 118.7 uVrms |
-| ss_cold | 14 | 0.239 mV (at -40 C) | 1.524 / 1.567 | -145.0 mV | 5.73 / 5.40 ppm/C | 105.4 / 105.4 uVrms |
-| ff_hot | 17 | 0.186 mV (at -40 C) | 1.522 / 1.566 | -145.0 mV | 5.46 / 5.00 ppm/C | 135.0 / 135.0 uVrms |
+| Corner | Code | agreement_mv | At code 0 | eta (Q1 / Q2) | dV_G (Q1) | I4 at 27 C | TC model / sim | Noise model / sim |
+|---|---|---|---|---|---|---|---|---|
+| tt | 16 | 0.172 mV (at -40 C) | 0.332 mV | 1.523 / 1.567 | -145.0 mV | 4.132 uA | 5.78 / 5.13 ppm/C | 118.7 / 118.7 uVrms |
+| ss_cold | 14 | 0.169 mV (at -40 C) | 0.281 mV | 1.524 / 1.567 | -145.0 mV | 3.765 uA | 5.68 / 5.40 ppm/C | 105.4 / 105.4 uVrms |
+| ff_hot | 17 | 0.176 mV (at -40 C) | 0.454 mV | 1.522 / 1.566 | -145.0 mV | 4.584 uA | 5.25 / 5.00 ppm/C | 135.0 / 135.0 uVrms |
 
-The row `model_agreement` (0.5 mV at every corner) holds. The fitted I4 was 4.13 uA at tt with a slope of -47 ppm/K. The amplifier's offset in the block was -0.005 mV at 27 C, and the core's own TAP less B agreed with it to within 0.01 uV.
+The row `model_agreement` (0.5 mV at every corner) holds. Q4's own V_BE(Tr) comes out 0.012 mV above Q1's law at every corner. The amplifier's offset in the block was -0.005 mV at 27 C at tt. The row `trim_headroom` (4 codes at least) gives 15, 14 and 14 codes, and a slip that draws R1 8.4% long takes it to 0 to 2 codes (`tests/faults/r1_length.patch`, `signoff run signoff/crivet.toml --only faults` on commit 3519bd3).
 
-## Not done
+## Fit to one die
 
-- The prediction of the 50-seed trimmed population (`doc/population.md`) with the model.
-- The tester procedure does not yet use the model for its code. It still scales the code-0 read linearly.
-- The model's delta-V_BE(T) is not yet used for the tester's die temperature.
-- Q1's law stands in for Q4, and I4 is fitted from the core sweep, not from a block simulation of the bias mirror.
-- The fit of eta and dV_G is made on the core sweep at code 16, not on the npn array alone.
+A block deck draws its mismatch anew, so a die's own resistors and offset cannot come from block simulations. For the population, `benches/trim.py --population` sweeps the whole chip at code 16 with a copy of `crivet_core` that has 0 V probes at the five ports of `core_res` and at the output of the I4 mirror. The probes draw no mismatch, so the die keeps its draws. The resistors follow from the probe currents, the taps and the offset from the node voltages, and I4 and V_REPL from the probe and the replica's source. B - Z passes through zero near 10 C, so Rc is taken as one ratio to R1, fitted over the sweep. The devices are fitted as above.
+
+That model then predicts the die's output and TC at the code the tester chose (`doc/population.md`).

@@ -1,12 +1,12 @@
 # Tester procedure
 
-CRIVET is trimmed once, at a single temperature near 27 C. At code 0 the tester reads four inner nodes through ATEST and derives the die temperature, the amplifier's offset and the code. The code is then applied, VREF is read once more, and the code may move by one. The procedure lives in model/tester.py as pure functions, with a command-line entry for a file of readings.
+CRIVET is trimmed once, at a single temperature near 27 C. At code 0 the tester reads four inner nodes through ATEST, finds the die temperature and computes the code with the Python model of the core (`doc/notes_model.md`). The code is then applied, VREF is read once more, and the code may move by one. The procedure lives in `model/tester.py` as pure functions that take a fitted model, with a command-line entry for a file of readings and a saved model.
 
 ## Setup
 
 - VDD 2.7 to 3.6 V, VDDD 1.08 to 1.32 V, RST_N high, TRIM[4:0] driven to 0.
 - ATEST goes to a meter with at least 10 MOhm input and at most 100 pF of cable and fixture.
-- The die sits near 27 C. The procedure reports the temperature it sees but does not correct for it.
+- The die sits near 27 C. The procedure finds its temperature and carries the reads to 27 C with the model.
 
 ## Selecting a node
 
@@ -32,32 +32,51 @@ TST_SDI must be stable around each rising edge, and TST_CSB may only change whil
 
 1. With TRIM at 0, read a, b, c and vref as above.
 2. Check the reads. Every V_BE read (a, b, c) lies within 0.2 to 1.0 V and every VREF read within 0.9 to 1.5 V. a - c (delta-V_BE) lies within 40 to 160 mV and |b - a| is below 10 mV. A die that fails any check is rejected, since a swapped or missing selection shows up here.
-3. Die temperature from delta-V_BE = NF(T) (k T / q) ln 32, with NF(T) = 1.018 (1 + 1.5e-4 (T - 300.15 K)) from the kit's npn13G2 model card (NF, TNF and TNOM = 27 C, applied linearly in T as ngspice's VBIC does). 91.25 mV is 27.0 C.
-4. Offset of the error amplifier is b - a, referred to its input.
-5. Predict VREF for every code as VREF(code) = VREF(0) (0.96 + code 0.08/31) / 0.96 and pick the code nearest 1.200 V (a tie goes to the lower code). If even the best code is predicted more than one step from 1.200 V, the die is rejected.
+3. The amplifier's offset is b - a. At code 0 the tap is node A, so the model takes a - b as its TAP - B.
+4. The die temperature is where the model's V(B) - V(C) at code 0, solved with that offset, equals the read b - c, the voltage across the delta-V_BE resistor. The model is solved at code 0's own leg currents, whose density ratio is about 31 rather than 32.
+5. The model gives VREF at the die temperature and at 27 C for every code. Both are scaled by the ratio of the VREF read to the model's VREF at code 0 and the die temperature, which carries what the model cannot know of this die (resistor ratios, V_BE spread). The code nearest 1.200 V at 27 C is chosen (a tie goes to the lower code). If even that code is predicted more than one step from 1.200 V, the die is rejected.
 6. Drive TRIM to that code and read VREF again with command 4 (the verify read).
-7. The step at that code is verify / (0.96 + code 0.08/31) x 0.08/31. If the neighbour above or below is predicted nearer 1.200 V than the verify read, move to it. Move at most once.
+7. The verify read less the model's scaled VREF for that code at the die temperature is added to the scaled 27 C values of the code and its two neighbours. If a neighbour is then nearer 1.200 V, move to it. Move at most once.
 8. Send command 0 and leave TRIM at the final code.
 
-The first-cut prediction assumes equal steps and exactly 4% below mid-code at code 0. The verify read takes out most of its error, but the single move can only fix a prediction that is off by less than 1.5 steps, so the procedure flags a verify read that is further from its prediction. The model with the T ln T expansion will replace the prediction later and will also use the temperature and offset.
+A verify read more than 1.5 steps from its prediction is flagged, because a single move can only mend a smaller error.
+
+The model is fitted at the part's corner from block simulations (`benches/model_fit.py`), so in simulation the procedure knows the corner. On silicon the model would be fitted once on the design, and the reads carry the die's departure from it. We have not run the procedure with a model of one corner on a die of another.
+
+## Reads away from 27 C
+
+The procedure was run at tt with the die at 17, 27 and 37 C (`signoff sim signoff/crivet.toml trim --corner tt --at temp=T`, drawn leaves extracted, at 27 C on commit 6ee07db and at 17 and 37 C on commit 54afe39, whose circuits, model and trim bench are the same). The output at 27 C is the whole chip's DC sweep at the final code.
+
+| Die | b - c | Die temperature found | First code | Final code | VREF at 27 C |
+|---|---|---|---|---|---|
+| 17 C | 87.829 mV | 16.997 C | 16 | 16 | 1.200074 V |
+| 27 C | 91.028 mV | 26.996 C | 16 | 16 | 1.200074 V |
+| 37 C | 94.237 mV | 36.994 C | 16 | 16 | 1.200074 V |
+
+The verify read lay within 0.008 of a step of the model's prediction in each case.
 
 ## Command line
 
 ```
-python3 -m model.tester READINGS
+python3 -m model.tester READINGS MODEL
 ```
 
-READINGS holds one `name value` line per read in volts (a, b, c, vref and optionally verify), with `#` comments. It prints `first_code`, `die_temperature_c`, `offset_mv` and `code`, where `code` includes the move when a verify read is given. A missing, duplicated, non-numeric or out-of-range reading stops it with a plain message and exit status 1.
+READINGS holds one `name value` line per read in volts (a, b, c, vref and optionally verify), with `#` comments. MODEL is the `model.json` that the model bench writes into its run folder. It prints `first_code`, `die_temperature_c`, `offset_mv`, `predicted_v` and `code`, where `code` includes the move when a verify read is given. A missing, duplicated, non-numeric or out-of-range reading, or a missing or garbled model, stops it with a plain message and exit status 1.
 
 ## Bench
 
-benches/trim.py runs the procedure on the transistor-level chip at each corner at 27 C. It sets the test path with static TEST_EN and SEL pins instead of frames, so the serial logic is not part of this bench. It reads ATEST after a supply ramp into 10 MOhm and 100 pF, applies the chosen code in a second transient (a third if the code moves), and sweeps the temperature from -40 to 125 C at the final code from an operating point.
+`benches/trim.py` runs the procedure on the transistor-level chip at each corner at 27 C. It first fits the model at that corner, as the model bench does, in a folder of its own. It sets the test path with static TEST_EN and SEL pins instead of frames, so the serial logic is not part of this bench. It reads ATEST after a supply ramp into 10 MOhm and 100 pF, applies the chosen code in a second transient (a third if the code moves), and sweeps the whole chip from -40 to 125 C at the final code from an operating point.
 
 | Figure | Meaning |
 |---|---|
-| code | final trim code |
+| code, first_code | final trim code, and the code before the verify read |
+| predicted_v | VREF at 27 C that the model predicts for the first code |
 | vref_error_pct | \|VREF - 1.200 V\| / 1.200 V at 27 C, the VREF node at the final code |
 | tc_ppm | (max - min) of VREF from -40 to 125 C / (1.200 V x 165 K) |
-| die_temp_c, temperature_error_k | temperature from a - c, and its distance from the bench temperature |
+| resistor_mv | b - c at code 0 |
+| die_temp_c, temperature_error_k | temperature from the model, and its distance from the bench temperature |
 | offset_mv | b - a |
+| model_scale | VREF read over the model's VREF at code 0 |
 | read_error_max_mv | largest ATEST read less its inner node |
+
+With `--population` (bench `population` of `benches/records.toml`, `make population`) it also fits the model to the die's own core and prints what that model predicts at the final code (`doc/population.md`).
