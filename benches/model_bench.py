@@ -19,15 +19,19 @@ def main():
     model.save(folder / "model.json")
     blocks = model.blocks
 
-    code, _ = model.trim_code()
+    code, at_27 = model.trim_code()
     trimmed, spectrum_trimmed, simulated_noise_trimmed = (first, spectrum, simulated_noise)
     if code != FIT_CODE:
-        trimmed, spectrum_trimmed, simulated_noise_trimmed = core_sweep(folder, code)
+        trimmed, spectrum_trimmed, simulated_noise_trimmed = core_sweep(folder, code, at_27[code])
 
     predicted = model.vref(trimmed["temperature"], code)
     difference = predicted - trimmed["vref"]
     worst = int(np.argmax(np.abs(difference)))
     noise = core.integrated_noise(spectrum_trimmed[:, 0], spectrum_trimmed[:, 1])
+
+    # The tester solves the model at code 0, away from the code it was fitted at.
+    read_code = core_sweep(folder, 0, at_27[0])[0] if code != 0 else trimmed
+    read_difference = model.vref(read_code["temperature"], 0) - read_code["vref"]
 
     # curves for the datasheet's plots
     np.savetxt(folder / "vref_curve.txt", np.column_stack([trimmed["celsius"], trimmed["vref"], predicted]),
@@ -39,6 +43,7 @@ def main():
     print(f"code_margin = {min(code, core.CODES - 1 - code)}")
     print(f"agreement_mv = {abs(difference[worst]) * 1e3:.4f}")
     print(f"agreement_worst_c = {trimmed['celsius'][worst]:g}")
+    print(f"agreement_code0_mv = {np.max(np.abs(read_difference)) * 1e3:.4f}")
     print(f"eta = {model.q1.eta:.4f}")
     print(f"eta_q2 = {model.q2.eta:.4f}")
     print(f"bandgap_offset_mv = {model.q1.offset * 1e3:.3f}")

@@ -39,7 +39,9 @@ def code_pins(code):
     return lines
 
 
-def core_sweep(folder, code):
+def core_sweep(folder, code, expected=None):
+    # The state check rejects a dead or trapped core, not one that a slip has moved off its design value: the
+    # model must follow such a part, so that its rows can judge it. A trapped core rests below 0.8 V.
     name = f"core_code{code}"
     vectors = " ".join(PROBES[node] for node in NODES)
     text = "\n".join(head(f"CRIVET core at code {code}, VREF over temperature and output noise", ("crivet_core",)) + [
@@ -85,9 +87,11 @@ def core_sweep(folder, code):
     table = np.vstack([cold[::-1], hot[1:]])
     sweep = {"celsius": table[:, 0], "temperature": core.celsius_to_kelvin(table[:, 0])}
     sweep.update({node: table[:, k + 1] for k, node in enumerate(NODES)})
-    far = np.abs(sweep["vref"] - core.TARGET) > 0.05 * core.TARGET
+    nominal = expected or core.TARGET * (0.96 + 0.08 * code / (core.CODES - 1))
+    far = (np.abs(sweep["vref"] - nominal) > 0.15 * nominal) | (sweep["a"] - sweep["c"] < 0.05)
     if np.any(far):
-        raise BenchError(f"{name}.sp: VREF is {sweep['vref'][far][0]:.4f} V at {sweep['celsius'][far][0]:g} C, "
+        raise BenchError(f"{name}.sp: VREF is {sweep['vref'][far][0]:.4f} V and A - C "
+                         f"{(sweep['a'] - sweep['c'])[far][0] * 1e3:.1f} mV at {sweep['celsius'][far][0]:g} C, "
                          "not the working state")
     if np.max(np.abs(np.diff(sweep["vref"]))) > 1e-3:
         raise BenchError(f"{name}.sp: VREF jumps by more than 1 mV between 1 K steps")
