@@ -26,7 +26,7 @@ The plan was reviewed before any circuit was drawn, with only the requirements a
      - A PTAT trim turns a constant amplifier offset into slope, 2.8 ppm/C per mV at VREF, which the corner rows cannot see.
      - serious
      - The input pair is 4 x 80/5 um per side (1600 um2, the same area as the planned 80/20 um in four fingers) for about 0.19 mV of offset sigma, by hand estimate.
-     - The 50-seed ``mismatch`` row. ``make population`` on commit 8f86689 trims 50 seeds within 0.17% and 16 ppm/C, with -8.9 ppm/C per mV of read offset (``doc/population.md``). The model's prediction of that population is not built yet and stands in ``signoff/pending``.
+     - The 50-seed ``mismatch`` row. ``make population`` on commit 6ee07db trims 49 of 50 seeds within 0.154% and 14.8 ppm/C with the model-based tester, and the model fitted to each die gives its trimmed error within 0.0033% and its TC within 0.9 ppm/C; seed 40 has no figures because the chip's operating point failed at code 13 (``doc/population.md``). The earlier run on commit 8f86689 gave -8.9 ppm/C per mV of read offset.
    * - 4
      - NF and TNF of the kit were left out of delta-V_BE, which moves VREF by 8.7 mV in the model and the die temperature by 5.7 K.
      - serious

@@ -310,9 +310,13 @@ def plot_population(label):
     commit = re.search(r"on commit ([0-9a-f]{7,40})", text)
     if not commit:
         raise PlotError("doc/population.md: names no commit for its run")
+    # A seed whose bench stopped is listed as "failed: ..." and has no figures to draw.
+    missed = [row[0] for row in rows if len(row) > 1 and row[1].startswith("failed")]
+    rows = [row for row in rows if not (len(row) > 1 and row[1].startswith("failed"))]
     error = column(header, rows, error_name, "doc/population.md")
     tc = column(header, rows, tc_name, "doc/population.md")
-    print(f"population: {error.size} seeds, error at most {error.max():.4f} %, TC at most {tc.max():.2f} ppm/C")
+    print(f"population: {error.size} seeds, error at most {error.max():.4f} %, TC at most {tc.max():.2f} ppm/C"
+          + (f", failed: seed {', '.join(missed)}" if missed else ""))
     model = {}
     for name, key in (("Model error (%)", "error"), ("Model TC (ppm/C)", "tc")):
         if name in header:
@@ -336,7 +340,8 @@ def plot_population(label):
     left.set_title("Trimmed error, tt")
     right.set_title("Trimmed TC, tt")
     kind = "EXTRACTED AND MODEL" if model else "EXTRACTED"
-    stamp(fig, kind, f"trim bench over mismatch seeds on commit {commit.group(1)} (Trimmed population), "
+    failed = f", {len(missed)} seed{'s' if len(missed) > 1 else ''} failed and not drawn" if missed else ""
+    stamp(fig, kind, f"trim bench over mismatch seeds on commit {commit.group(1)} (Trimmed population){failed}, "
           f"drawn on commit {label}")
     save(fig, "population.png")
 

@@ -1,6 +1,6 @@
 # CRIVET
 
-CRIVET is a curvature-corrected 1.200 V bandgap reference on IHP SG13G2 for the ADC and brown-out detector of a 3.3 V microcontroller. A Kuijk core of npn13G2 transistors (Q1 32 units, Q2 256 units, 1:8 emitter ratio) and rppd resistors is closed by a two-stage Miller amplifier with an sg13_hv PMOS input pair and drives the output through an NMOS source follower. A self-biased constant-gm cell biases the amplifier, the test follower and the start-up, so no bias hangs on the loop, and the follower's replica sets only the curvature current I4. A start-up steers the amplifier and holds I4 off until VREF passes about 1.0 V, and acts again whenever VREF falls below about 0.9 V. A curvature branch (Q4 at a temperature-independent current, joined to node B through Rc) cancels the T ln T term of V_BE. A 5-bit graded rppd tap string trims the output by plus and minus 4%. A serial key puts the part in test mode, where a unity-gain follower brings node A, node B, node C or VREF out on the ATEST pin, and a Python tester procedure picks the trim code from those reads.
+CRIVET is a curvature-corrected 1.200 V bandgap reference on IHP SG13G2 for the ADC and brown-out detector of a 3.3 V microcontroller. A Kuijk core of npn13G2 transistors (Q1 32 units, Q2 256 units, 1:8 emitter ratio) and rppd resistors is closed by a two-stage Miller amplifier with an sg13_hv PMOS input pair and drives the output through an NMOS source follower. A self-biased constant-gm cell biases the amplifier, the test follower and the start-up, so no bias hangs on the loop, and the follower's replica sets only the curvature current I4. A start-up steers the amplifier and holds I4 off until VREF passes about 1.0 V, and acts again whenever VREF falls below about 0.9 V. A curvature branch (Q4 at a temperature-independent current, joined to node B through Rc) cancels the T ln T term of V_BE. A 5-bit graded rppd tap string trims the output by plus and minus 4%. A serial key puts the part in test mode, where a unity-gain follower brings node A, node B, node C or VREF out on the ATEST pin, and a tester procedure computes the trim code from those reads with a Python model of the core, fitted from block simulations.
 
 ```
  VDD ──┬──────────────────────────────────────────────────┬─────────────────────────┐
@@ -18,13 +18,13 @@ CRIVET is a curvature-corrected 1.200 V bandgap reference on IHP SG13G2 for the 
 
 ## Results
 
-Figures of the chip are from run S5, the `.ci/run` of a clean clone of commit 5caa890 with HOME empty (27 min 47 s of wall time on 8 cores, packages, netlists, tests, layout, own rule checks and both sign-offs included). Every figure of the analog rows equals that of run S4 on commit 136815f, the same circuits before the flow and the model were merged. Every bench that places the chip or the core simulates the four drawn leaves (`npn_array`, `core_res`, `trim_string`, `error_amp`) extracted, capacitance only, and the other leaves from their schematics, so signoff labels these runs "schematic". The drawn core alone is judged by `signoff/crivet_core.toml` in the same run: DRC and LVS clean on all four leaves, and `core_function` 0.0048% at tt, every cell extracted. Rows of blocks alone (`release`, `follower`, `vddd_monitor`, `test_logic_path`) are schematic. Where a row runs at two temperatures both are given as -40 / 125 C. A row that does not hold is listed in `signoff/pending` with its reason.
+Figures of the chip are from run S6, the `.ci/run` of a clean clone of commit 644908d with HOME empty (54 min 6 s of wall time on 8 cores, packages, netlists, tests, layout, own rule checks and both sign-offs included, while a 50-seed population run shared the cores for its first 40 minutes). No circuit changed since run S5 on commit 5caa890, and every figure that both runs make is the same, except the model's, which now takes I4 from the bias mirror. Every bench that places the chip or the core simulates the four drawn leaves (`npn_array`, `core_res`, `trim_string`, `error_amp`) extracted, capacitance only, and the other leaves from their schematics, so signoff labels these runs "schematic". The drawn core alone is judged by `signoff/crivet_core.toml` in the same run: DRC and LVS clean on all four leaves, and `core_function` 0.0048% at tt, every cell extracted. Rows of blocks alone (`release`, `follower`, `vddd_monitor`, `test_logic_path`) are schematic. Where a row runs at two temperatures both are given as -40 / 125 C. A row that does not hold is listed in `signoff/pending` with its reason.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | Output at code 16 after the test sequence, whole chip with logic (function_typ) | 1% max | 0.006% | | |
 | Largest ATEST read error over the sequence (function_corners) | 1 mV max | 0.064 mV | 0.041 mV | 0.113 mV |
-| Output after the tester procedure's code, 27 C (trim_accuracy) | 0.25% max | 0.006% (code 16) | 0.003% (code 14) | 0.044% (code 17) |
+| Output after the tester procedure's code from the model, 27 C (trim_accuracy) | 0.25% max | 0.006% (code 16) | 0.003% (code 14) | 0.044% (code 17) |
 | Box-method TC, -40 to 125 C, after that trim (trim_tc) | 30 ppm/C max | 5.1 ppm/C | 5.4 ppm/C | 5.0 ppm/C |
 | VREF at 125 C less VREF at 100 C after trim (hot_rise) | 1.5 mV max | 0.91 mV | 1.01 mV | 0.81 mV |
 | Output sigma before trim, 50 seeds (untrimmed_sigma) | 8 mV max | 3.97 mV | | |
@@ -56,8 +56,12 @@ Figures of the chip are from run S5, the `.ci/run` of a clean clone of commit 5c
 | Failed checks after a VDD ramp with VDDD at 0, each latch preset wrong (supply_sequence) | 0 max | 0 | 0 | 0 |
 | Failed checks with VDDD removed while test mode reads VREF (vddd_removed) | 0 max | 0 | 0 | 0 |
 | Logic bench failures and unknown outputs after reset | 0 | 0 / 0 | | |
-| Model VREF against the transistors', -40 to 125 C at the trimmed code, drawn leaves extracted (model_agreement) | 0.5 mV max | 0.20 mV | 0.24 mV | 0.19 mV |
-| Box TC after trim, model against transistors (model bench) | | 5.9 / 5.1 ppm/C | 5.7 / 5.4 ppm/C | 5.5 / 5.0 ppm/C |
+| Die temperature that the tester finds from the model, less the bench's (tester_temperature) | 0.5 K max | 0.004 K | 0.003 K | 0.005 K |
+| Model VREF against the transistors', -40 to 125 C at the trimmed code, drawn leaves extracted (model_agreement) | 0.5 mV max | 0.17 mV | 0.17 mV | 0.18 mV |
+| The same at code 0, where the tester solves the model (model bench) | | 0.33 mV | 0.28 mV | 0.45 mV |
+| Box TC after trim, model against transistors (model bench) | | 5.8 / 5.1 ppm/C | 5.7 / 5.4 ppm/C | 5.3 / 5.0 ppm/C |
+| Noise 10 Hz to 100 kHz, model against transistors, core alone (model bench) | | 118.7 / 118.7 uVrms | 105.4 / 105.4 uVrms | 135.0 / 135.0 uVrms |
+| Codes between the model's trim code and either end of the span (trim_headroom) | 4 min | 15 | 14 | 14 |
 | Routing DRC and antenna violations of the test logic (flow_violations) | 0 max | 0 | | |
 | Worst setup slack of the test logic, slow and fast, 5% derate (flow_setup) | 0 ns min | 18.55 ns | | |
 | Worst hold slack of the test logic, slow and fast, 5% derate (flow_hold) | 0 ns min | 0.103 ns | | |
@@ -65,9 +69,9 @@ Figures of the chip are from run S5, the `.ci/run` of a clean clone of commit 5c
 | Output noise 10 Hz to 100 kHz (stretch) | 50 uVrms | 119 uVrms, missed | | |
 | TC after trim (stretch) | 12 ppm/C | 5.1 ppm/C | | |
 
-Over 50 fixed mismatch seeds at tt the tester procedure trims every part within 0.17% and 16 ppm/C (`make population` on commit 8f86689, `doc/population.md`). At the crossings of the ranges every block works and every row holds (`make crossings` on commit 6352d72, `doc/crossings.md`). The start-up settles at all 126 points of the temperature and supply grid (`doc/startup_grid.md`). The supply-step departure grew from 1.00 to 1.10% in run S3 (commit 18b2ce9, drawn leaves from their schematics) to 1.41 to 1.46% in run S4. The extraction of the drawn leaves and the new VDDD monitor came in between, and we have not separated their shares. It is a stretch row and stays missed.
+Over 50 fixed mismatch seeds at tt the model-based tester procedure trims 49 parts within 0.154% and 14.8 ppm/C, and the model fitted to each die gives its trimmed error within 0.0033% and its TC within 0.9 ppm/C of the transistors' (`make population` on commit 6ee07db, `doc/population.md`). Seed 40 has no figures, because the chip's operating point at its code 13 failed before the temperature sweep. Read at 17 and 37 C at tt, the procedure picks the code that it picks at 27 C (`doc/notes_tester.md`). At the crossings of the ranges every block works and every row holds (`make crossings` on commit 6352d72, `doc/crossings.md`). The start-up settles at all 126 points of the temperature and supply grid (`doc/startup_grid.md`). The supply-step departure grew from 1.00 to 1.10% in run S3 (commit 18b2ce9, drawn leaves from their schematics) to 1.41 to 1.46% in run S4. The extraction of the drawn leaves and the new VDDD monitor came in between, and we have not separated their shares. It is a stretch row and stays missed.
 
-The datasheet for integration is `doc/datasheet.md`. The model's equations and fits are in `doc/notes_model.md`, and the test logic's flow in `doc/notes_flow.md`. Both sign-offs of run S5 end in `SIGNOFF PASS`, because every row is met. The parts of the specification that are not built yet (the model's population prediction and the tester procedure's code from the model, the model's circuit fault and the datasheet) stand in `signoff/pending`, so the IP is not released. The design failures met on the way are in `doc/failures.md`, the review of the plan, of the revised bias and start-up and of the fourteen repairs of the first cut in `doc/design_review.rst`, and the layout in `doc/notes_layout.md`.
+The datasheet for integration is `doc/datasheet.md`, with its plots from `make plots`. The model's equations and fits are in `doc/notes_model.md`, the tester procedure in `doc/notes_tester.md`, and the test logic's flow in `doc/notes_flow.md`. Both sign-offs of run S6 end in `SIGNOFF PASS`, because every row is met and the four planted faults are caught. What the revised plan adds for VREF as its users load it (a sinking output and the rated load, the trim pins' reset code, supply rejection and noise at high frequency, the start-up peak) and the layout review's substrate ties and interleave are not built yet and stand in `signoff/pending`, so the IP is not released. The design failures met on the way are in `doc/failures.md`, the review of the plan, of the revised bias and start-up and of the fourteen repairs of the first cut in `doc/design_review.rst`, and the layout in `doc/notes_layout.md`.
 
 ## Sign-off
 
@@ -85,10 +89,10 @@ The machine image provides ngspice, xschem, Magic, Icarus Verilog, the OpenROAD-
 | `make pex` | signoff's extraction of the npn array with the kit's self-heating turned off, as in the schematic (`build/pex/npn_array.spice`), which `signoff/crivet.toml` simulates |
 | `make startup-grid`, `make startup-seeds` | start-up over 7 temperatures and 3 supplies at every corner, and over 10 mismatch seeds at ss_cold and -40 C, outside CI (`doc/startup_grid.md`, `doc/startup_seeds.md`) |
 | `make flow` | takes the test logic through the stock OpenROAD flow for ihp-sg13g2 into `build/flow/` (about 50 s), then prints its routing DRC and antenna violations and its worst setup and hold slack at the slow and fast corners with a 5% derate, as the bench `flow` does |
-| `make crossings`, `make population` | the shortest bench of each block at the crossings of the ranges, and the 50-seed trimmed population, outside CI |
+| `make crossings`, `make population` | the shortest bench of each block at the crossings of the ranges, and the 50-seed trimmed population with the model fitted to each die, outside CI |
 | `make plots` | runs the benches behind the datasheet's plots into `build/plots/`, three at a time, and redraws the PNGs in `doc/` (about 7 minutes), outside CI |
 
-A whole `.ci/run` on a clean clone of commit 5caa890 (run S5) took 27 min 47 s of wall time on 8 cores, with HOME empty. It ended in `SIGNOFF PASS` for both `signoff/crivet.toml` and `signoff/crivet_core.toml`; the parts listed in `signoff/pending` are not built yet.
+A whole `.ci/run` on a clean clone of commit 644908d (run S6) took 54 min 6 s of wall time on 8 cores with HOME empty, beside a population run for its first 40 minutes; run S5 took 27 min 47 s alone. It ended in `SIGNOFF PASS` for both `signoff/crivet.toml` and `signoff/crivet_core.toml`; the parts listed in `signoff/pending` are not built yet.
 
 ## Layout of the repository
 

@@ -48,17 +48,17 @@ Every figure below is from a simulation. The Source column gives the level of th
 | Run | What it is |
 |---|---|
 | S5 | CI run S5, the whole `.ci/run` on a clean clone of commit 5caa890 (the circuits are unchanged since) |
+| S6 | CI run S6, the whole `.ci/run` on a clean clone of commit 644908d, with the model-based tester procedure |
 | P | `make plots` on commit 147bc27, the runs behind the plots of this datasheet (6 min 56 s of wall time, three runs at a time) |
-| Pop | `make population` on commit 8f86689, 50 mismatch seeds at tt (document *Trimmed population*) |
+| Pop | `make population` on commit 6ee07db, 50 mismatch seeds at tt with the model-based tester, 49 with figures (document *Trimmed population*) |
 | Grid | `make startup-grid` on commit 8f86689, 7 temperatures by 3 supplies at each corner (document *Start-up over the temperature and supply grid*) |
 | X | `make crossings` on commit 6352d72 (document *Crossings of the ranges*) |
 | TC | `make tc-codes` on commit c0a15ec at tt, as recorded in the design review |
 | TR | the trim bench at tt with the die at 17 and 37 C on commit 54afe39 and at 27 C on commit 6ee07db, same circuits and procedure (notes *Tester procedure*, section *Reads away from 27 C*) |
-| MN | model bench on commit 098d5e6 (notes *Python model of the core*, section *Figures*) |
 | TF | follower bench with the cell of commit 7c08040, and loop bench on commit 85fa61d (notes *Test follower*, sections *Results* and *Reference loop in test mode*) |
 | TP | monitor benches on commit cb7ad4a (notes *Test path: logic, level shifters, VDDD monitor, decoder and switches*, section *VDDD monitor*) |
 
-Pop and Grid ran before the last change of the VDDD monitor (commit cb7ad4a), which does not touch the core. Where a quantity was never simulated, the table says that it is not characterised.
+Grid ran before the last change of the VDDD monitor (commit cb7ad4a), which does not touch the core. Where a quantity was never simulated, the table says that it is not characterised.
 
 ## Pins
 
@@ -113,16 +113,16 @@ Min and max in the tables below are the extremes over these three corners, and t
 |---|---|---|---|---|---|---|
 | VREF, untrimmed | code 16, -40 to 125 C, 2.7 to 3.6 V at each corner | 1.1946 | 1.2001 | 1.2087 | V | E, Grid |
 | VREF sigma, untrimmed | code 16, 27 C, tt, 50 seeds | | 3.97 | | mV | E, S5 |
-| VREF error after the tester's trim | 27 C, the procedure of run S5 | 0.003 | 0.006 | 0.044 | % | E, S5 |
-| VREF error after trim, 50 seeds | 27 C, tt (mean, worst) | | 0.077 | 0.162 | % | E, Pop |
-| Code chosen by the tester | 27 C | 14 | 16 | 17 | | E, S5 |
-| Code chosen, 50 seeds | 27 C, tt | 14 | | 19 | | E, Pop |
-| Box TC after trim | -40 to 125 C | 5.0 | 5.1 | 5.4 | ppm/C | E, S5 |
-| Box TC after trim, 50 seeds | tt (mean, worst) | | 8.2 | 15.9 | ppm/C | E, Pop |
+| VREF error after the tester's trim | 27 C | 0.003 | 0.006 | 0.044 | % | E, S6 |
+| VREF error after trim, 49 seeds | 27 C, tt (mean, worst) | | 0.068 | 0.154 | % | E, Pop |
+| Code chosen by the tester | 27 C | 14 | 16 | 17 | | E, S6 |
+| Code chosen, 50 seeds | 27 C, tt | 13 | | 19 | | E, Pop |
+| Box TC after trim | -40 to 125 C | 5.0 | 5.1 | 5.4 | ppm/C | E, S6 |
+| Box TC after trim, 49 seeds | tt (mean, worst) | | 7.6 | 14.8 | ppm/C | E, Pop |
 | Box TC at code 0 and code 31 | tt, no trim | | 146.7, 136.8 | | ppm/C | E, TC |
-| VREF at 125 C less VREF at 100 C | after trim | 0.81 | 0.91 | 1.01 | mV | E, S5 |
+| VREF at 125 C less VREF at 100 C | after trim | 0.81 | 0.91 | 1.01 | mV | E, S6 |
 | Output noise | 10 Hz to 100 kHz, code 16, whole chip | | 119 | | uVrms | E, S5 |
-| Output noise, core alone | 10 Hz to 100 kHz, trimmed code | 105.4 | 118.7 | 135.0 | uVrms | E, MN |
+| Output noise, core alone | 10 Hz to 100 kHz, trimmed code | 105.4 | 118.7 | 135.0 | uVrms | E, S6 |
 | Noise density, core alone | tt, code 16, at 10 Hz, 1 kHz and 100 kHz | | 1988, 402, 372 | | nV/sqrt(Hz) | E, P |
 | Noise above 100 kHz | | | | | | not characterised |
 
@@ -132,7 +132,7 @@ The box TC is (max - min) of VREF over -40 to 125 C divided by 1.200 V and 165 K
 
 ![VREF against temperature after trim at the three corners, model beside the extracted core](vref_temperature.png)
 
-The model and the extracted core agree within 0.24 mV from -40 to 125 C at every corner (0.20, 0.24 and 0.19 mV at tt, ss_cold and ff_hot, M against E, S5). The model gives a box TC of 5.9, 5.7 and 5.5 ppm/C against the transistors' 5.1, 5.4 and 5.0 ppm/C (S5).
+The model and the extracted core agree within 0.18 mV from -40 to 125 C at the trimmed code at every corner (0.17, 0.17 and 0.18 mV at tt, ss_cold and ff_hot), and within 0.45 mV at code 0, where the tester solves it (M against E, S6). The model gives a box TC of 5.8, 5.7 and 5.3 ppm/C against the transistors' 5.1, 5.4 and 5.0 ppm/C (S6). Fitted to each die of the population, it gives the die's trimmed error within 0.0033% and its TC within 0.9 ppm/C (M against E, Pop).
 
 ![Trimmed error and TC over 50 mismatch seeds at tt](population.png)
 

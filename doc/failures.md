@@ -194,3 +194,7 @@ The model fitted at code 16 followed the transistors within 0.17 mV at that code
 ## Model bench refusing a working part
 
 The R1 slip of `tests/faults/r1_length.patch` lowers the untrimmed output by about 4%. Under it the model bench stopped with "not the working state" instead of giving a figure: at tt its new code-0 sweep sat 5.0% below code 0's design output at 89 C, and at ff_hot the fit sweep at code 16 5.0% below at 99 C (`signoff run signoff/crivet.toml --only faults` in a scratch tree on commit 6ee07db). A crash is no catch, and the part was working: the start-up had released and the legs were biased. The state check of the model's sweeps took the design's output within 5% as its test, so a slip of that size looked like a dead core. It now rejects what a dead or trapped core shows: a start-up that has not released, A - C below 50 mV, or VREF more than 15% from the expected output (the design's before the fit and the model's after it), since a trapped core rests below 0.8 V (`trap_ceiling`). The rows that judge the part are unchanged.
+
+## Whole-chip operating point failing for one seed at code 13
+
+In the 50-seed population, seed 40's tester chose code 13, the lowest code of the run. The trim bench's temperature sweep starts from a bare operating point of the whole chip, and at code 13 that operating point failed with "timestep too small" at the npn array after gmin and source stepping, so the seed has no TC and no model figures (`make population` on commit 6ee07db, `doc/population.md`). Its ATEST reads, code and verify read ran as transients and finished. The kit's note on such points is to start a DC sweep from a transient-settled state of the same chip, which the trim bench does not do yet. The seed stays in the record as a miss.
