@@ -11,16 +11,22 @@ ROOT = Path(__file__).resolve().parents[1]
 PARTS = ROOT / "benches" / "parts"
 
 # CASES
-# Label, code, TEST_EN and select. Normal mode is judged at the middle code and at code 0, the reads at code 0 as
-# the tester makes them.
+# Label, code, TEST_EN, select and the current returned into VREF. Normal mode is judged at the middle code, at
+# code 0 and with the rated 20 uA returned by the load, the reads at code 0 as the tester makes them.
 CASES = (
-    ("normal_code16", 16, 0, 0),
-    ("normal_code0", 0, 0, 0),
-    ("node_a", 0, 1, 0),
-    ("node_b", 0, 1, 1),
-    ("node_c", 0, 1, 2),
-    ("node_vref", 0, 1, 3),
+    ("normal_code16", 16, 0, 0, 0),
+    ("normal_code0", 0, 0, 0, 0),
+    ("normal_returned", 16, 0, 0, 20e-6),
+    ("node_a", 0, 1, 0, 0),
+    ("node_b", 0, 1, 1, 0),
+    ("node_c", 0, 1, 2, 0),
+    ("node_vref", 0, 1, 3, 0),
 )
+
+# LOADS
+# Each settled case is opened at the smallest and the largest rated capacitance on VREF. The load does not
+# move the operating point, so one settling serves both.
+LOADS = (("", "20p"), ("_100p", "100p"))
 
 # SETTLING TRANSIENT
 # TEST_EN rises at 50 us (pins.inc), READY about 10 us later, and VREF has recovered from the closing gate well
@@ -62,9 +68,9 @@ def deck_head(title):
 
 # The direct Newton step is skipped. The unbiased npn13G2 dummies of the extracted array, every terminal on VSS,
 # make it singular, and the gmin stepping and the transient after it then run slower.
-def case_parameters(code, enable, select):
+def case_parameters(code, enable, select, returned, load="20p"):
     return "\n".join([f"alterparam trim={code}", f"alterparam enable={enable}", f"alterparam select={select}",
-                      "reset", "option noopiter"])
+                      f"alterparam ireturn={returned:g}", f"alterparam cload={load}", "reset", "option noopiter"])
 
 
 def run_deck(folder, name, text):
@@ -102,12 +108,13 @@ def read_raw(path):
 # SETTLING
 # The chip powers up from a 10 us ramp with the pins of the case, and the node voltages at the end of the
 # transient are kept for the ties.
-def settle(folder, label, code, enable, select):
+def settle(folder, label, code, enable, select, returned):
     name = f"{label}_settle"
     text = "\n".join([
-        deck_head(f"CRIVET loop probe, settling at code {code}, TEST_EN {enable}, select {select}"),
+        deck_head(f"CRIVET loop probe, settling at code {code}, TEST_EN {enable}, select {select}, "
+                  f"{returned * 1e6:g} uA returned"),
         ".control",
-        case_parameters(code, enable, select),
+        case_parameters(code, enable, select, returned),
         f"tran {STEP} {STOP} {KEEP_FROM}",
         "let settle_end_time = time[length(time) - 1]",
         "print settle_end_time",
@@ -132,17 +139,18 @@ def settle(folder, label, code, enable, select):
 
 # LOOP GAIN
 # Tian's method at the probe, voltage injection and then current injection, around the tied operating point.
-def loop_gain(folder, label, code, enable, select, settled):
+def loop_gain(folder, label, code, enable, select, returned, load, settled):
     name = f"{label}_ac"
     ties = []
     for k, (node, value) in enumerate(sorted(settled.items())):
         ties += [f"VTIE{k} tie{k} 0 dc {value:.9g}", f"RTIE{k} tie{k} tie_l{k} {TIE_OHMS}",
                  f"LTIE{k} tie_l{k} {node} {TIE_HENRY}"]
     text = "\n".join([
-        deck_head(f"CRIVET loop gain at the output follower, code {code}, TEST_EN {enable}, select {select}"),
+        deck_head(f"CRIVET loop gain at the output follower, code {code}, TEST_EN {enable}, select {select}, "
+                  f"{returned * 1e6:g} uA returned, {load} on VREF"),
         *ties,
         ".control",
-        case_parameters(code, enable, select),
+        case_parameters(code, enable, select, returned, load),
         "op",
         "set filetype=ascii",
         f"write {name}_op.raw",
@@ -213,29 +221,31 @@ def working_faults(state, code, enable, select, vdd):
 def main():
     folder = Path(environment("SIGNOFF_DIR"))
     vdd = float(environment("SIGNOFF_VDD"))
-    margins = {}
-    for label, code, enable, select in CASES:
-        settled = settle(folder, label, code, enable, select)
-        state, tie_current, gain_low_db, crossover_hz, phase = loop_gain(folder, label, code, enable, select,
-                                                                         settled)
-        faults = working_faults(state, code, enable, select, vdd)
-        if tie_current > TIE_CURRENT_LIMIT:
-            faults.append(f"{tie_current * 1e9:.2f} nA in a tie")
-        if gain_low_db < GAIN_FLOOR_DB:
-            faults.append(f"loop gain {gain_low_db:.1f} dB at 10 Hz")
-        if crossover_hz is None:
-            faults.append("no 0 dB crossing")
-        margin = 0.0 if faults else 180 + phase
-        if not 0 < margin < 360:
-            faults.append(f"margin {margin:.1f} deg")
-            margin = 0.0
-        for fault in faults:
-            print(f"{label}: {fault}", file=sys.stderr)
-        margins[label] = margin
-        print(f"{label}: VREF {state['vref']:.4f} V, {gain_low_db:.1f} dB at 10 Hz, crossover "
-              f"{(crossover_hz or 0) / 1e3:.1f} kHz, largest tie current {tie_current * 1e9:.3f} nA")
-        print(f"pm_{label}_deg = {margin:.3f}")
-    print(f"phase_margin_deg = {min(margins.values()):.3f}")
+    margins = {suffix: {} for suffix, _ in LOADS}
+    for label, code, enable, select, returned in CASES:
+        settled = settle(folder, label, code, enable, select, returned)
+        for suffix, load in LOADS:
+            state, tie_current, gain_low_db, crossover_hz, phase = loop_gain(
+                folder, f"{label}{suffix}", code, enable, select, returned, load, settled)
+            faults = working_faults(state, code, enable, select, vdd)
+            if tie_current > TIE_CURRENT_LIMIT:
+                faults.append(f"{tie_current * 1e9:.2f} nA in a tie")
+            if gain_low_db < GAIN_FLOOR_DB:
+                faults.append(f"loop gain {gain_low_db:.1f} dB at 10 Hz")
+            if crossover_hz is None:
+                faults.append("no 0 dB crossing")
+            margin = 0.0 if faults else 180 + phase
+            if not 0 < margin < 360:
+                faults.append(f"margin {margin:.1f} deg")
+                margin = 0.0
+            for fault in faults:
+                print(f"{label}{suffix}: {fault}", file=sys.stderr)
+            margins[suffix][label] = margin
+            print(f"{label}{suffix}: VREF {state['vref']:.4f} V, {gain_low_db:.1f} dB at 10 Hz, crossover "
+                  f"{(crossover_hz or 0) / 1e3:.1f} kHz, largest tie current {tie_current * 1e9:.3f} nA")
+            print(f"pm_{label}{suffix}_deg = {margin:.3f}")
+    for suffix, _ in LOADS:
+        print(f"phase_margin{suffix}_deg = {min(margins[suffix].values()):.3f}")
     return 0
 
 

@@ -13,7 +13,7 @@ CRIVET loop broken at the follower gate, sign of B minus the tap over VREF
 .include parts/core_leaves.inc
 xamp tap b amp_out d1 pbias vdd 0 error_amp
 CAMP amp_out 0 1p
-xbuf g vref irep vdd 0 out_follower
+xbuf g vref irep nbias pbias vdd 0 out_follower
 VG g_source 0 0
 RG g_source g 1k
 xbias pbias nbias irep z i4_n vdd 0 bias_mirror

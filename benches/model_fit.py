@@ -175,7 +175,7 @@ def block_sweep(folder, sweep):
         "BA_fb inn 0 V = v(inp) + (v(out) - " + source["g"] + ")",
         "* BIAS MIRROR AND FOLLOWER REPLICA",
         "* I4 is released (I4_N low), and Z is held at the core's own V_Z, so the mirror sees its working drain.",
-        "xbuf bg bvref birep vdd 0 out_follower",
+        "xbuf bg bvref birep bnbias bpbias vdd 0 out_follower",
         "xbias bpbias bnbias birep bz bi4_n vdd 0 bias_mirror",
         "BB_g bg 0 V = " + source["g"],
         "BB_vref bvref 0 V = " + source["vref"],
@@ -209,7 +209,7 @@ def block_sweep(folder, sweep):
     if np.any(curvature < 1e-6) or np.any(curvature > 20e-6):
         raise BenchError(f"blocks.sp: I4 from the bias mirror spans {curvature.min() * 1e6:.3f} to "
                          f"{curvature.max() * 1e6:.3f} uA, not a working mirror")
-    # REPL follows G, and G follows VREF, so I4 = REPL/RZ moves by I4/REPL for each volt of VREF.
+    # REPL follows VREF through MA and MZ, so I4 = REPL/RZ moves by I4/REPL for each volt of VREF.
     curvature_slope = curvature / column["v(xbuf.repl)"]
     blocks = core.Blocks(sweep["temperature"], resistors, string_ohms, fraction, offset)
     return blocks, (curvature, curvature_slope, sweep["vref"])

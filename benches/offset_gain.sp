@@ -13,7 +13,7 @@ CRIVET gain from the amplifier input to VREF, by a 1 mV step in series with the 
 .include parts/core_leaves.inc
 VOFFSET tap tap_shifted dc {offset}
 xamp tap_shifted b g d1 pbias vdd 0 error_amp
-xbuf g vref irep vdd 0 out_follower
+xbuf g vref irep nbias pbias vdd 0 out_follower
 xbias pbias nbias irep z i4_n vdd 0 bias_mirror
 xstart vref d1 run run_n i4_n pbias nbias vdd 0 startup
 .nodeset v(vref)=1.2 v(g)=2.1 v(x)=1.03 v(b)=0.61 v(tap)=0.61 v(c)=0.52 v(z)=0.63 v(run)={vdd} v(run_n)=0 v(i4_n)=0

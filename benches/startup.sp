@@ -19,6 +19,7 @@ RTARGET target 0 1meg
 tran 0.1u 200u
 wrdata startup_wave.txt v(vref) v(vdd)
 meas tran v_end avg v(vref) from=190u to=200u
+meas tran peak_v max v(vref) from=0 to=200u
 meas tran a_end avg v(xdut.a) from=190u to=200u
 meas tran c_end avg v(xdut.c) from=190u to=200u
 meas tran run_end avg v(xdut.xcore.run) from=190u to=200u
@@ -44,6 +45,6 @@ let released = (run_end gt @vdds[dc]/2) * (i4_gate_end lt @vdds[dc]/2)
 if released < 1
   let settle_us = 1000
 end
-print state_error_pct dvbe_mv released settle_us
+print peak_v state_error_pct dvbe_mv released settle_us
 .endc
 .end

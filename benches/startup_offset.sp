@@ -14,7 +14,7 @@ CRIVET start-up from a 10 us supply ramp with an offset at the amplifier input
 .include parts/core_leaves.inc
 VOFFSET tap tap_shifted dc {offset_mv*1m}
 xamp tap_shifted b g d1 pbias vdd 0 error_amp
-xbuf g vref irep vdd 0 out_follower
+xbuf g vref irep nbias pbias vdd 0 out_follower
 xbias pbias nbias irep z i4_n vdd 0 bias_mirror
 xstart vref d1 run run_n i4_n pbias nbias vdd 0 startup
 

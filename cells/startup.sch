@@ -141,7 +141,7 @@ T {re-arms at once when VREF falls fast} 580 1295 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 300 0 0 {name=MP1 l=1u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 330 0 1 {name=l85 lab=RUN_N}
 C {lab_pin.sym} -20 300 0 0 {name=l86 lab=GOOD}
-C {lab_pin.sym} 20 270 0 1 {name=l87 lab=VDD}
+C {lab_pin.sym} 20 270 0 1 {name=l87 lab=QS}
 C {lab_pin.sym} 20 300 0 1 {name=l88 lab=VDD}
 T {minimum inverters} -20 345 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 550 0 0 {name=MN1 l=1u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -232,3 +232,16 @@ C {lab_pin.sym} 1650 930 0 0 {name=l146 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 1800 900 0 0 {name=CW13 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 1800 870 0 0 {name=l147 lab=LOWV}
 C {lab_pin.sym} 1800 930 0 0 {name=l148 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2100 300 0 0 {name=MPQ l=5u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2120 330 0 1 {name=l149 lab=QS}
+C {lab_pin.sym} 2080 300 0 0 {name=l150 lab=PBIAS}
+C {lab_pin.sym} 2120 270 0 1 {name=l151 lab=VDD}
+C {lab_pin.sym} 2120 300 0 1 {name=l152 lab=VDD}
+T {about 120 nA, so RUN_N rises only after VREF stays low for 2 us} 2060 345 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2400 300 0 0 {name=CQ model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2400 270 0 0 {name=l153 lab=RUN_N}
+C {lab_pin.sym} 2400 330 0 0 {name=l154 lab=VSS}
+T {0.15 pF, the re-arm delay} 2420 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2600 300 0 0 {name=CW14 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 2600 270 0 0 {name=l155 lab=QS}
+C {lab_pin.sym} 2600 330 0 0 {name=l156 lab=VSS}

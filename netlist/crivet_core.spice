@@ -13,7 +13,7 @@ xmux A T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16 T17 T18 T19 T20 T2
 * LOOP
 * The tap goes to the non-inverting input: a rise of X lifts B more than the tap.
 xamp TAP B G D1 PBIAS VDD VSS error_amp
-xbuf G VREF IREP VDD VSS out_follower
+xbuf G VREF IREP NBIAS PBIAS VDD VSS out_follower
 
 * BIAS AND START-UP
 xbias PBIAS NBIAS IREP Z I4_N VDD VSS bias_mirror

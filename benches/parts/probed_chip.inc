@@ -25,7 +25,7 @@ xnpn a c z 0 npn_array
 xmux a t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28
 + t29 t30 t31 tap s4 s4_n s3 s3_n s2 s2_n s1 s1_n s0 s0_n 0 trim_mux
 xamp tap b g d1 pbias vdd 0 error_amp
-xbuf g follower irep vdd 0 out_follower
+xbuf g follower irep nbias pbias vdd 0 out_follower
 xbias pbias nbias irep z i4_n vdd 0 bias_mirror
 xstart vref d1 run run_n i4_n pbias nbias vdd 0 startup
 xtest a b c vref atest en sel1_h sel0_h pbias vdd 0 test_path
@@ -36,7 +36,10 @@ VPROBE follower vref dc 0 ac 1
 IPROBE 0 follower dc 0 ac 0
 
 * LOADS
-CREF vref 0 20p
+* The load capacitance and a current returned into VREF are parameters of the case.
+.param cload=20p ireturn=0
+CREF vref 0 {cload}
+IRETURN 0 vref dc {ireturn}
 RREF vref 0 1.2meg
 CTEST atest 0 100p
 RTEST atest 0 10meg

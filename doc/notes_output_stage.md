@@ -1,0 +1,63 @@
+# Output stage, start-up re-arm and trim pins
+
+VREF feeds the brown-out comparator and is sampled by the ADC as an input channel, so the output must sink as well as source. We use a class-AB source follower whose sink follows G through a translinear loop, because G is the amplifier node whose level tracks the load. A standing sink large enough for a 20 uA return at ss_cold would leave MO near cut-off with its conductance, and the loop's phase margin at 100 pF, gone.
+
+## Circuit
+
+| Device | Size | Role |
+|---|---|---|
+| MO | sg13_hv NMOS 160/1 um, 16 fingers | source half, drain on VDD, about 23 uA at tt |
+| MP | sg13_hv PMOS 64/1 um, 8 fingers, n-well on VREF | sink half, drain on VSS, about 6.9 uA at rest at tt |
+| MB | sg13_hv NMOS 8/1 um | level shift from G to N1, copies the VGS of MO |
+| MPD | sg13_hv PMOS 8/1 um, n-well on N1 | diode from N1 to P, copies the VSG of MP |
+| MIB | sg13_hv NMOS 1/4 um on NBIAS | about 1 uA through MB and MPD |
+| MA | sg13_hv NMOS 7.5/1 um, gate and drain on H, source on VREF | diode, H sits one VGS above VREF |
+| MIH | sg13_hv PMOS 2/4 um on PBIAS | about 1 uA into H |
+| MZ | sg13_hv NMOS 30/1 um, 3 fingers, gate on H | replica of MA at the same current density, drives RZ for I4 |
+| MCL | sg13_hv NMOS 4/0.5 um, gate and drain on VREF, source on G | clamp, holds G below VREF by at most a few hundred mV more than a threshold |
+
+The loop VGS(MO) + VSG(MP) = VGS(MB) + VSG(MPD) holds the product of the two output currents near constant, so when a returned current pulls G down, MP takes more of the current and MO less, and the output conductance stays near (I_MO + I_MP)/(n V_T). MO and MP are wide so that both work near weak inversion, where the conductance per ampere is highest. The bias of MB and MPD comes from the constant-gm cell (NBIAS), which stays up while VREF is low, so the sink never depends on the loop being up.
+
+MCL conducts only when G falls more than a threshold below VREF. In operation G sits one VGS above VREF, so it is off. When a fast charge injection lifts VREF (a sample left at VDD), the current of the second stage flows out of VREF through MCL and G stays off VSS. The benches print the lowest G.
+
+The replica that sets I4 no longer hangs on G. G moves with the load (by 42 mV at tt for 20 uA returned), and a replica on G moved I4 by about 3%, Q4's V_BE by up to 1.1 mV and VREF by up to 2.5 mV at ff_hot under a held load. MZ now copies the VGS of the diode MA, whose source is on VREF and whose current comes from the bias cell, so REPL follows VREF whatever the load. MA's 1 uA flows into VREF and returns through the output.
+
+The wider MO lowers its VGS, which gives the second stage more headroom at 2.7 V and -40 C.
+
+The Miller capacitor of the error amplifier is cut from 2 x 30 x 21.6 um (1.95 pF) to 2 x 30 x 14.4 um (1.30 pF) of cap_cmim. With the faster buffer pole this raises the crossover from about 280 kHz to 400 kHz at tt while keeping 45 degrees at 100 pF, and the ramp error of a returned current scales with the inverse of the crossover.
+
+## Start-up re-arm
+
+The start-up's comparator output GOOD still switches on VREF in a few ns. The pull-up of RUN_N is now a 120 nA source (MPQ, 0.3/5 um on PBIAS) into 0.15 pF (CQ), so RUN_N reaches the inverter's threshold, and the start-up acts, only when GOOD has stayed low for about 2 us. The pull-down of RUN_N (release) stays fast. A trapped state, or a VREF held low as the `restart` bench does for 10 us, always lasts longer than that, so it re-arms as before. A charge-sharing dip from an ADC sample lasts well under 1 us and does not.
+
+PBIAS comes from the constant-gm cell, which has its own start-up and restarts with VDD after any dip, so the delay exists from power-up on. At power-up RUN_N starts at 0 V and rises once PBIAS is up, so the start-up acts within a few us of the ramp. The re-arm depends on that cell, and a run with the supply dipped to 0.9, 1.2 and 1.6 V shows it.
+
+## Trim pins
+
+The trim pins are a two's-complement offset from the nominal tap: tap code = TRIM + 16 modulo 32. Bit 4 is no longer inverted before its shifter, and S4 is still taken from the shifter's OUT_N, so pins at 00000 and the VDDD monitor's hold both select tap 16. The tester's reads at tap 0 are written as pins 10000. Benches keep the tap code as their parameter and convert it to pins in one place.
+
+## Test follower input
+
+Outside test mode the test follower's input is parked away from node A, so that VDD does not couple into the core through the gate-to-well capacitance of its input pair.
+
+## Budget at tt
+
+| Branch | Current |
+|---|---|
+| MO (legs and Rtop/Rbot 17.3 uA, MP at rest 6.9 uA, less MA's 1 uA) | 23.2 uA |
+| MB and MPD | 1.0 uA |
+| MA | 1.0 uA |
+| MZ and its copy into Q4 | 8.2 uA |
+| Error amplifier, bias cell, start-up, VDDD monitor and test follower bias | 16.6 uA |
+| Total, whole chip from a transient | 50.0 uA |
+
+## First figures
+
+Whole chip at code 16, 20 pF and 1.2 MOhm, 20 uA ramped into VREF in 2 us, held 30 us and ramped off in 2 us (scratch bench, uncommitted working tree):
+
+| Corner | Rise | Dip after release | G at rest, lowest | Supply |
+|---|---|---|---|---|
+| tt | 0.63% | 0.56% | 2.098 V, 2.056 V | 49.7 uA |
+| ss_cold | 0.82% | 0.72% | 2.192 V, 2.145 V | 39.6 uA |
+
+Loop phase margin by Tian's probe at the follower output, normal mode at code 16 and with 20 uA returned: 71 to 73 degrees at 20 pF and 51 to 52 degrees at 100 pF at tt and ss_cold, crossover 360 to 400 kHz. The four test selects are not yet run on this cut.
