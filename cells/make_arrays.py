@@ -55,6 +55,14 @@ WIRE_FF_PER_UM = 0.1   # Metal2 at 0.3 um, between field (0.075) and over Metal1
 TAP_PITCH_UM = 6.0     # trim string segment pitch along the mux column
 MUX_NODE_FF = 1.0      # contacts and drain diffusion wiring of one node
 
+# TRIM MUX SWITCHES
+# Five switches in series sit in the amplifier's input, so their thermal noise reaches VREF with the
+# amplifier's gain (8% of the output noise power to 100 kHz at 1 um). The select lines of the closed
+# switches sit at VDD, so a wider gate also couples more supply into the tap: 2 um halves the noise share
+# for 2 dB of rejection at 1 kHz, where 4 um costs 6.5 dB.
+SWITCH_W = "2u"
+SWITCH_L = "0.45u"
+
 
 def snap(value):
     return round(value / GRID) * GRID
@@ -150,17 +158,17 @@ def trim_mux():
             target = "TAP" if level == 5 else f"N{level}_{j // 2}"
             gate = f"S{level - 1}" if j % 2 else f"S{level - 1}_N"
             sheet.mos("sg13_hv_nmos", f"M{level}_{j}", 400 * level, span * j + span // 2,
-                      source, gate, target, "VSS", "1u", "0.45u", None)
+                      source, gate, target, "VSS", SWITCH_W, SWITCH_L, None)
 
         nodes = [f"N{level}_{j}" for j in range(inputs // 2)] if level < 5 else ["TAP"]
         load = math.ceil(MUX_NODE_FF + WIRE_FF_PER_UM * TAP_PITCH_UM * 2 ** (level - 1))
         for j, net in enumerate(nodes):
             sheet.wire_load(f"C_{net}", 400 * level + 200, 2 * span * j + span, net, load)
 
-    sheet.text(400, -200, "Pass gates w 1u l 0.45u: TAP drives a MOS gate, so no DC flows "
-                          "and the on-resistance only sets settling.")
-    sheet.text(400, -150, "Small gates keep the off-state leakage at 125 C and the load "
-                          "on the select lines low.")
+    sheet.text(400, -200, f"Pass gates w {SWITCH_W} l {SWITCH_L}: TAP drives a MOS gate, so no DC flows, "
+                          "and the on-resistance sets settling and the thermal noise in the amplifier input.")
+    sheet.text(400, -150, "Width traded between their noise and the supply coupling from the select lines, "
+                          "see SWITCH_W in make_arrays.py.")
     sheet.text(400, -100, "Wire loads grow with the span of each level (6 um per tap).")
     return sheet
 

@@ -112,9 +112,22 @@ T {holds D1 low when disabled} 1380 -155 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1400 100 0 0 {name=MIN l=40u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 70 0 1 {name=l49 lab=IN}
 C {lab_pin.sym} 1380 100 0 0 {name=l50 lab=REST_EN}
-C {lab_pin.sym} 1420 130 0 1 {name=l51 lab=REST}
+C {lab_pin.sym} 1420 130 0 1 {name=l51 lab=RM}
 C {lab_pin.sym} 1420 100 0 1 {name=l52 lab=VSS}
-T {holds IN at REST until a gate closes, about 600 kOhm so the pair charge drains slowly into node A} 1380 145 0 0 0.2 0.2 {}
+T {holds IN at REST from EN until a gate closes, about 600 kOhm so IN settles there slowly} 1380 145 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1800 100 0 0 {name=MINE l=2u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1820 70 0 1 {name=l92 lab=RM}
+C {lab_pin.sym} 1780 100 0 0 {name=l93 lab=EN}
+C {lab_pin.sym} 1820 130 0 1 {name=l94 lab=REST}
+C {lab_pin.sym} 1820 100 0 1 {name=l95 lab=VSS}
+T {opens the rest path outside test mode, so node A never sees the pair} 1780 145 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2200 100 0 0 {name=MPK l=2u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2220 70 0 1 {name=l96 lab=IN}
+C {lab_pin.sym} 2180 100 0 0 {name=l97 lab=ENB}
+C {lab_pin.sym} 2220 130 0 1 {name=l98 lab=NBL}
+C {lab_pin.sym} 2220 100 0 1 {name=l99 lab=VSS}
+T {parks IN on NBL outside test mode, so the supply current through the pair's gates stays off the core} 2180 145 0 0 0.2 0.2 {}
+T {NBL is near node A, which keeps the step at EN small; long for low leakage during a read} 2180 175 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1700 -200 0 0 {name=RZ w=1u l=100u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1700 -230 0 0 {name=l53 lab=D1}
 C {lab_pin.sym} 1700 -170 0 0 {name=l54 lab=NZ}

@@ -2,7 +2,7 @@
 
 * GATE DECODE
 * The decoder is enabled by READY, which the follower raises a few us after EN and drops as soon as EN falls.
-* FEN_N then holds the follower input at its rest level until a gate closes. FEN is not used.
+* In test mode FEN_N holds the follower input at its rest level until a gate closes. FEN is not used.
 xdec READY SEL1 SEL0 G0 G0_N G1 G1_N G2 G2_N G3 G3_N FEN FEN_N VDD VSS select_decoder
 
 * NODE SELECT
@@ -12,6 +12,7 @@ xgate2 C SENSE G2 G2_N VDD VSS tgate
 xgate3 VREF SENSE G3 G3_N VDD VSS tgate
 
 * PIN DRIVER
-* The follower input rests at node A until a gate closes, so a closing gate moves it by a few hundred mV at most.
+* In test mode the follower input rests at node A until a gate closes, so a closing gate moves it by a few
+* hundred mV at most. Outside test mode the follower parks it on its own bias node, away from the core.
 xfollow SENSE ATEST EN PBIAS A FEN_N READY VDD VSS test_follower
 .ends test_path

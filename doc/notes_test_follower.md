@@ -10,8 +10,8 @@ The test follower is a two-stage Miller amplifier with OUT tied to the inverting
 | OUT | output | ATEST, high impedance when disabled |
 | EN | input | enable, VDD-domain logic, high is on |
 | PBIAS | input | gate of the shared sg13_hv PMOS bias from the constant-gm cell (8u/4u per 4 uA at tt) |
-| REST | input | level that IN rests at while no gate is closed, node A in the chip |
-| REST_EN | input | high holds IN at REST, FEN_N of the decoder in the chip |
+| REST | input | level that IN rests at in test mode while no gate is closed, node A in the chip |
+| REST_EN | input | high holds IN at REST while EN is high, FEN_N of the decoder in the chip |
 | READY | output | rises about 10 us after EN, falls at once with EN, enables the decoder |
 | VDD | supply | 2.7 to 3.6 V |
 | VSS | ground | |
@@ -23,7 +23,8 @@ The test follower is a two-stage Miller amplifier with OUT tied to the inverting
 - The output stage MS (100u/2u, four fingers) carries 20 uA from MP (40u/4u). Its wide, short channel gives gm2 near 300 uS, which puts the output pole for 100 pF near 500 kHz.
 - MOFF holds D1 low when EN is low, so MS is off as well and OUT is high impedance.
 - Compensation is CC, a 100u x 100u cap_cmim (about 15 pF), with RZ, a 1u x 100u rppd (about 26 kOhm), so the crossover sits near 200 kHz, well below the output pole.
-- MIN (0.3/40 um, about 600 kOhm) ties IN to REST while REST_EN is high. Its resistance keeps the pair's gate capacitance off node A at the loop's frequencies, and lets the pair's charge drain into node A slowly when a gate opens.
+- MIN (0.3/40 um, about 600 kOhm) and MINE (1/2 um, gate EN) in series tie IN to REST while REST_EN and EN are both high. The resistance of MIN keeps the pair's gate capacitance off node A at the loop's frequencies. MINE opens the path outside test mode.
+- MPK (0.5/2 um, gate ENB) parks IN on NBL, the gate of the always-on NMOS diode, while EN is low. The pair's n-wells sit on VDD, and the current that VDD drives through the gate-to-well capacitance must not reach the core. NBL is chosen over VSS because it sits within a few hundred mV of node A, so the step when IN moves to node A at the next EN is small. The long channel keeps its leakage off the node being read.
 - MDP (1u/8u on PG, about 0.25 uA) charges CD (32u x 32u cap_cmim, about 1.5 pF) once the follower is biased, and MDR clears it as soon as EN falls. Two inverters, the first with 2 um channels to limit its current while the ramp crosses, give READY.
 
 Each inner net carries a cparasitic estimate of 2 to 5 fF.
@@ -34,9 +35,9 @@ The offset sigma estimated from the operating point, using the threshold terms o
 
 The pair's gates are about 4 pF. Until the test path was reworked, the input was held at VSS while off and the follower's bias gate at VDD, and both were thrown onto the core when a gate closed. The bias step dominated: PBIAS jumped by 0.5 V and starved the error amplifier, and VREF fell by about 0.32 V at ss_cold whatever node was selected. The sequence is now:
 
-1. EN rises. The follower wakes on its own bias branch with IN held at node A through MIN, and settles ATEST there.
+1. EN rises. MPK lets go of IN, the follower wakes on its own bias branch with IN pulled from NBL to node A through MIN and MINE, and settles ATEST there.
 2. About 10 us later READY rises, the decoder closes the selected gate and releases MIN. IN moves from node A to the selected node, by 0.1 V or less for B and C at code 0 and by about 0.45 V for VREF.
-3. EN falls. READY and the gate fall within a few ns, the follower turns off, and MIN drains the pair's charge into node A over a few us.
+3. EN falls. READY and the gate fall within a few ns, the follower turns off, MINE opens and MPK returns IN to NBL, so the pair's charge goes into the follower's own bias node rather than node A.
 
 The gates are 0.6/3 um on both devices, 19 to 37 kOhm from 0.35 to 1.3 V at tt and up to 81 kOhm at ss_cold (a DC sweep of the cell with 1 mV across it), so the pair behind a closed gate is isolated from the core node at the loop's crossover.
 
@@ -131,6 +132,19 @@ Figures from `signoff sim signoff/crivet.toml test_gates --corner CORNER --at tr
 With the test path of commit d4c7242 (input held at VSS, bias switched onto PBIAS) the same bench at ss_cold and code 0 gave 304, 315, 312 and 323 mV, VREF down to 0.843 V, and 6.4 to 13.2 us from the close to within 1 mV.
 
 What remains is mostly the charge of the follower's pair and of the gate's channels on node B, which the amplifier multiplies by about ten, and the pair's charge draining into node A (the tap at code 0) when the VREF gate opens. A precharge of the follower input to the selected node through a weak gate before the main gate closes would remove most of it, and was not tried.
+
+## Input parked outside test mode
+
+With the input resting on node A in normal mode, VDD reached node A through the gate-to-well capacitance of the pair, and the chip's supply rejection at tt was 75.1 dB at 1 kHz and 36.0 dB at 100 kHz. With IN parked on NBL it is 90.4 and 48.5 dB (notes *Supply rejection above the loop's crossover*). The rest path to node A is kept for the wake in test mode. `signoff sim signoff/crivet.toml test_gates --corner CORNER --at trim=0` (departure in mV, recovery in us):
+
+| Input outside test mode | Corner | A | B | C | VREF | Recovery |
+|---|---|---|---|---|---|---|
+| on node A (before) | tt | 2.3 | 8.1 | 6.2 | 15.1 | 8.5 (B) |
+| parked on VSS | tt | 11.0 | 14.7 | 9.7 | 14.9 | 9.7 (B) |
+| parked on NBL | tt | 3.3 | 8.7 | 6.2 | 15.2 | 9.6 (B) |
+| parked on NBL | ss_cold | 2.2 | 8.4 | 4.0 | 11.4 | 11.1 (B) |
+
+On VSS the whole pair charge came from node A when EN rose. On NBL the step at EN is small, and the departure after EN falls dropped from 8.5 to 0.7 mV at tt, because the charge no longer drains into node A. The recovery now runs from the small departure at EN to the settling after the gate closes, which adds about 1 us. The follower bench gives the figures of the table in *Results* again at tt (73.3 deg, copy check 4.3e-6 in AC). test_gates at ff_hot and code 16, readout and system were not run with the parked input.
 
 ## Problems met
 
