@@ -127,3 +127,7 @@ T {about 60 nA} 280 1045 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 2000 700 0 0 {name=CW7 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 2000 670 0 0 {name=l75 lab=ZS}
 C {lab_pin.sym} 2000 730 0 0 {name=l76 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 2200 -300 0 0 {name=CPB model=cap_cmim w=50e-6 l=50e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2200 -330 0 0 {name=l77 lab=VDD}
+C {lab_pin.sym} 2200 -270 0 0 {name=l78 lab=PBIAS}
+T {3.8 pF, holds PBIAS to VDD above the loop's crossover, so the PMOS sources stop injecting supply ripple} 2220 -310 0 0 0.2 0.2 {}
