@@ -198,3 +198,23 @@ The R1 slip of `tests/faults/r1_length.patch` lowers the untrimmed output by abo
 ## Whole-chip operating point failing for one seed at code 13
 
 In the 50-seed population, seed 40's tester chose code 13, the lowest code of the run. The trim bench's temperature sweep starts from a bare operating point of the whole chip, and at code 13 that operating point failed with "timestep too small" at the npn array after gmin and source stepping, so the seed has no TC and no model figures (`make population` on commit 6ee07db, `doc/population.md`). Its ATEST reads, code and verify read ran as transients and finished. The kit's note on such points is to start a DC sweep from a transient-settled state of the same chip, which the trim bench does not do yet. The seed stays in the record as a miss.
+
+## VREF collapses when the ADC returns charge
+
+The signed-off chip drove VREF with an NMOS follower alone, whose only pull-down was the core network (about 17 uA). With 20 uA ramped into VREF in 2 us and held 30 us at code 16, VREF rose to 1.336 V while G fell to 0.029 V, then fell to 0.441 V when the current stopped, and the start-up re-armed: `returned_current` printed a departure of 63.2% at tt (the bench run on the circuits of commit 59d8e2e). The same chip re-armed when VREF was pulled to VSS for 0.5 us (`glitch`, 14.2 us to recover). The output is now class-AB, with a PMOS sink whose gate follows G through a translinear loop, and the start-up re-arms only when VREF stays low for about 2 us (`doc/notes_output_stage.md`).
+
+## Ramp error of the first class-AB cut
+
+The first cut kept MO at 40/1 um and used an 8/1 um sink, both in moderate inversion (MO at 12 uS/uA). A 20 uA ramp of 2 us then lifted VREF by 2.7% at tt and 3.9% at ss_cold. The error of a loop of crossover f_c against a ramp of slope S is about S/(g_out 2 pi f_c), so we widened MO to 160/1 um and MP to 64/1 um (near weak inversion, 23 uS/uA), raised the rest current of MP from 1.5 to 6.9 uA, and cut the Miller capacitor from 1.95 to 1.30 pF, which moved the crossover from 280 to 400 kHz at tt. The ramp then lifts VREF by 0.62% at tt and 0.82% at ss_cold, with 51 degrees left at 100 pF (scratch runs of the uncommitted tree before commit 3399b2d).
+
+## I4 followed the load
+
+In that cut the replica MZ still took its gate from G, and G moves with the load (42 mV at tt for 20 uA returned). With 20 uA held, VREF sat 0.37 mV above its level at tt and 0.43 mV at ff_hot, from I4 through Q4. MZ now copies the VGS of a diode MA on VREF fed from the bias cell, and the shift under the held load is 0.002 mV at tt and 0.0015 mV at ff_hot (`load_step` at ff_hot and the returned-current scratch bench at tt, commit 3399b2d against its parent cut).
+
+## Supply rejection at 1 MHz
+
+With the test follower parked and the class-AB output, the chip rejected 28.0 to 29.2 dB of supply ripple at 1 MHz, below the 30 dB aim. Above the crossover PBIAS no longer follows VDD, so the PMOS sources of the bias cell, the amplifier's tail and its second-stage load inject ripple into G (`doc/notes_supply_rejection.md`). A cap_cmim of 36 x 36 um from PBIAS to VDD gave 28.9 dB at tt, and 50 x 50 um (3.8 pF) gives 31.7 to 32.6 dB at the three corners. The larger capacitor slows the bias cell's start-up, so the start-up from the 10 us ramp at ss_cold and -40 C took 50.2 us against 44.3 us (`signoff sim` of the `startup` deck at ss_cold, commit of the capacitor).
+
+## Start-up peak grew with the wider follower
+
+From the 10 us ramp, VREF now peaks at 1.465 V at ss_cold and -40 C and 1.505 V at tt and -40 C, against 1.40 V and 1.34 V before the class-AB output. G rests at VDD while the start-up holds the amplifier, and the four times wider MO charges VREF faster while the amplifier slews D1 up after the release. The peak under 1.26 V stays an aim in `signoff/pending`. A clamp of G to VREF plus two thresholds was considered and not tried.
