@@ -2,6 +2,7 @@
 import math
 import re
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -10,6 +11,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from model import core, tester  # noqa: E402
+from loop import read_raw  # noqa: E402
 from model_fit import fit_in_circuit, fit_model  # noqa: E402
 from ngspice_run import BenchError, environment, run_deck  # noqa: E402
 
@@ -106,11 +108,121 @@ def read_through_atest(folder, name, code, selects):
 
 
 # TEMPERATURE SWEEP
-# The sweep runs on the whole chip, with the code on the TRIM pins through the level shifters, from 27 C up and
-# from 27 C down in 1 K steps. A point away from the working state, or a shifter away from the code, stops the
-# bench.
+# The sweep runs on the whole chip in normal mode, with the code on the TRIM pins through the level shifters, from
+# 27 C up and from 27 C down in 1 K steps. A point away from the working state, or a shifter away from the code,
+# stops the bench.
 SHIFTERS = ("s4", "s3", "s2", "s1", "s0")
 SWEEP_VECTORS = "v(vref) " + " ".join(f"v(xdut.{name})" for name in SHIFTERS)
+
+# SETTLED START
+# A bare operating point of the whole chip can fail where the transient works (ss_cold, 27 C, code 15: gmin and
+# source stepping and ngspice's transient fallback all stop at the npn array). The chip is settled from the supply
+# ramp at 27 C first, and every node outside the resistor network, the trim string and the npn array is then tied
+# to its settled voltage through 100 kOhm for the first point of each half of the sweep. The ties conduct at 27 C
+# only, so the other points follow the chip alone. At a settled point they carry picoamperes to a few nA (ATEST
+# is still discharging through 10 MOhm), so a tie carrying more than 10 nA holds a node where the chip would not
+# rest.
+SETTLE_CELSIUS = 27.0
+SETTLE_KEEP = "130u"
+SETTLE_WINDOWS = (("130u", "140u"), ("140u", "150u"))
+UNTIED = {"xres", "xstring", "xnpn"}
+TIE_OHMS = 100e3
+TIE_CURRENT_LIMIT = 10e-9           # A
+START_LIMIT = 0.1e-3                # V between the tied 27 C point and the settled VREF
+
+
+@dataclass
+class Settled:
+    vref: float                     # V at 27 C, the last 10 us of the settling transient
+    state: dict                     # node -> settled voltage, for the ties
+    tie_current: float = math.nan   # A, the largest tie current at the start point
+
+
+def settle(folder, name, title, code, levels=None):
+    text = "\n".join([
+        deck_head(title, levels),
+        ".control",
+        f"alterparam trim={code}",
+        "reset",
+        f"option temp={SETTLE_CELSIUS:g}",
+        f"tran {STEP} {STOP} {SETTLE_KEEP}",
+        "let settle_end_time = time[length(time) - 1]",
+        f"meas tran settle_early avg v(vref) from={SETTLE_WINDOWS[0][0]} to={SETTLE_WINDOWS[0][1]}",
+        f"meas tran settle_vref avg v(vref) from={SETTLE_WINDOWS[1][0]} to={SETTLE_WINDOWS[1][1]}",
+        "print settle_end_time",
+        "set filetype=ascii",
+        f"write {name}.raw",
+        ".endc",
+        ".end",
+        "",
+    ])
+    log = run_deck(folder, name, text)
+    value = figures(log, ["settle_end_time", "settle_early", "settle_vref"], f"{name}.sp")
+    if value["settle_end_time"] < STOP_SECONDS * (1 - 1e-6):
+        raise BenchError(f"{name}.sp: transient ended at {value['settle_end_time']:.4g} s")
+    if abs(value["settle_vref"] - value["settle_early"]) > SETTLE_LIMIT:
+        raise BenchError(f"{name}.sp: VREF still moving "
+                         f"({(value['settle_vref'] - value['settle_early']) * 1e6:.1f} uV between windows)")
+    # The raw file holds every node over 20 us (about 24 MB). The sweep deck's ties keep the settled voltages, so
+    # it is removed once read.
+    raw = folder / f"{name}.raw"
+    state = {}
+    for vector, level in read_raw(raw).items():
+        match = re.fullmatch(r"v\(([^()#]+)\)", vector)
+        if match and not UNTIED & set(match.group(1).split(".")) and not match.group(1).endswith("_source"):
+            state[match.group(1)] = level
+    raw.unlink()
+    if "vref" not in state or "xdut.xcore.g" not in state:
+        raise BenchError(f"{name}.raw lacks the chip's nodes")
+    return Settled(value["settle_vref"], state)
+
+
+def tie_lines(state):
+    lines = []
+    for k, (node, level) in enumerate(sorted(state.items())):
+        lines += [f"VTIE{k} tie{k} 0 dc {level:.9g}",
+                  f"BTIE{k} {node} tie{k} I = (abs(temper - {SETTLE_CELSIUS:g}) < 0.5 ? "
+                  f"v({node}, tie{k}) / {TIE_OHMS:g} : 0)"]
+    return lines
+
+
+def settled_sweep(folder, name, title, code, vectors, levels=None):
+    # writes {name}_hot.txt from 27 to 125 C and {name}_cold.txt from 27 to -40 C
+    settled = settle(folder, f"{name}_settle", f"{title}, settling at {SETTLE_CELSIUS:g} C", code, levels)
+
+    # The direct Newton step is skipped, as in the loop bench, so that gmin stepping starts with the ties in place.
+    text = "\n".join([
+        deck_head(title, levels),
+        *tie_lines(settled.state),
+        ".control",
+        f"alterparam trim={code}",
+        "reset",
+        "option noopiter",
+        f"option temp={SETTLE_CELSIUS:g}",
+        "op",
+        "set filetype=ascii",
+        f"write {name}_start.raw",
+        f"save {vectors}",
+        "dc temp 27 125 1",
+        f"wrdata {name}_hot.txt {vectors}",
+        "dc temp 27 -40 -1",
+        f"wrdata {name}_cold.txt {vectors}",
+        ".endc",
+        ".end",
+        "",
+    ])
+    run_deck(folder, name, text)
+
+    point = read_raw(folder / f"{name}_start.raw")
+    nodes = sorted(settled.state)
+    currents = [abs(point.get(f"i(vtie{k})", math.nan)) for k in range(len(nodes))]
+    settled.tie_current = max(currents)
+    if not settled.tie_current <= TIE_CURRENT_LIMIT:
+        worst = nodes[currents.index(settled.tie_current)] if math.isfinite(settled.tie_current) else "a tie"
+        raise BenchError(f"{name}.sp: {worst} draws {settled.tie_current * 1e9:.3g} nA from its tie at 27 C")
+    if abs(point["v(vref)"] - settled.vref) > START_LIMIT:
+        raise BenchError(f"{name}.sp: VREF starts at {point['v(vref)']:.6f} V, settled at {settled.vref:.6f} V")
+    return settled
 
 
 def read_sweep(path, count, code, vdd):
@@ -130,24 +242,17 @@ def read_sweep(path, count, code, vdd):
     return points
 
 
-def temperature_sweep(folder, code, centre=tester.TARGET):
-    text = "\n".join([
-        deck_head(f"CRIVET trim, VREF from -40 to 125 C at code {code}"),
-        f".include {PARTS / 'nodeset.inc'}",
-        ".control",
-        f"alterparam trim={code}",
-        "reset",
-        f"save {SWEEP_VECTORS}",
-        "dc temp 27 125 1",
-        f"wrdata sweep_hot.txt {SWEEP_VECTORS}",
-        "dc temp 27 -40 -1",
-        f"wrdata sweep_cold.txt {SWEEP_VECTORS}",
-        ".endc",
-        ".end",
-        "",
-    ])
-    run_deck(folder, "sweep", text)
+@dataclass
+class Sweep:
+    points: dict                    # celsius -> VREF
+    temperatures: list
+    values: list
+    settled: Settled
 
+
+def temperature_sweep(folder, code, centre=tester.TARGET):
+    settled = settled_sweep(folder, "sweep", f"CRIVET trim, VREF from -40 to 125 C at code {code}", code,
+                            SWEEP_VECTORS)
     vdd = float(environment("SIGNOFF_VDD"))
     points = read_sweep(folder / "sweep_hot.txt", 99, code, vdd)
     points.update(read_sweep(folder / "sweep_cold.txt", 68, code, vdd))
@@ -161,7 +266,7 @@ def temperature_sweep(folder, code, centre=tester.TARGET):
     jumps = max(abs(b - a) for a, b in zip(values, values[1:]))
     if jumps > 1e-3:
         raise BenchError(f"sweep.sp: VREF jumps {jumps * 1e3:.2f} mV between 1 K steps")
-    return points, temperatures, values
+    return Sweep(points, temperatures, values, settled)
 
 
 # TC AT FIXED CODES
@@ -173,9 +278,11 @@ def code_sweeps(folder, codes):
         place = folder / f"code_{code}"
         place.mkdir(exist_ok=True)
         nominal = tester.TARGET * (0.96 + 0.08 * code / (tester.CODES - 1))
-        points, temperatures, values = temperature_sweep(place, code, nominal)
-        print(f"vref_code{code}_v = {points[27.0]:.6f}")
-        print(f"tc_code{code}_ppm = {(max(values) - min(values)) / (points[27.0] * 165) * 1e6:.3f}")
+        sweep = temperature_sweep(place, code, nominal)
+        at_27 = sweep.points[27.0]
+        print(f"vref_code{code}_v = {at_27:.6f}")
+        print(f"tc_code{code}_ppm = {(max(sweep.values) - min(sweep.values)) / (at_27 * 165) * 1e6:.3f}")
+        print(f"tie_code{code}_na = {sweep.settled.tie_current * 1e9:.4f}")
     return 0
 
 
@@ -220,23 +327,8 @@ PROBE_VECTORS = {"vref": "v(vref)", "x": "v(xdut.xcore.x)", "a": "v(xdut.a)", "b
 
 def probed_sweep(folder):
     levels = [probed_core(folder)] + [ROOT / "netlist" / f"{name}.spice" for name in LEVELS[1:]]
-    vectors = " ".join(PROBE_VECTORS.values())
-    text = "\n".join([
-        deck_head(f"CRIVET trim, probed core from -40 to 125 C at code {FIT_CODE}", levels),
-        f".include {PARTS / 'nodeset.inc'}",
-        ".control",
-        f"alterparam trim={FIT_CODE}",
-        "reset",
-        f"save {vectors}",
-        "dc temp 27 125 1",
-        f"wrdata probed_hot.txt {vectors}",
-        "dc temp 27 -40 -1",
-        f"wrdata probed_cold.txt {vectors}",
-        ".endc",
-        ".end",
-        "",
-    ])
-    run_deck(folder, "probed", text)
+    settled_sweep(folder, "probed", f"CRIVET trim, probed core from -40 to 125 C at code {FIT_CODE}", FIT_CODE,
+                  " ".join(PROBE_VECTORS.values()), levels)
     hot = core.read_table(folder / "probed_hot.txt", len(PROBE_VECTORS), np.arange(27.0, 125.5, 1.0))
     cold = core.read_table(folder / "probed_cold.txt", len(PROBE_VECTORS), np.arange(27.0, -40.5, -1.0))
     table = np.vstack([cold[::-1], hot[1:]])
@@ -293,7 +385,11 @@ def main():
     if final.move:
         last = read_through_atest(folder, "move", final.code, ("vref",))["vref"]
 
-    points, temperatures, values = temperature_sweep(folder, final.code)
+    # The output is judged at 27 C in normal mode, whatever the temperature of the reads. The settling transient of
+    # the sweep is that state.
+    sweep = temperature_sweep(folder, final.code)
+    points, values = sweep.points, sweep.values
+    output = sweep.settled.vref
     die_celsius = first.die_temperature_k - tester.ZERO_CELSIUS
     read_errors = [abs(reads[name]["atest"] - reads[name]["node"]) for name in SELECTS]
     read_errors.append(abs(verify["atest"] - verify["node"]))
@@ -311,9 +407,11 @@ def main():
     print(f"temperature_error_k = {abs(die_celsius - temperature):.3f}")
     print(f"offset_mv = {first.offset_v * 1e3:.4f}")
     print(f"model_scale = {first.scale:.6f}")
-    print(f"vref_v = {last['vref']:.6f}")
-    print(f"vref_error_pct = {abs(last['vref'] - tester.TARGET) / tester.TARGET * 100:.4f}")
+    print(f"vref_read_v = {last['vref']:.6f}")
+    print(f"vref_v = {output:.6f}")
+    print(f"vref_error_pct = {abs(output - tester.TARGET) / tester.TARGET * 100:.4f}")
     print(f"vref_op_v = {points[27.0]:.6f}")
+    print(f"tie_current_na = {sweep.settled.tie_current * 1e9:.4f}")
     print(f"vref_100c_v = {points[100.0]:.6f}")
     print(f"vref_125c_v = {points[125.0]:.6f}")
     print(f"hot_rise_mv = {(points[125.0] - points[100.0]) * 1e3:.4f}")
@@ -321,7 +419,7 @@ def main():
     print(f"vref_max_v = {max(values):.6f}")
     print(f"tc_ppm = {(max(values) - min(values)) / (tester.TARGET * 165) * 1e6:.3f}")
     if population:
-        die_model_figures(folder, final.code, temperatures, values)
+        die_model_figures(folder, final.code, sweep.temperatures, values)
     if final.verify_far:
         print(f"warning: the verify read is {final.verify_error_steps:.2f} steps from the prediction", file=sys.stderr)
     return 0

@@ -60,8 +60,8 @@ def ideality(temperature):
 
 # BASE-EMITTER VOLTAGE
 # After Tsividis, "Accurate Analysis of Temperature Effects in I_C-V_BE Characteristics with Application to
-# Bandgap Reference Sources", section II: I_C = C T^eta exp((V_BE - V_G(T)) / V_T). Here the exponent is divided
-# by NF(T), and a constant offset dV_G is added to the bandgap for the SiGe base.
+# Bandgap Reference Sources", section II, with I_C = C T^eta exp((V_BE / NF(T) - V_G(T) - dV_G) / V_T). NF(T)
+# divides V_BE alone, as in the kit's VBIC card, and the constant dV_G is added to the bandgap for the SiGe base.
 def vbe_ideal(temperature, current, reference_vbe, reference_current, eta, offset=0.0, reference_t=T_NOMINAL,
               gap=bandgap):
     t = np.asarray(temperature, dtype=float)
@@ -71,14 +71,6 @@ def vbe_ideal(temperature, current, reference_vbe, reference_current, eta, offse
     reduced = reference_vbe / ideality(reference_t)
     return ideality(t) * (gap_t + ratio * (reduced - gap_r) - eta * thermal_voltage(t) * np.log(ratio)
                           + thermal_voltage(t) * np.log(np.asarray(current) / reference_current))
-
-
-def vbe_classic(temperature, current, reference_vbe, reference_current, eta, gap0, reference_t=T_NOMINAL):
-    # V_BE = V_G0 (1 - T/Tr) + V_BE(Tr) T/Tr - eta V_T ln(T/Tr) + V_T ln(I/Ir), at NF = 1
-    t = np.asarray(temperature, dtype=float)
-    ratio = t / reference_t
-    return (gap0 * (1 - ratio) + reference_vbe * ratio - eta * thermal_voltage(t) * np.log(ratio)
-            + thermal_voltage(t) * np.log(np.asarray(current) / reference_current))
 
 
 def fit_eta(temperature, vbe, current, reference_t=T_NOMINAL, with_offset=True):

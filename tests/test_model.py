@@ -37,13 +37,27 @@ def linear_gap(temperature):
 
 
 def test_classic_expression_with_linear_bandgap(monkeypatch):
-    monkeypatch.setattr(core, "NF", 1.0)
+    # V_BE = V_G0 (1 - T/Tr) + V_BE(Tr) T/Tr - eta V_T ln(T/Tr) + V_T ln(I/Ir) at NF = 1
     monkeypatch.setattr(core, "ideality", lambda t: np.ones_like(np.asarray(t, dtype=float)))
     t = np.linspace(233.15, 398.15, 12)
-    current = 1e-7 * (t / 300.15)
+    ratio = t / 300.15
+    current = 1e-7 * ratio
+    thermal = 8.617333262e-5 * t
+    classic = 1.2 * (1 - ratio) + 0.70 * ratio - 3.6 * thermal * np.log(ratio) + thermal * np.log(current / 1e-7)
     ours = core.vbe_ideal(t, current, 0.70, 1e-7, 3.6, gap=linear_gap)
-    classic = core.vbe_classic(t, current, 0.70, 1e-7, 3.6, 1.2)
     assert np.max(np.abs(ours - classic)) < 1e-12
+
+
+def test_collector_law_holds_with_ideality():
+    # ln I_C - eta ln T - (V_BE/NF(T) - V_G(T) - dV_G)/V_T is ln C at every temperature. The law with NF(T) under
+    # V_BE - V_G - dV_G differs by 5.8 mV at -40 C here and spreads that sum by 0.5.
+    t = np.linspace(233.15, 398.15, 12)
+    current = 1e-7 * (t / 300.15)**1.1
+    eta, offset = 1.5, -0.145
+    vbe = core.vbe_ideal(t, current, 0.70, 1e-7, eta, offset)
+    constant = (np.log(current) - eta * np.log(t)
+                - (vbe / (1.018 * (1 + 1.5e-4 * (t - 300.15))) - core.bandgap(t) - offset) / (8.617333262e-5 * t))
+    assert np.ptp(constant) < 1e-9
 
 
 def test_vbe_falls_with_temperature_and_rises_with_current():

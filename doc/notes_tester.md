@@ -45,7 +45,7 @@ The model is fitted at the part's corner from block simulations (`benches/model_
 
 ## Reads away from 27 C
 
-The procedure was run at tt with the die at 17, 27 and 37 C (`signoff sim signoff/crivet.toml trim --corner tt --at temp=T`, drawn leaves extracted, at 27 C on commit 6ee07db and at 17 and 37 C on commit 54afe39, whose circuits, model and trim bench are the same). The output at 27 C is the whole chip's DC sweep at the final code.
+The procedure was run at tt with the die at 17, 27 and 37 C (`signoff sim signoff/crivet.toml trim --corner tt --at temp=T`, drawn leaves extracted, at 27 C on commit 6ee07db and at 17 and 37 C on commit 54afe39, whose circuits, model and trim bench are the same). On those commits the output at 27 C was the whole chip's DC sweep at the final code, started from a bare operating point.
 
 | Die | b - c | Die temperature found | First code | Final code | VREF at 27 C |
 |---|---|---|---|---|---|
@@ -65,18 +65,24 @@ READINGS holds one `name value` line per read in volts (a, b, c, vref and option
 
 ## Bench
 
-`benches/trim.py` runs the procedure on the transistor-level chip at each corner at 27 C. It first fits the model at that corner, as the model bench does, in a folder of its own. It sets the test path with static TEST_EN and SEL pins instead of frames, so the serial logic is not part of this bench. It reads ATEST after a supply ramp into 10 MOhm and 100 pF, applies the chosen code in a second transient (a third if the code moves), and sweeps the whole chip from -40 to 125 C at the final code from an operating point.
+`benches/trim.py` runs the procedure on the transistor-level chip at each corner. It first fits the model at that corner, as the model bench does, in a folder of its own. It sets the test path with static TEST_EN and SEL pins instead of frames, so the serial logic is not part of this bench. It reads ATEST after a supply ramp into 10 MOhm and 100 pF, applies the chosen code in a second transient (a third if the code moves), and all of these run at the bench's temperature, which is 27 C in the rows and T with `--at temp=T`.
+
+The output is then judged at 27 C whatever the temperature of the reads. The chip is powered up once more at the final code in normal mode at 27 C, and VREF over the last 10 us of that transient (130 to 150 us after the ramp starts) gives `vref_v` and `vref_error_pct`. The whole chip is swept from that settled state from 27 C up to 125 C and down to -40 C in 1 K steps. A bare operating point of the chip fails at some codes and corners (*Design failures*, section *Sweep from a bare operating point*), so for the first point of each half every node outside the resistor network, the trim string and the npn array is tied to its settled voltage through 100 kOhm. The ties conduct at 27 C only, and the bench stops if one carries more than 10 nA there or if the tied VREF is more than 0.1 mV from the settled one.
 
 | Figure | Meaning |
 |---|---|
 | code, first_code | final trim code, and the code before the verify read |
 | predicted_v | VREF at 27 C that the model predicts for the first code |
-| vref_error_pct | \|VREF - 1.200 V\| / 1.200 V at 27 C, the VREF node at the final code |
+| vref_v, vref_error_pct | VREF at 27 C in normal mode at the final code, and \|VREF - 1.200 V\| / 1.200 V |
+| vref_read_v | VREF during the last read at the bench's temperature, test mode with VREF selected |
+| vref_op_v | VREF of the sweep at 27 C, with the ties |
+| tie_current_na | largest tie current at the sweep's 27 C point |
 | tc_ppm | (max - min) of VREF from -40 to 125 C / (1.200 V x 165 K) |
+| hot_rise_mv | VREF at 125 C less VREF at 100 C, from the sweep |
 | resistor_mv | b - c at code 0 |
 | die_temp_c, temperature_error_k | temperature from the model, and its distance from the bench temperature |
 | offset_mv | b - a |
 | model_scale | VREF read over the model's VREF at code 0 |
 | read_error_max_mv | largest ATEST read less its inner node |
 
-With `--population` (bench `population` of `benches/records.toml`, `make population`) it also fits the model to the die's own core and prints what that model predicts at the final code (`doc/population.md`).
+With `--population` (bench `population` of `benches/records.toml`, `make population`) it also fits the model to the die's own core, swept at code 16 from a settled state in the same way, and prints what that model predicts at the final code (`doc/population.md`). With `--codes` (bench `tc_codes`, `make tc-codes`) it makes only the settled sweep at each code given.
