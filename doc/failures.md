@@ -181,7 +181,7 @@ The same self-heating also brought back the transient stalls of the npn array. `
 
 ## DC temperature sweep leaving the working state at code 0
 
-`make tc-codes` sweeps the whole chip from 27 C down to -40 C in 1 K steps at codes 0, 16 and 31. At ss_cold the sweep at code 0 ended at -40 C with VREF at 0.11 V, and the run stopped on its working-state check. The transient start-up at ss_cold, -40 C and code 0 settles at 1.1656 V (`startup_code0` in CI), so the working point exists there, and a DC continuation that steps into the zero state is the likely cause. The trim bench's own sweeps at the chosen codes have not met it. It is not mended yet: a sweep that starts each point from a transient, or from -40 C upward, is the next thing to try.
+`make tc-codes` sweeps the whole chip from 27 C down to -40 C in 1 K steps at codes 0, 16 and 31. At ss_cold the sweep at code 0 ended at -40 C with VREF at 0.11 V, and the run stopped on its working-state check. The transient start-up at ss_cold, -40 C and code 0 settles at 1.1656 V (`startup_code0` in CI), so the working point exists there, and a DC continuation that steps into the zero state is the likely cause. The trim bench's own sweeps at the chosen codes have not met it. The cause was the operating point at the start of the sweep, and the sweep now starts from a settled chip (*Sweep from a bare operating point* below).
 
 ## Offset of the wrong sign in the model-based tester
 
@@ -197,4 +197,22 @@ The R1 slip of `tests/faults/r1_length.patch` lowers the untrimmed output by abo
 
 ## Whole-chip operating point failing for one seed at code 13
 
-In the 50-seed population, seed 40's tester chose code 13, the lowest code of the run. The trim bench's temperature sweep starts from a bare operating point of the whole chip, and at code 13 that operating point failed with "timestep too small" at the npn array after gmin and source stepping, so the seed has no TC and no model figures (`make population` on commit 6ee07db, `doc/population.md`). Its ATEST reads, code and verify read ran as transients and finished. The kit's note on such points is to start a DC sweep from a transient-settled state of the same chip, which the trim bench does not do yet. The seed stays in the record as a miss.
+In the 50-seed population, seed 40's tester chose code 13, the lowest code of the run. The trim bench's temperature sweep starts from a bare operating point of the whole chip, and at code 13 that operating point failed with "timestep too small" at the npn array after gmin and source stepping, so the seed has no TC and no model figures (`make population` on commit 6ee07db, `doc/population.md`). Its ATEST reads, code and verify read ran as transients and finished. The kit's note on such points is to start a DC sweep from a transient-settled state of the same chip, which the trim bench now does (next note). The population has not been rerun, so the seed stays in the record as a miss.
+
+## Sweep from a bare operating point
+
+The trim bench's DC temperature sweep began with an operating point of the whole chip at 27 C, steered only by the nodesets of `benches/parts/nodeset.inc`. At ss_cold that point fails at some codes. At code 15 dynamic and true gmin stepping, source stepping and ngspice's transient fallback all failed, the last with "timestep too small" at an npn of the array, and the deck stopped. At code 0 the transient fallback finished, but in the zero state (VREF 0.034 V at 27 C), and the cold half of the sweep then ended at 0.113 V at -40 C, which is the `make tc-codes` failure above. Both were seen with `benches/trim.py --codes 15` and `--codes 0` at ss_cold on commit 59d8e2e.
+
+The sweep now starts from the chip settled from the supply ramp at its code in normal mode at 27 C (150 us). Every node outside the resistor network, the trim string and the npn array (261 nodes) is tied to its settled voltage through 100 kOhm in a B source that conducts at 27 C only, and the direct Newton step is skipped, as in the loop bench. Dynamic gmin stepping then converges at once, and the points away from 27 C follow the chip alone. The largest tie current at 27 C is 2.19 nA on ATEST, whose 100 pF is still discharging through 10 MOhm, and the tied VREF equals the settled one to the microvolt. The population's probed sweep starts the same way, but has not been run since.
+
+On commit 2a84f50 at ss_cold:
+
+| Run | Code | VREF at 27 C | TC |
+|---|---|---|---|
+| `--codes 15`, the deck that stopped | 15 | 1.203174 V | 14.47 ppm/C |
+| the trim bench at 27 C, its code forced from 14 to 15 in a scratch copy | 15 | 1.203174 V | 14.51 ppm/C |
+| `tc_codes`, codes 0, 16 and 31 | 0 | 1.156339 V | 126.59 ppm/C |
+| | 16 | 1.206309 V | 23.50 ppm/C |
+| | 31 | 1.253505 V | 153.61 ppm/C |
+
+The two code-15 runs are the same sweep, since the trim bench divides its box by 1.200 V and `--codes` by the code's own VREF at 27 C. At code 0 the sweep gives 1.1656 V at -40 C, the value at which the transient start-up settles there.

@@ -6,11 +6,18 @@ The model (`model/core.py`) computes VREF(T) of the core for every trim code fro
 
 The silicon bandgap is V_G(T) = 1.20595 - 2.7325e-4 T above 300 K and 1.1785 - 9.025e-5 T - 3.05e-7 T^2 below. The two meet in value and slope at 300 K, and at or above 300 K the extrapolated bandgap V_G(T) - T V_G'(T) is 1.20595 V.
 
-V_BE follows Tsividis, "Accurate Analysis of Temperature Effects in I_C-V_BE Characteristics with Application to Bandgap Reference Sources" (section II), with I_C = C T^eta exp((V_BE - V_G(T) - dV_G) / (n(T) V_T)):
+V_BE follows Tsividis, "Accurate Analysis of Temperature Effects in I_C-V_BE Characteristics with Application to Bandgap Reference Sources" (section II), with the emission coefficient dividing V_BE alone, I_C = C T^eta exp((V_BE/n(T) - V_G(T) - dV_G) / V_T), which gives
 
 V_BE(T) = n(T) [V_G(T) + dV_G + (T/Tr)(V_BE(Tr)/n(Tr) - V_G(Tr) - dV_G) - eta V_T ln(T/Tr) + V_T ln(I_C(T)/I_C(Tr))]
 
 with n(T) = NF (1 + TNF (T - Tnom)), NF = 1.018 and TNF = 1.5e-4 at Tnom = Tr = 300.15 K. The collector current is the leg current a unit less a collector-substrate leakage that follows T^3 exp(-V_G0/V_T), with V_G0 the extrapolated bandgap. With a linear bandgap and n = 1 the expression is the classic V_G0 (1 - T/Tr) + V_BE(Tr) T/Tr - eta V_T ln(T/Tr) + V_T ln(I_C/I_C(Tr)), which a test checks.
+
+This is the form of the kit's VBIC card, where I_C = IS(T) exp(V_BE/(n(T) V_T)) and IS(T) follows (T^XIS exp(-EA (1 - T/Tnom)/V_T))^(1/NF), so eta stands for XIS/NF and V_G + dV_G for EA/NF. The fitted values are not the card's (eta near 1.52 against XIS/NF = 2.26). The model keeps the silicon bandgap with its curvature below 300 K where the card has a constant EA, and we have not separated what else the fit takes up. We also fitted the other reading, with n(T) under the whole of V_BE - V_G - dV_G, on the same sweeps of the model bench at tt (commit 2a84f50). At the fitted values the two laws differ by up to 6 mV at -40 C and 8 mV at 125 C, and the refit absorbs most of that (eta 1.96, dV_G -180 mV), but it follows the transistors less closely:
+
+| Law | V_BE fit error | agreement_mv | At code 0 |
+|---|---|---|---|
+| V_BE/n(T) in the exponent (the model) | 0.217 mV | 0.172 mV | 0.332 mV |
+| (V_BE - V_G - dV_G)/n(T) in the exponent | 0.227 mV | 0.184 mV | 0.346 mV |
 
 The node equations are solved at each temperature for X, A, B, C and Z:
 
