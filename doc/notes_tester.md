@@ -69,6 +69,8 @@ READINGS holds one `name value` line per read in volts (a, b, c, vref and option
 
 The output is then judged at 27 C whatever the temperature of the reads. The chip is powered up once more at the final code in normal mode at 27 C, and VREF over the last 10 us of that transient (130 to 150 us after the ramp starts) gives `vref_v` and `vref_error_pct`. The whole chip is swept from that settled state from 27 C up to 125 C and down to -40 C in 1 K steps. A bare operating point of the chip fails at some codes and corners (*Design failures*, section *Sweep from a bare operating point*), so for the first point of each half every node outside the resistor network, the trim string and the npn array is tied to its settled voltage through 100 kOhm. The ties conduct at 27 C only, and the bench stops if one carries more than 10 nA there or if the tied VREF is more than 0.1 mV from the settled one.
 
+At ss_cold on commit 2a84f50 (`signoff sim signoff/crivet.toml trim --corner ss_cold`) the bench chose code 14 and gave 1.200041 V at 27 C (0.0034%), 5.396 ppm/C and a hot rise of 1.012 mV, with 2.19 nA in the ATEST tie. VREF during the verify read, in normal mode after the settling ramp and at the sweep's tied 27 C point agreed to the microvolt. The bench was not rerun at tt or ff_hot.
+
 | Figure | Meaning |
 |---|---|
 | code, first_code | final trim code, and the code before the verify read |
