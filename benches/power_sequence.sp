@@ -9,7 +9,7 @@ CRIVET VDD ramp with VDDD absent and one level-shifter latch preset wrong
 .param vdd=3.3 vddd=1.2 preset=9
 
 * SUPPLIES
-* VDDD stays at 0 through the ramp and the check, and comes up at t_vddd for the code-16 reference.
+* VDDD stays at 0 through the ramp and the check, and comes up at t_vddd for the tap-16 reference.
 .param t_ramp=10u t_vddd=90u
 VDDS vdd_source 0 pwl(0 0 {t_ramp} {vdd})
 RVDD vdd_source vdd 2
@@ -23,9 +23,8 @@ CTEST atest 0 100p
 RTEST atest 0 10meg
 
 * PINS
-* Every pin sits at 0 V through 1 kOhm. TRIM4 follows VDDD, so the pins give code 16 once VDDD is up.
-VT4 trim4_source 0 pwl(0 0 {t_vddd} 0 {t_vddd + t_ramp} {vddd})
-RT4 trim4_source trim4 1k
+* Every pin sits at 0 V through 1 kOhm, which is pin word 00000 and tap 16 once VDDD is up.
+RT4 trim4 0 1k
 RT3 trim3 0 1k
 RT2 trim2 0 1k
 RT1 trim1 0 1k
@@ -86,7 +85,7 @@ let core_faults = (dead_check gt 0) + (dead_reference gt 0)
 print vref_check dvbe_check_mv vref_reference dvbe_reference_mv core_faults
 
 * STATE AT THE CHECK
-* Held by the monitor: test off, select 0 and code 16, with each shifter within a tenth of VDD of its rail.
+* Held by the monitor: test off, select 0 and tap 16, with each shifter within a tenth of VDD of its rail.
 let i = check_last
 let rail = v(vdd)[i]
 let outputs = vector(8)

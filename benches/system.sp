@@ -11,19 +11,9 @@ CRIVET whole chip with its test logic through the serial test sequence
 .option method=gear reltol=1e-4 rshunt=1e12 itl1=1000
 
 * TRIM PINS
-.param trim=16 enable=0 select=0
-.func bit(word, k) {floor(word/2**k) - 2*floor(word/2**(k+1))}
-VT4 trim4_source 0 dc {vddd*bit(trim, 4)} pwl(0 0 {t_ramp} {vddd*bit(trim, 4)})
-VT3 trim3_source 0 dc {vddd*bit(trim, 3)} pwl(0 0 {t_ramp} {vddd*bit(trim, 3)})
-VT2 trim2_source 0 dc {vddd*bit(trim, 2)} pwl(0 0 {t_ramp} {vddd*bit(trim, 2)})
-VT1 trim1_source 0 dc {vddd*bit(trim, 1)} pwl(0 0 {t_ramp} {vddd*bit(trim, 1)})
-VT0 trim0_source 0 dc {vddd*bit(trim, 0)} pwl(0 0 {t_ramp} {vddd*bit(trim, 0)})
-RT4 trim4_source trim4 1k
-RT3 trim3_source trim3 1k
-RT2 trim2_source trim2 1k
-RT1 trim1_source trim1 1k
-RT0 trim0_source trim0 1k
-
+* The control section redraws each pin's ramp from its level, so the pins follow the supply sequence below.
+.param trim=16
+.include parts/trim_pins.inc
 
 * TESTER
 * The frame waveforms are written into VCSB, VSCK and VSDI by the control section.
@@ -245,7 +235,7 @@ meas tran fen_end find v(xdut.xtest.fen) at=$&last
 let release_faults = (atest_drive_pct gt 50) + (fen_end gt vdd_level / 2)
 print release_faults
 
-* OUTPUT AT CODE 16
+* OUTPUT AT TAP 16
 let vref_error_pct = abs(vref_end - 1.2) / 1.2 * 100
 print vref_end vref_error_pct
 

@@ -7,7 +7,6 @@ CRIVET VREF disturbance as each test gate closes and opens
 .include sg13g2_stdcell.spice
 .include ../build/cells/all.spice
 .param vdd=3.3 vddd=1.2 trim=0
-.func bit(word, k) {floor(word/2**k) - 2*floor(word/2**(k+1))}
 
 * SUPPLIES
 .param t_ramp=10u
@@ -25,19 +24,10 @@ RTEST atest 0 10meg
 * PINS
 * The select moves 2 us before TEST_EN rises and 2 us after it falls, as the logic breaks before it makes.
 * Node A, B, C and VREF are selected in turn for 30 us each, from 100 us, with 10 us of test off between.
-VT4 trim4_source 0 pwl(0 0 {t_ramp} {vddd*bit(trim, 4)})
-VT3 trim3_source 0 pwl(0 0 {t_ramp} {vddd*bit(trim, 3)})
-VT2 trim2_source 0 pwl(0 0 {t_ramp} {vddd*bit(trim, 2)})
-VT1 trim1_source 0 pwl(0 0 {t_ramp} {vddd*bit(trim, 1)})
-VT0 trim0_source 0 pwl(0 0 {t_ramp} {vddd*bit(trim, 0)})
+.include parts/trim_pins.inc
 VEN en_source 0 pulse(0 {vddd} 100u 100n 100n {30u - 100n} 40u 4)
 VS0 sel0_source 0 pwl(0 0 {132u} 0 {132.1u} {vddd} {172u} {vddd} {172.1u} 0 {212u} 0 {212.1u} {vddd})
 VS1 sel1_source 0 pwl(0 0 {172u} 0 {172.1u} {vddd})
-RT4 trim4_source trim4 1k
-RT3 trim3_source trim3 1k
-RT2 trim2_source trim2 1k
-RT1 trim1_source trim1 1k
-RT0 trim0_source trim0 1k
 REN en_source test_en 1k
 RS1 sel1_source sel1 1k
 RS0 sel0_source sel0 1k

@@ -4,7 +4,6 @@ CRIVET VDDD monitor release and hold levels
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
-.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include ../build/cells/level_shifter.spice
 .include ../build/cells/vddd_monitor.spice
 
@@ -22,8 +21,7 @@ rvddd vddd_source vddd 10
 * MONITOR AND ITS LOAD
 * HOLD drives the eight shifters of the chip, half of them with a high input.
 xmonitor vddd hold hold_n vdd 0 vddd_monitor
-xinv4 trim4_n vddd vddd 0 sg13g2_inv_1
-xls4 trim4_n s4_n s4 hold vdd vddd 0 level_shifter
+xls4 vddd s4_n s4 hold vdd vddd 0 level_shifter
 xls3 vddd s3 s3_n hold vdd vddd 0 level_shifter
 xls2 0 s2 s2_n hold vdd vddd 0 level_shifter
 xls1 vddd s1 s1_n hold vdd vddd 0 level_shifter

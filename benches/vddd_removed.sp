@@ -24,19 +24,19 @@ CTEST atest 0 100p
 RTEST atest 0 10meg
 
 * PINS
-* Code 16 with test mode off until t_test, then code 15 with VREF selected, so that every trim bit has to
-* move when the hold takes over. TEST_EN follows the select by 1 us, as the logic breaks before it makes.
-VT4 trim4_source 0 pwl(0 0 {t_ramp} {vddd} {t_test} {vddd} {t_test + 100n} 0)
-VCODE15 code15_source 0 pwl(0 0 {t_test} 0 {t_test + 100n} {vddd} {t_remove} {vddd} {t_remove + 1u} 0)
+* Pins 00000 (tap 16) with test mode off until t_test, then pins 11111 (tap 15) with VREF selected, so that every
+* trim bit has to move when the hold takes over. TEST_EN follows the select by 1 us, as the logic breaks before
+* it makes.
+VTAP15 tap15_source 0 pwl(0 0 {t_test} 0 {t_test + 100n} {vddd} {t_remove} {vddd} {t_remove + 1u} 0)
 VEN en_source 0 pwl(0 0 {t_test + 1u} 0 {t_test + 1.1u} {vddd} {t_remove} {vddd} {t_remove + 1u} 0)
-RT4 trim4_source trim4 1k
-RT3 code15_source trim3 1k
-RT2 code15_source trim2 1k
-RT1 code15_source trim1 1k
-RT0 code15_source trim0 1k
+RT4 tap15_source trim4 1k
+RT3 tap15_source trim3 1k
+RT2 tap15_source trim2 1k
+RT1 tap15_source trim1 1k
+RT0 tap15_source trim0 1k
 REN en_source test_en 1k
-RS1 code15_source sel1 1k
-RS0 code15_source sel0 1k
+RS1 tap15_source sel1 1k
+RS0 tap15_source sel0 1k
 
 * CHIP
 xdut vdd 0 vddd vref atest trim4 trim3 trim2 trim1 trim0 test_en sel1 sel0 crivet
@@ -76,7 +76,7 @@ print vref_reference dvbe_reference_mv vref_end dvbe_end_mv core_faults
 
 * TEST MODE, THEN REMOVED
 * Just before the removal the VREF switch alone conducts, the follower drives ATEST onto VREF within 1 mV,
-* and the code is 15. At the end the monitor holds test off, select 0 and code 16.
+* and the tap code is 15. At the end the monitor holds test off, select 0 and tap 16.
 let state_faults = vector(2)
 let atest_drive_pct = vector(2)
 let read_error_mv = 0

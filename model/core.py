@@ -33,6 +33,35 @@ class SweepError(ValueError):
     pass
 
 
+class CodeError(ValueError):
+    pass
+
+
+# TRIM PINS
+# The pin word is a two's-complement offset from the middle tap, so a cleared register (00000) selects tap 16
+# and pins 10000 select tap 0.
+PIN_OFFSET = 16
+
+
+def checked_code(value, name):
+    if isinstance(value, bool) or not isinstance(value, (int, np.integer)) or not 0 <= value < CODES:
+        raise CodeError(f"{name} {value!r} is not a whole number from 0 to {CODES - 1}")
+    return int(value)
+
+
+def tap_code(pins):
+    return (checked_code(pins, "pin word") + PIN_OFFSET) % CODES
+
+
+def pin_word(code):
+    return (checked_code(code, "tap code") - PIN_OFFSET) % CODES
+
+
+def pin_text(code):
+    # TRIM4 first, as the firmware writes the register
+    return format(pin_word(code), "05b")
+
+
 def bandgap(temperature):
     t = np.asarray(temperature, dtype=float)
     hot = HOT_BANDGAP[0] + HOT_BANDGAP[1] * t

@@ -10,7 +10,7 @@ TARGET = core.TARGET
 CODES = core.CODES
 T_NOMINAL = core.T_NOMINAL
 ZERO_CELSIUS = core.ZERO_CELSIUS
-READ_CODE = 0
+READ_CODE = 0                       # tap code of the reads, pins 10000
 SEARCH = (223.15, 408.15)           # K, the die temperatures the model is solved over
 
 # READ LIMITS
@@ -48,6 +48,10 @@ class FirstPass:
     def predicted_v(self):
         return self.at_nominal[self.code]
 
+    @property
+    def pins(self):
+        return core.pin_text(self.code)
+
 
 @dataclass
 class FinalCode:
@@ -57,6 +61,10 @@ class FinalCode:
     estimate_v: float               # VREF at 27 C that the verify read and the model give for the final code
     verify_error_steps: float
     verify_far: bool
+
+    @property
+    def pins(self):
+        return core.pin_text(self.code)
 
 
 # READINGS
@@ -110,8 +118,8 @@ def check_readings(readings):
 
 
 # TEMPERATURE
-# The voltage across R1 at code 0, B - C, is the model's delta-V_BE of Q1 and Q2 at that code's currents plus
-# the amplifier's offset, and rises with temperature.
+# The voltage across R1 at tap code 0 (pins 10000), B - C, is the model's delta-V_BE of Q1 and Q2 at that code's
+# currents plus the amplifier's offset, and rises with temperature.
 def die_temperature(model, resistor_v, code=READ_CODE):
     def excess(t):
         nodes = model.nodes(t, code)
@@ -158,8 +166,8 @@ def first_pass(readings, model):
 
     code = nearest_code(at_nominal)
     if abs(at_nominal[code] - TARGET) > step_at(at_nominal, code):
-        raise TrimError(f"1.200 V is outside the trim span: code 0 reads {checked['vref']:.5f} V at "
-                        f"{temperature - ZERO_CELSIUS:.1f} C, code {code} is predicted at {at_nominal[code]:.5f} V")
+        raise TrimError(f"1.200 V is outside the trim span: tap 0 reads {checked['vref']:.5f} V at "
+                        f"{temperature - ZERO_CELSIUS:.1f} C, tap {code} is predicted at {at_nominal[code]:.5f} V")
     return FirstPass(code=code, die_temperature_k=temperature, offset_v=offset, resistor_v=resistor, scale=scale,
                      at_nominal=at_nominal, at_die=at_die)
 
@@ -188,7 +196,9 @@ def main(argv):
         with open(argv[1]) as handle:
             readings = parse_readings(handle.read())
         result = first_pass(readings, model)
+        print(f"read_pins = {core.pin_text(READ_CODE)}")
         print(f"first_code = {result.code}")
+        print(f"first_pins = {result.pins}")
         print(f"die_temperature_c = {result.die_temperature_k - ZERO_CELSIUS:.3f}")
         print(f"offset_mv = {result.offset_v * 1e3:.4f}")
         print(f"predicted_v = {result.predicted_v:.6f}")
@@ -201,10 +211,11 @@ def main(argv):
             code = final.code
             print(f"estimate_v = {final.estimate_v:.6f}")
         print(f"code = {code}")
+        print(f"pins = {core.pin_text(code)}")
     except OSError as error:
         print(f"error: cannot read {argv[1]}: {error.strerror}", file=sys.stderr)
         return 1
-    except (ReadingError, TrimError, core.SweepError, ArithmeticError) as error:
+    except (ReadingError, TrimError, core.SweepError, core.CodeError, ArithmeticError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     return 0

@@ -4,9 +4,9 @@
 xmon VDDD HOLD HOLD_N VDD VSS vddd_monitor
 
 * LEVEL SHIFTERS
-* Bit 4 is inverted before its shifter and taken from OUT_N, so that a hold gives code 16.
-xinv4 TRIM4_N TRIM4 VDDD VSS sg13g2_inv_1
-xls4 TRIM4_N S4_N S4 HOLD VDD VDDD VSS level_shifter
+* Bit 4 is taken from OUT_N, so the tap code is the pin word plus 16 modulo 32. Pins at 00000 and a hold both
+* give tap 16.
+xls4 TRIM4 S4_N S4 HOLD VDD VDDD VSS level_shifter
 xls3 TRIM3 S3 S3_N HOLD VDD VDDD VSS level_shifter
 xls2 TRIM2 S2 S2_N HOLD VDD VDDD VSS level_shifter
 xls1 TRIM1 S1 S1_N HOLD VDD VDDD VSS level_shifter

@@ -231,6 +231,8 @@ def test_command_prints_the_code(model_file):
     assert run.returncode == 0, run.stderr
     lines = run.stdout.splitlines()
     assert "code = 17" in lines
+    assert "pins = 00001" in lines
+    assert "read_pins = 10000" in lines
     assert "offset_mv = 0.0000" in lines
     celsius = float(next(line for line in lines if line.startswith("die_temperature_c")).split()[-1])
     assert math.isclose(celsius, 37.0, abs_tol=0.01)
@@ -240,7 +242,9 @@ def test_command_applies_verify_read(model_file):
     run = run_command("typical_verify.txt", model_file)
     assert run.returncode == 0, run.stderr
     assert "first_code = 17" in run.stdout.splitlines()
+    assert "first_pins = 00001" in run.stdout.splitlines()
     assert "code = 16" in run.stdout.splitlines()
+    assert "pins = 00000" in run.stdout.splitlines()
 
 
 @pytest.mark.parametrize("case, message", [
@@ -257,6 +261,7 @@ def test_command_fails_plainly(model_file, case, message):
     run = run_command(case, model_file)
     assert run.returncode == 1
     assert "code =" not in run.stdout
+    assert "pins =" not in run.stdout
     assert message in run.stderr
     assert "Traceback" not in run.stderr
 

@@ -12,7 +12,7 @@
 + v(xdut.en)={vdd*enable} v(xdut.en_n)={vdd*(1-enable)}
 + v(xdut.sel1_h)={vdd*bit(select,1)} v(xdut.sel1_hn)={vdd*(1-bit(select,1))}
 + v(xdut.sel0_h)={vdd*bit(select,0)} v(xdut.sel0_hn)={vdd*(1-bit(select,0))}
-+ v(xdut.xls4.x)={vdd*bit(trim,4)} v(xdut.xls4.y)={vdd*(1-bit(trim,4))} v(xdut.trim4_n)={vddd*(1-bit(trim,4))}
++ v(xdut.xls4.x)={vdd*bit(trim,4)} v(xdut.xls4.y)={vdd*(1-bit(trim,4))}
 + v(xdut.xls3.x)={vdd*(1-bit(trim,3))} v(xdut.xls3.y)={vdd*bit(trim,3)}
 + v(xdut.xls2.x)={vdd*(1-bit(trim,2))} v(xdut.xls2.y)={vdd*bit(trim,2)}
 + v(xdut.xls1.x)={vdd*(1-bit(trim,1))} v(xdut.xls1.y)={vdd*bit(trim,1)}

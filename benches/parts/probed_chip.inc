@@ -9,8 +9,7 @@ RVDDD vddd_source vddd 10
 * The leaves of crivet and crivet_core are placed here, so that the loop can be opened between the output
 * follower and VREF. The shifters, the VDDD monitor and the test path are the chip's own.
 xmon vddd hold hold_n vdd 0 vddd_monitor
-xinv4 trim4_n trim4 vddd 0 sg13g2_inv_1
-xls4 trim4_n s4_n s4 hold vdd vddd 0 level_shifter
+xls4 trim4 s4_n s4 hold vdd vddd 0 level_shifter
 xls3 trim3 s3 s3_n hold vdd vddd 0 level_shifter
 xls2 trim2 s2 s2_n hold vdd vddd 0 level_shifter
 xls1 trim1 s1 s1_n hold vdd vddd 0 level_shifter
