@@ -30,7 +30,8 @@ def temperature_table(celsius, values):
 
 
 # CORE SWEEP AND NOISE
-def code_pins(code):
+# The core's select inputs S4 to S0 carry the tap code itself, so no pin word enters here.
+def tap_select(code):
     lines = []
     for bit in range(4, -1, -1):
         high = (code >> bit) & 1
@@ -47,7 +48,7 @@ def core_sweep(folder, code, expected=None):
     text = "\n".join(head(f"CRIVET core at code {code}, VREF over temperature and output noise", ("crivet_core",)) + [
         "VDDS vdd_source 0 dc {vdd}",
         "RVDD vdd_source vdd 2",
-        *code_pins(code),
+        *tap_select(code),
         "xcore vref a b c s4 s4_n s3 s3_n s2 s2_n s1 s1_n s0 s0_n pbias vdd 0 crivet_core",
         "CREF vref 0 20p",
         "RREF vref 0 1.2meg",

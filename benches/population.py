@@ -59,8 +59,8 @@ def main():
                     f"| {values['model_error_pct']:.4f} | {values['model_tc_ppm']:.2f} "
                     f"| {values['model_agreement_mv']:.3f} |")
 
-    print("| Seed | Code | Offset B - A (mV) | Die temperature read (C) | Error at 27 C (%) | TC (ppm/C) | Model code "
-          "| Model error (%) | Model TC (ppm/C) | Model against transistors (mV) |")
+    print("| Seed | Tap code | Offset B - A (mV) | Die temperature read (C) | Error at 27 C (%) | TC (ppm/C) "
+          "| Model tap code | Model error (%) | Model TC (ppm/C) | Model against transistors (mV) |")
     print("|---|---|---|---|---|---|---|---|---|---|")
     print("\n".join(rows))
     print()
@@ -83,8 +83,8 @@ def main():
             print(f"| {model_name} - {name} ({unit}) | {worst:.4g} | {mean:.4g} | {sigma:.3g} |")
         codes = [v["code"] for v in good]
         same = sum(v["model_code"] == v["code"] for v in good)
-        print(f"\nCodes from {min(codes):.0f} to {max(codes):.0f}. The model's own code equals the tester's in {same} "
-              f"of {len(good)} samples.")
+        print(f"\nTap codes from {min(codes):.0f} to {max(codes):.0f}. The model's own code equals the tester's in "
+              f"{same} of {len(good)} samples.")
     for number, problem in failures:
         print(f"sample {number}: {problem}")
     return 1 if failures else 0

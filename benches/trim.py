@@ -65,7 +65,8 @@ def figures(log, names, deck):
 
 # TRANSIENT READS
 # The test path is set by static pins here (enable and select through 1 kOhm). The serial frames that set them
-# on the chip are exercised by the logic path bench.
+# on the chip are exercised by the logic path bench. The deck's trim parameter is the tap code, which pins.inc
+# turns into the pin word.
 def transient_block(label, code, read):
     early, late = EARLY, LATE
     return f"""
@@ -274,7 +275,7 @@ def temperature_sweep(folder, code, centre=tester.TARGET):
 def code_sweeps(folder, codes):
     for code in codes:
         if not 0 <= code <= 31:
-            raise BenchError(f"code {code} is outside 0 to 31")
+            raise BenchError(f"tap code {code} is outside 0 to 31")
         place = folder / f"code_{code}"
         place.mkdir(exist_ok=True)
         nominal = tester.TARGET * (0.96 + 0.08 * code / (tester.CODES - 1))
@@ -399,6 +400,7 @@ def main():
     print(f"verify_v = {verify['atest']:.6f}")
     print(f"verify_error_steps = {final.verify_error_steps:.3f}")
     print(f"code = {final.code}")
+    print(f"pin_word = {core.pin_word(final.code)}")
     for name in SELECTS:
         print(f"read_{name}_v = {reads[name]['atest']:.6f}")
     print(f"read_error_max_mv = {max(read_errors) * 1e3:.4f}")

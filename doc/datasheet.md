@@ -8,7 +8,7 @@ The core is a Kuijk cell of npn13G2 transistors (Q1 32 units, Q2 256 units, 1:8 
 
 A self-biased constant-gm cell biases the amplifier, the test follower and the start-up. The start-up steers the amplifier and holds the curvature current off until VREF passes about 1.0 V, and it acts again whenever VREF falls below about 0.9 V with VDD up.
 
-The trim code and the test controls arrive on VDDD and reach the VDD domain through eight level shifters. A VDDD monitor holds every shifter at its default (test off, code 16) while VDDD is low or absent. In test mode a decoder closes one of four sg13_hv transmission gates and a unity-gain follower drives node A, node B, node C or VREF onto ATEST. The serial test logic `crivet_test_ctrl` (SystemVerilog, on VDDD) decodes the tester's frames into the test enable and the 2-bit select.
+The trim code and the test controls arrive on VDDD and reach the VDD domain through eight level shifters. A VDDD monitor holds every shifter at its default (test off, tap 16) while VDDD is low or absent. In test mode a decoder closes one of four sg13_hv transmission gates and a unity-gain follower drives node A, node B, node C or VREF onto ATEST. The serial test logic `crivet_test_ctrl` (SystemVerilog, on VDDD) decodes the tester's frames into the test enable and the 2-bit select.
 
 ```
  VDD ──┬──────────────────────────────────────────────────┬─────────────────────────┐
@@ -71,7 +71,7 @@ The analog macro `crivet`:
 | VDDD | supply | 1.08 to 1.32 V | MCU core supply, feeds the level shifter inputs and is watched by the VDDD monitor |
 | VREF | analog output | VDD domain | reference output, 1.200 V after trim |
 | ATEST | analog output | VDD domain | test follower output, high impedance outside test mode |
-| TRIM4 to TRIM0 | input | VDDD | trim code, straight binary with TRIM4 as the MSB, code 16 while the VDDD monitor holds |
+| TRIM4 to TRIM0 | input | VDDD | trim word in two's complement, TRIM4 as the MSB, tap code = TRIM + 16 modulo 32 (section *Trim*); tap 16 while the VDDD monitor holds |
 | TEST_EN | input | VDDD | test enable, from `test_en` of the test logic |
 | SEL1, SEL0 | input | VDDD | test select, from `sel[1:0]` of the test logic |
 
@@ -152,7 +152,17 @@ The specification's limits are at least 4% each way for the span and 0.5 LSB for
 
 ![VREF against trim code at 27 C and the step error](trim_code.png)
 
-The code is the word on TRIM4 to TRIM0 as it stands, so pins at 00000 select code 0, the lowest output (about -4%). Only a hold of the VDDD monitor gives code 16. The trim bench holds each code for 20 us and averages the last 5 us, which is the only settling that has been simulated.
+The word on TRIM4 to TRIM0 is a two's-complement step count from the nominal tap, and the tap code is that word plus 16 modulo 32. A cleared register (00000) therefore selects tap 16, the mid-code output, as a hold of the VDDD monitor does. Codes elsewhere in this datasheet are tap codes.
+
+| TRIM4 to TRIM0 | Register value | Tap code | Output at 27 C |
+|---|---|---|---|
+| 10000 | 16 (-16) | 0 | lowest, about -4% |
+| 11111 | 31 (-1) | 15 | one step below nominal |
+| 00000 | 0 | 16 | nominal |
+| 00001 | 1 | 17 | one step above nominal |
+| 01111 | 15 | 31 | highest, about +4% |
+
+The trim bench holds each code for 20 us and averages the last 5 us, which is the only settling that has been simulated.
 
 ### Supply
 
@@ -266,19 +276,19 @@ The part is trimmed once at a single temperature near 27 C, with the Python mode
 
 Set-up:
 
-- VDD 2.7 to 3.6 V, VDDD 1.08 to 1.32 V, RST_N high, TRIM4 to TRIM0 at 0 (code 0).
+- VDD 2.7 to 3.6 V, VDDD 1.08 to 1.32 V, RST_N high, TRIM4 to TRIM0 at 10000 (tap 0).
 - ATEST to a meter of at least 10 MOhm with at most 100 pF of cable and fixture.
 - The die near 27 C. The procedure finds the die temperature itself and carries the reads to 27 C.
 
 Steps:
 
-1. At code 0, read node A, node B, node C and VREF through ATEST (commands 1 to 4, each followed by its three closing edges and the settling of ATEST).
+1. At tap 0 (pins 10000), read node A, node B, node C and VREF through ATEST (commands 1 to 4, each followed by its three closing edges and the settling of ATEST).
 2. Check the reads. A die is rejected when a V_BE read (A, B, C) lies outside 0.2 to 1.0 V, the VREF read outside 0.9 to 1.5 V, A - C outside 40 to 160 mV, or B - A beyond 10 mV, so a swapped or missing selection is caught.
-3. Take B - A as the amplifier's offset, and the voltage across the delta-V_BE resistor R1 as B - C. The die temperature is where the model's B - C at code 0, solved with that offset, equals the read.
+3. Take B - A as the amplifier's offset, and the voltage across the delta-V_BE resistor R1 as B - C. The die temperature is where the model's B - C at tap 0, solved with that offset, equals the read.
 4. Compute VREF at 27 C for every code with the model, scaled by the ratio of the VREF read to the model's VREF at the die temperature, and pick the code nearest 1.200 V.
-5. Apply that code on TRIM4 to TRIM0 and read VREF once more.
+5. Write that code's pin word (the tap code less 16 modulo 32, which the procedure prints as `pins`) on TRIM4 to TRIM0 and read VREF once more.
 6. Move one code where the model, shifted by the verify read's departure from its prediction, puts the neighbour nearer 1.200 V at 27 C.
-7. Send command 0 and keep the final code on the trim pins.
+7. Send command 0 and keep the final pin word on the trim pins.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
@@ -301,9 +311,9 @@ The benches feed VDD through 2 Ohm and VDDD through 10 Ohm, and put nothing on V
 
 ### Power sequence
 
-VDD and VDDD may come up in either order. While VDDD is below the monitor's release level, or absent, every level shifter is held at test off and code 16, so no test gate can close and VREF starts at the mid code. Whole-chip runs with VDDD held at 0 during the VDD ramp, with each shifter latch preset wrong in turn, found no failed check at any corner, and neither did runs where VDDD and every pin fall in 1 us while VREF is selected in test mode (S5, rows `supply_sequence` and `vddd_removed`).
+VDD and VDDD may come up in either order. While VDDD is below the monitor's release level, or absent, every level shifter is held at test off and tap 16, so no test gate can close and VREF starts at the mid code. Whole-chip runs with VDDD held at 0 during the VDD ramp, with each shifter latch preset wrong in turn, found no failed check at any corner, and neither did runs where VDDD and every pin fall in 1 us while VREF is selected in test mode (S5, rows `supply_sequence` and `vddd_removed`).
 
-Once VDDD passes the release level the shifters follow the pins. The trim register must therefore hold the part's code before VDDD comes up, or be written at once afterwards, because pins at 00000 give code 0 and a VREF about 4% low.
+Once VDDD passes the release level the shifters follow the pins. A cleared trim register (00000) keeps tap 16, so VREF stays within the untrimmed spread until the firmware writes the part's pin word.
 
 The registers of the test logic are defined only after a reset, and a test_en that powers up high would enter test mode when the monitor releases. RST_N must therefore be held low while VDDD comes up. The whole-chip bench releases it 10 us after the supplies have settled.
 

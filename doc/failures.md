@@ -99,7 +99,7 @@ The test gates were also made 0.6/3 um on both sides, so that the larger followe
 
 ## Loop bench on ideal levels, blind to its operating point
 
-`loop` tied the trim lines to VDD and VSS through 1 kOhm, covered only normal mode at code 16, and did not check the operating point that its AC runs used. At one corner it had analysed a dead point with -66 dB of loop gain and failed only because no crossing was found. The bench now places the chip's own leaves (VDDD monitor, inverter, eight shifters, core and test path) with the loop opened at the output follower, drives the pins at the VDDD level, and checks each case's operating point: output near its code's value, A - C above 50 mV, start-up released with I4 on, every shifter at its pin's level and exactly the selected gate conducting. A case that fails prints 0 deg. On a scratch copy at ff_hot with I4's gate forced high the core sat at 1.249 V (4% high at code 16, within the 5% window) with 91 dB of loop gain, and only the release check caught it. With G forced to VSS the case printed 0 deg with -241 dB at 10 Hz.
+`loop` tied the trim lines to VDD and VSS through 1 kOhm, covered only normal mode at code 16, and did not check the operating point that its AC runs used. At one corner it had analysed a dead point with -66 dB of loop gain and failed only because no crossing was found. The bench now places the chip's own leaves (VDDD monitor, eight shifters, core and test path) with the loop opened at the output follower, drives the pins at the VDDD level, and checks each case's operating point: output near its code's value, A - C above 50 mV, start-up released with I4 on, every shifter at its pin's level and exactly the selected gate conducting. A case that fails prints 0 deg. On a scratch copy at ff_hot with I4's gate forced high the core sat at 1.249 V (4% high at code 16, within the 5% window) with 91 dB of loop gain, and only the release check caught it. With G forced to VSS the case printed 0 deg with -241 dB at 10 Hz.
 
 The first whole-chip version also placed an unbroken chip beside the probed copy to check the copy against `crivet`. Each case then took about 2 min at tt, and the test-mode operating points fell back to slow transient operating points, so the bench ran out of its 10 minutes. Without the second chip, and with nodesets for the decoder, the gates and the follower, a case takes about 25 s.
 

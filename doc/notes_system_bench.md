@@ -2,7 +2,7 @@
 
 ## Design of the bench
 
-benches/system.sp runs the chip `crivet` on benches/parts/board.inc with its test logic. The RTL (crivet_test_ctrl) runs in Icarus through d_cosim on VDDD, and its three outputs reach TEST_EN, SEL1 and SEL0 through sg13g2_buf_1 cells at transistor level. The tester drives RST_N, TST_CSB, TST_SCK and TST_SDI through 1 kOhm with 5 ns edges, and the TRIM pins sit at code 16 through 1 kOhm.
+benches/system.sp runs the chip `crivet` on benches/parts/board.inc with its test logic. The RTL (crivet_test_ctrl) runs in Icarus through d_cosim on VDDD, and its three outputs reach TEST_EN, SEL1 and SEL0 through sg13g2_buf_1 cells at transistor level. The tester drives RST_N, TST_CSB, TST_SCK and TST_SDI through 1 kOhm with 5 ns edges, and the TRIM pins sit at 00000 (tap 16) through 1 kOhm.
 
 The control section writes the tester waveforms into the PWL sources with `alter`, from a list of commands, so no generated stimulus file is needed. The deck compiles the RTL with `pre_shell iverilog` before the circuit is read, because d_cosim loads the .vvp file while the netlist is parsed.
 

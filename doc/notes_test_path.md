@@ -48,7 +48,7 @@ The shifter is a cross-coupled sg13_hv PMOS latch with sg13_hv NMOS pull-downs, 
 | VDDD | supply | 1.08 to 1.32 V, may be absent |
 | VSS | ground | |
 
-Eight shifters are used: test_en, sel[1:0] and the five trim bits. The default trim code is 16, so trim bit 4 needs a high default. For that bit the chip netlist feeds an inverted input and takes OUT_N. A cleaner alternative is a second cell in which the hold NMOS pulls the other latch node, so that OUT is high in hold and the bit needs no inverter on VDDD. We kept one cell for now.
+Eight shifters are used: test_en, sel[1:0] and the five trim bits. The default tap code is 16, so tap bit 4 needs a high default. The trim pins are a two's-complement offset from that tap (tap code = TRIM + 16 modulo 32), which makes tap bit 4 the complement of TRIM4. The chip netlist therefore feeds TRIM4 to its shifter as it is and takes S4 from OUT_N, which is high in hold. A cleared register (pins 00000) and a hold both give tap 16, and one cell serves all eight bits.
 
 ## VDDD monitor
 
@@ -181,9 +181,9 @@ The shifter switched with VDDD at 1.08 V, ss, -40 C and VDD 3.6 V, and with VDDD
 
 Two decks run one chip each, with 2 Ohm on VDD, 10 Ohm on VDDD, 1 kOhm on every pin, the rated load on VREF and the tester's probe (10 MOhm and 100 pF) on ATEST.
 
-benches/power_sequence.sp ramps VDD in 10 us with VDDD and every pin at 0 V. The deck parameter `preset` picks the latch that starts wrong through `.ic` lines: 0 to 7 for xls4, xls3, xls2, xls1, xls0, xlsen, xlss1 and xlss0, 8 for all eight and 9 for none. A preset latch starts with Y at the final VDD and X at 0, and every other latch starts at 0 V on both sides. The rows `supply_sequence` and `supply_sequence_vref` sweep all ten values at every corner. The deck checks the chip at 90 us, then brings VDDD up from 90 to 100 us with the pins at code 16 and reads the reference VREF from 138 to 140 us. The check waits for the start-up, which takes up to 50 us at ss_cold and -40 C.
+benches/power_sequence.sp ramps VDD in 10 us with VDDD and every pin at 0 V. The deck parameter `preset` picks the latch that starts wrong through `.ic` lines: 0 to 7 for xls4, xls3, xls2, xls1, xls0, xlsen, xlss1 and xlss0, 8 for all eight and 9 for none. A preset latch starts with Y at the final VDD and X at 0, and every other latch starts at 0 V on both sides. The rows `supply_sequence` and `supply_sequence_vref` sweep all ten values at every corner. The deck checks the chip at 90 us, then brings VDDD up from 90 to 100 us with the pins still at 00000 (tap 16) and reads the reference VREF from 138 to 140 us. The check waits for the start-up, which takes up to 50 us at ss_cold and -40 C.
 
-benches/vddd_removed.sp ramps both supplies in 10 us with the pins at code 16 and test mode off, and reads the reference VREF from 78 to 80 us. At 80 us the pins move to code 15 with select 3, and TEST_EN follows 1 us later. At 120 us VDDD and every pin fall to 0 V in 1 us. The deck checks test mode at 119.5 us and the held state at 145 us. The test follower takes about 15 us at ss_cold to slew ATEST onto VREF through the probe's 100 pF and settle, so the test window is 40 us long. The rows are `vddd_removed` and `vddd_removed_vref`.
+benches/vddd_removed.sp ramps both supplies in 10 us with the pins at 00000 (tap 16) and test mode off, and reads the reference VREF from 78 to 80 us. At 80 us the pins move to 11111 (tap 15) with select 3, and TEST_EN follows 1 us later. At 120 us VDDD and every pin fall to 0 V in 1 us. The deck checks test mode at 119.5 us and the held state at 145 us. The test follower takes about 15 us at ss_cold to slew ATEST onto VREF through the probe's 100 pF and settle, so the test window is 40 us long. The rows are `vddd_removed` and `vddd_removed_vref`.
 
 | Check | power_sequence at 90 us | vddd_removed at 119.5 us | vddd_removed at 145 us |
 |---|---|---|---|
