@@ -57,6 +57,7 @@ Every figure below is from a simulation. The Source column gives the level of th
 | TR | the trim bench at tt with the die at 17 and 37 C on commit 54afe39 and at 27 C on commit 6ee07db, same circuits and procedure (notes *Tester procedure*, section *Reads away from 27 C*) |
 | TF | follower bench with the cell of commit 7c08040, and loop bench on commit 85fa61d (notes *Test follower*, sections *Results* and *Reference loop in test mode*) |
 | TP | monitor benches on commit cb7ad4a (notes *Test path: logic, level shifters, VDDD monitor, decoder and switches*, section *VDDD monitor*) |
+| RC | single benches through `signoff sim` on commit 4b96c83, where the trim pins became a two's-complement offset (the reset-code bench at each corner, the others at tt) |
 
 Grid ran before the last change of the VDDD monitor (commit cb7ad4a), which does not touch the core. Where a quantity was never simulated, the table says that it is not characterised.
 
@@ -146,6 +147,7 @@ The model and the extracted core agree within 0.18 mV from -40 to 125 C at the t
 | Span at code 31 | the same | 4.06 | 4.08 | 4.10 | % | E, S5 |
 | Mean step | 27 C | 3.134 | 3.146 | 3.161 | mV | E, P |
 | Largest step error | 27 C | 0.008 | 0.010 | 0.011 | LSB | E, S5 |
+| VREF with TRIM at 00000 | 10 us ramp, no frame, corner temperature | 1.1951 | 1.2001 | 1.2040 | V | E, RC |
 | Settling after a code change | | | | | | not characterised |
 
 The specification's limits are at least 4% each way for the span and 0.5 LSB for the step error.
