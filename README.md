@@ -71,7 +71,7 @@ Figures of the chip are from run S6, the `.ci/run` of a clean clone of commit 64
 
 Over 50 fixed mismatch seeds at tt the model-based tester procedure trims 49 parts within 0.154% and 14.8 ppm/C, and the model fitted to each die gives its trimmed error within 0.0033% and its TC within 0.9 ppm/C of the transistors' (`make population` on commit 6ee07db, `doc/population.md`). Seed 40 has no figures, because the chip's operating point at its code 13 failed before the temperature sweep. Read at 17 and 37 C at tt, the procedure picks the code that it picks at 27 C (`doc/notes_tester.md`). At the crossings of the ranges every block works and every row holds (`make crossings` on commit 6352d72, `doc/crossings.md`). The start-up settles at all 126 points of the temperature and supply grid (`doc/startup_grid.md`). The supply-step departure grew from 1.00 to 1.10% in run S3 (commit 18b2ce9, drawn leaves from their schematics) to 1.41 to 1.46% in run S4. The extraction of the drawn leaves and the new VDDD monitor came in between, and we have not separated their shares. It is a stretch row and stays missed.
 
-After run S6 the trim pins became a two's-complement offset (commit 4b96c83). TRIM4 now enters its shifter uninverted, and the sg13g2_inv_1 before it is gone. The benches whose pin drive changed were rerun alone with `signoff sim` at tt on that commit and gave the figures of run S6 again: trim_span -4.05% and +4.08% with a step error of 0.0095 LSB, function_typ 0.006%, function_corners 0.064 mV, supply_sequence and vddd_removed 0 failed checks, test_gate_departure 15.9 mV and test_gate_recovery 8.5 us at taps 0 and 16, and line_step_recovery 4.0 us. The new row `reset_code` (VREF after a supply ramp with every input pin at 0 V, 1% max) gives 0.006% at tt, 0.334% at ss_cold and 0.408% at ff_hot, and 4.17% at tt on a copy with the inverter put back. The whole `.ci/run` has not been rerun since. Removing the inverter's two MOS can shift every later mismatch draw, because draws follow netlist order, so the fixed-seed figures (untrimmed_sigma, the monitor's 20 seeds, the 50-seed population) belong to their earlier commits and were not rerun.
+After run S6 the trim pins became a two's-complement offset (commit 4b96c83). TRIM4 now enters its shifter uninverted, and the sg13g2_inv_1 before it is gone. The benches whose pin drive changed were rerun alone with `signoff sim` at tt on that commit and gave the figures of run S6 again: trim_span -4.05% and +4.08% with a step error of 0.0095 LSB, function_typ 0.006%, function_corners 0.064 mV, supply_sequence and vddd_removed 0 failed checks, test_gate_departure 15.9 mV and test_gate_recovery 8.5 us at taps 0 and 16, line_step_recovery 4.0 us, and vddd_release 0.86 V and vddd_hold 0.79 V (the monitor bench, whose load lost the inverter too). The new row `reset_code` (VREF after a supply ramp with every input pin at 0 V, 1% max) gives 0.006% at tt, 0.334% at ss_cold and 0.408% at ff_hot, and 4.17% at tt on a copy with the inverter put back. The whole `.ci/run` has not been rerun since. Removing the inverter's two MOS can shift every later mismatch draw, because draws follow netlist order, so the fixed-seed figures (untrimmed_sigma, the monitor's 20 seeds, the 50-seed population) belong to their earlier commits and were not rerun.
 
 The datasheet for integration is `doc/datasheet.md`, with its plots from `make plots`. The model's equations and fits are in `doc/notes_model.md`, the tester procedure in `doc/notes_tester.md`, and the test logic's flow in `doc/notes_flow.md`. Both sign-offs of run S6 end in `SIGNOFF PASS`, because every row is met and the four planted faults are caught. What the revised plan adds for VREF as its users load it (a sinking output and the rated load, supply rejection and noise at high frequency, the start-up peak) and the layout review's substrate ties and interleave are not built yet and stand in `signoff/pending`, so the IP is not released. The design failures met on the way are in `doc/failures.md`, the review of the plan, of the revised bias and start-up and of the fourteen repairs of the first cut in `doc/design_review.rst`, and the layout in `doc/notes_layout.md`.
 
