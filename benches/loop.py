@@ -194,7 +194,7 @@ def loop_gain(folder, label, code, enable, select, returned, load, settled):
 
 
 # WORKING STATE
-# Output near its code's value, delta-V_BE flowing, start-up released with I4 on, every shifter at its pin's
+# Output near its code's value, delta-V_BE flowing, start-up released with I4 on, every shifter at its tap bit's
 # level, READY up in test mode, and the selected gate alone closed.
 def working_faults(state, code, enable, select, vdd):
     half = vdd / 2

@@ -69,6 +69,8 @@ def figures(log, names, deck):
 # turns into the pin word.
 def transient_block(label, code, read):
     early, late = EARLY, LATE
+    shifters = "".join(f"meas tran {label}_{name} avg v(xdut.{name}) from={late[0]} to={late[1]}\n"
+                       for name in SHIFTERS)
     return f"""
 alterparam trim={code}
 alterparam enable=1
@@ -80,13 +82,13 @@ meas tran {label}_early avg v(atest) from={early[0]} to={early[1]}
 meas tran {label}_atest avg v(atest) from={late[0]} to={late[1]}
 meas tran {label}_node avg {NODES[read]} from={late[0]} to={late[1]}
 meas tran {label}_vref avg v(vref) from={late[0]} to={late[1]}
-print {label}_end_time
+{shifters}print {label}_end_time
 """
 
 
 def read_through_atest(folder, name, code, selects):
     lines = [deck_head(f"CRIVET trim, ATEST reads at code {code}"), ".control",
-             "save v(atest) v(vref) v(xdut.a) v(xdut.b) v(xdut.c)"]
+             "save v(atest) v(vref) v(xdut.a) v(xdut.b) v(xdut.c) " + " ".join(f"v(xdut.{name})" for name in SHIFTERS)]
     for read in selects:
         lines.append(transient_block(f"{name}_{read}", code, read))
     lines += [".endc", ".end", ""]
@@ -104,6 +106,14 @@ def read_through_atest(folder, name, code, selects):
                              f"({(value[keys[2]] - value[keys[1]]) * 1e6:.1f} uV between windows)")
         if not 0.9 < value[keys[4]] < 1.5:
             raise BenchError(f"{name}.sp: VREF sits at {value[keys[4]]:.4f} V with {read} selected at code {code}")
+
+        # The shifters must hold the tap code itself, so that a read written with the wrong pin word (tap 16
+        # for tap 0, where B - A carries the string's drop) stops the bench.
+        levels = figures(log, [f"{label}_{shifter}" for shifter in SHIFTERS], f"{name}.sp")
+        half = float(environment("SIGNOFF_VDD")) / 2
+        held = sum(1 << (4 - k) for k, shifter in enumerate(SHIFTERS) if levels[f"{label}_{shifter}"] > half)
+        if held != code:
+            raise BenchError(f"{name}.sp: the shifters hold tap {held} while {read} is read at tap {code}")
         reads[read] = {"atest": value[keys[2]], "node": value[keys[3]], "vref": value[keys[4]]}
     return reads
 

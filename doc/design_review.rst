@@ -210,3 +210,103 @@ The review of the first cut named fourteen repairs. Each row gives the failing c
      - serious
      - A monitor whose load mirrors an rhigh-defined current, with the sensing NMOS in moderate inversion. That cell still missed at the crossings of passives against transistors (0.963 V release at ss with bcs passives, 0.683 V hold at ff with wcs), so the trip now comes from matched NMOS units where the resistors enter only through a ratio and a logarithm. A keeper from a VDD-set bias holds the cell in hold while VDDD is absent, where the first form of the new cell rested on leakage.
      - ``vddd_monitor`` at VDD 2.7 and 3.6 V and -40 and 125 C at every corner, rows ``vddd_release`` (0.95 V at most), ``vddd_hold`` (0.7 V at least), ``vddd_hold_without_vddd`` (DC points with VDDD at 0 and 0.6 V) and the 20-seed ``vddd_release_mismatch`` and ``vddd_hold_mismatch``; ``make crossings`` on commit 6352d72: release 0.926 V and hold 0.727 V at the worst crossings (``doc/crossings.md``).
+
+Review of the output as its users load it
+-----------------------------------------
+
+The signed-off chip was loaded as its users load it: the ADC samples VREF as an input channel and returns charge to it, the brown-out comparator kicks back, and the MCU's supply carries its clock. The revised design for the output (a class-AB follower whose sink follows G, a clamp on G, a start-up whose re-arm is qualified in time, the two's-complement trim pins and the parked test follower input, ``doc/notes_output_stage.md``) was reviewed before it was built, with only the requirements, the plan and that design as input. The review worked its cases by hand and on small ngspice decks of the kit's devices. It did not simulate the closed loop. The table keeps its findings and what was done with them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - L1
+     - I4 follows the load. The replica MZ hung on G, and G moves with the load (MO from 24.3 to 8.7 uA at tt for 20 uA returned). The review put the shift of VREF under a held 20 uA at 1.1 to 1.7 mV at tt and 1.6 to 2.5 mV at ff_hot, beyond the 0.1% of the rated step.
+     - serious
+     - MZ copies the VGS of a diode MA whose source is on VREF and whose 1 uA comes from the bias cell, so REPL follows VREF and not G. The bench saw less than the review's estimate: with MZ on G, 20 uA held shifted VREF by 0.37 mV at tt and 0.43 mV at ff_hot, and with MA it shifts it by 0.002 mV at tt and 0.0015 mV at ff_hot.
+     - ``load_step`` at ff_hot on the cut before commit 3399b2d and on 3399b2d (end of each 15 us window against the level before the steps), and the returned-current deck at tt on the same two cuts. ``load_step_recovery`` at every corner.
+   * - L2
+     - The re-arm delay runs on the bias cell's current. If a supply dip left the cell at zero current, RUN_N would rise in milliseconds to seconds.
+     - medium
+     - None in the circuit. The bias cell has its own start-up from VDD, so it restarts after any dip. A run with VDD dipped for 10 us shows it.
+     - ``supply_dip`` at ss_cold with VDD at 1.2 V for 10 us: VREF within 1% 16.3 us after VDD returns, on commit 3e1de70. ``make brownout`` runs dips to 0.9, 1.2 and 1.6 V at every corner (``doc/brownout.md``).
+   * - L3
+     - The clamp MCL (1/1 um) held G off VSS only below about 1 uA, while the second stage can sink hundreds of uA.
+     - minor
+     - MCL is 4/0.5 um. In every rated case the class-AB sink takes the current before G moves far: the lowest G is printed by ``returned_current``, ``load_step`` and ``adc_sample`` and stays above 1.8 V, so MCL does not conduct there. Beyond the rated load (VREF forced far above its level) G can still fall towards VSS with MCL carrying the second stage's current, which is not characterised.
+     - ``g_low_v`` of those benches at every corner, run S7 of the README.
+   * - L4
+     - The trim span is not symmetric about the reset code. Tap 16 sits half a step (0.131%) above the mid-code output, so from pins 00000 the span is +3.93% and -4.19%.
+     - minor
+     - The span rows are measured about the mid-code output (``trim_span``), and the datasheet states so. The step is 0.262%.
+     - ``trim_span`` at every corner.
+   * - L5
+     - MO's fingers were 20 um wide and MP's 32 um, above the 10 um per finger of the kit's hv MOS model.
+     - minor
+     - MO is 16 fingers of 10 um and MP 8 fingers of 8 um.
+     - ``build/cells/out_follower.spice``.
+   * - L6
+     - The Miller capacitor is not 4 pF. The old plates gave 1.95 pF and the new ones 1.30 pF.
+     - minor
+     - The notes give 1.95 and 1.30 pF. No figure depends on the text, since the loop is measured.
+     - ``loop`` at every corner.
+
+Repairs of the chip under its users' load
+-----------------------------------------
+
+Each row gives the case that failed on the signed-off chip, the fix, and the run that fails without it. The failing cases are the new benches run on the circuits of commit 59d8e2e, unless the row names another run. Figures after the fix are from run S7 of the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - U1
+     - The output only sources. 20 uA ramped into VREF in 2 us and held 30 us lifted VREF to 1.336 V while G fell to 0.029 V, then VREF fell to 0.441 V when the current stopped and the start-up re-armed: a departure of 63.2% at tt. From VDD, a 5 pF sample took 4.2 us to settle within 146 uV.
+     - serious
+     - A class-AB follower: MO (160/1 um) sources, MP (64/1 um, own n-well on VREF) sinks, and a translinear loop (MB, MPD, 1 uA from the bias cell) makes MP's current rise as G falls. MO and MP work near weak inversion, and the Miller capacitor is 1.30 pF, which raises the crossover to about 400 kHz and keeps the ramp error under 1%. Supply current 50.0 uA at tt.
+     - ``returned_current`` (departure, 1% at most) and ``returned_current_rearm``, ``load_step_recovery`` (10 us at most) and ``load_step_rearm``, ``adc_sample_time`` (4 us at most) and ``adc_sample_rearm``, ``loop_stability_100p`` (45 degrees at 100 pF, with 20 uA returned among the cases), ``supply_current``, at every corner.
+   * - U2
+     - The start-up re-armed on any fast fall of VREF. Pulled to VSS for 0.5 us, the chip re-armed and took 14.2 us to come back within 0.1% at tt.
+     - serious
+     - RUN_N is pulled up by 120 nA from the bias cell into 0.15 pF, so the start-up acts only when VREF has stayed below its re-arm level for about 2 us. Its release stays fast.
+     - ``glitch_rearm`` at every corner. ``restart`` (a pull of 10 us must still re-arm) and ``startup_trap``.
+   * - U3
+     - G fell to 0.029 V under the returned current, so the amplifier had to slew it back over 2 V while VREF discharged.
+     - serious
+     - The class-AB sink keeps G within about 0.2 V of its level in every rated case, and MCL holds G within a threshold of VREF beyond that (row L3).
+     - ``g_low_v`` of ``returned_current``, ``load_step`` and ``adc_sample``.
+   * - U4
+     - Supply rejection above the crossover: 36.0 dB at 100 kHz and 25.0 dB at 1 MHz at tt, because the test follower's input rested on node A and its pair's n-well on VDD coupled the supply into the core.
+     - serious
+     - The follower's input is parked on its own bias node outside test mode (MPK, MINE), which gave 48.5 dB at 100 kHz at tt with the old output. With the class-AB output, 1 MHz was then set by the PMOS sources on PBIAS, which no longer follows VDD there, and a 3.8 pF cap_cmim from PBIAS to VDD lifts it from 28.9 to 32.5 dB at tt.
+     - ``psrr_100k`` (40 dB at least) and ``psrr_1m`` (30 dB at least) at every corner. ``psrr`` also prints 10 MHz. The parking alone is in ``doc/notes_supply_rejection.md``.
+   * - U5
+     - Noise in the ADC's band was not printed. The chip gave 272 uVrms to 1 MHz and 297 uVrms to 10 MHz at tt, with the trim tree's pass gates third in rank.
+     - medium
+     - ``noise`` prints the noise to 1 MHz and 10 MHz beside the stretch row. The pass gates are 2/0.45 um; wider gates couple more VDD into the tap through their select lines. The noise to 1 MHz comes mostly from the loop's peak near its crossover.
+     - ``noise`` at every corner, the stretch row ``noise_stretch`` printed.
+   * - U6
+     - Pins at 00000, the reset value of an MCU register, selected tap 0: VREF 1.1500 V at tt (4.17% low), 147 ppm/C.
+     - serious
+     - The pins are a two's-complement offset, tap = pins + 16 modulo 32: TRIM4 enters its shifter uninverted and S4 is its OUT_N. The tester writes its reads at tap 0 as pins 10000 and the trim bench checks that the shifters hold tap 0 during the reads.
+     - ``reset_code`` (every pin at 0 V, VREF within 1% of 1.200 V) at every corner; on the old top level it gives 4.17% at tt. ``tests/test_pins.py``.
+   * - U7
+     - From the 10 us ramp VREF peaks well above 1.26 V, and after a brown-out it overshoots by 1.1 to 1.5%, because G rests at VDD until the release.
+     - minor
+     - Not repaired. ``startup`` prints the peak, and the wider follower made it higher (``doc/failures.md``). ``make brownout`` records the brown-out at every corner.
+     - ``startup_peak`` in ``signoff/pending`` with its best figure, ``doc/brownout.md``.
+   * - U8
+     - The trim bench's sweep started from a bare operating point, which fails at ss_cold at code 15 and stopped the population's seed 40; ``vref_error_pct`` was read at the bench's temperature; the model's notes gave another collector law than its code.
+     - medium
+     - The sweep starts from the chip settled from its ramp, tied at the first point only; the output is judged at 27 C in normal mode; the notes state the law the code computes.
+     - ``trim`` at every corner, ``tests/test_model.py``, ``doc/failures.md`` (sweep from a bare operating point).

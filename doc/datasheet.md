@@ -4,16 +4,16 @@ CRIVET is a curvature-corrected 1.200 V bandgap reference on IHP SG13G2 for the 
 
 ## Description
 
-The core is a Kuijk cell of npn13G2 transistors (Q1 32 units, Q2 256 units, 1:8 emitter ratio) and rppd resistors, closed by a two-stage Miller amplifier with an sg13_hv PMOS input pair. An NMOS source follower inside the loop drives VREF. A curvature branch (Q4 at a temperature-independent current, joined to node B through Rc) cancels the T ln T term of V_BE. A 5-bit graded rppd tap string in leg A trims the output by about 4% each way in equal steps.
+The core is a Kuijk cell of npn13G2 transistors (Q1 32 units, Q2 256 units, 1:8 emitter ratio) and rppd resistors, closed by a two-stage Miller amplifier with an sg13_hv PMOS input pair. A class-AB source follower inside the loop drives VREF: an NMOS source (MO) and a PMOS sink (MP) whose gate follows the amplifier output through a translinear loop, so VREF takes back the charge that the ADC returns and the kick of the brown-out comparator. A curvature branch (Q4 at a temperature-independent current, joined to node B through Rc) cancels the T ln T term of V_BE. A 5-bit graded rppd tap string in leg A trims the output by about 4% each way in equal steps.
 
-A self-biased constant-gm cell biases the amplifier, the test follower and the start-up. The start-up steers the amplifier and holds the curvature current off until VREF passes about 1.0 V, and it acts again whenever VREF falls below about 0.9 V with VDD up.
+A self-biased constant-gm cell biases the amplifier, the test follower and the start-up. The start-up steers the amplifier and holds the curvature current off until VREF passes about 1.0 V, and it acts again whenever VREF stays below about 0.9 V for about 2 us with VDD up, so a fast dip from an ADC sample never restarts the core.
 
 The trim code and the test controls arrive on VDDD and reach the VDD domain through eight level shifters. A VDDD monitor holds every shifter at its default (test off, tap 16) while VDDD is low or absent. In test mode a decoder closes one of four sg13_hv transmission gates and a unity-gain follower drives node A, node B, node C or VREF onto ATEST. The serial test logic `crivet_test_ctrl` (SystemVerilog, on VDDD) decodes the tester's frames into the test enable and the 2-bit select.
 
 ```
  VDD ──┬──────────────────────────────────────────────────┬─────────────────────────┐
-       │  [constant-gm bias] ─► amp tail and load, test follower, start-up     Mo follower
-       │  [I4 mirror] ◄── Mz replica, I4 held off by start-up    G ◄── error amp ◄── TAP (trim mux, 5 bits)
+       │  [constant-gm bias] ─► amp tail and load, test follower, start-up   MO/MP class-AB
+       │  [I4 mirror] ◄── MZ replica on VREF, I4 held by start-up G ◄── error amp ◄── TAP (trim mux, 5 bits)
        │                                                          ▲       ▲
  VREF ─┴─ Rtop ─ X ─┬─ Ra ─ graded string T31..T0 ─ A            D1      └── B
                  Rbot │                              Q1 x32     start-up (release on VREF)
