@@ -93,10 +93,10 @@ C {sg13g2_pr/rppd.sym} 1400 -100 0 0 {name=RZ w=1u l=150u model=rppd body=VSS sp
 C {lab_pin.sym} 1400 -130 0 0 {name=l53 lab=D1}
 C {lab_pin.sym} 1400 -70 0 0 {name=l54 lab=NZ}
 T {nulling, about 39k, zero left of p2} 1420 -110 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1700 -100 0 0 {name=CC1 model=cap_cmim w=30u l=14.4u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1700 -100 0 0 {name=CC1 model=cap_cmim w=30u l=15.6u m=1 spiceprefix=X}
 C {lab_pin.sym} 1700 -130 0 0 {name=l55 lab=NZ}
 C {lab_pin.sym} 1700 -70 0 0 {name=l56 lab=OUT}
-C {sg13g2_pr/cap_cmim.sym} 1850 -100 0 0 {name=CC2 model=cap_cmim w=30u l=14.4u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1850 -100 0 0 {name=CC2 model=cap_cmim w=30u l=15.6u m=1 spiceprefix=X}
 C {lab_pin.sym} 1850 -130 0 0 {name=l57 lab=NZ}
 C {lab_pin.sym} 1850 -70 0 0 {name=l58 lab=OUT}
 T {Miller, about 2 pF for 3 MHz GBW, two halves of 30 x 21.6 um, the largest Magic draws} 1720 -160 0 0 0.2 0.2 {}

@@ -20,7 +20,7 @@ C {sg13g2_pr/rppd.sym} 600 30 0 0 {name=RZ w=1e-6 l=1165e-6 model=rppd body=VSS 
 C {lab_pin.sym} 600 0 0 0 {name=l9 lab=REPL}
 C {lab_pin.sym} 600 60 0 0 {name=l10 lab=VSS}
 T {300k sets the 4 uA I4 reference as VREF/RZ} 560 -80 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 100 300 0 0 {name=MB l=1u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 100 300 0 0 {name=MB l=1u w=7u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 270 0 1 {name=l15 lab=VDD}
 C {lab_pin.sym} 80 300 0 0 {name=l16 lab=G}
 C {lab_pin.sym} 120 330 0 1 {name=l17 lab=N1}
@@ -70,18 +70,18 @@ C {iopin.sym} 1500 30 0 0 {name=p6 lab=NBIAS}
 C {iopin.sym} 1500 120 0 0 {name=p7 lab=PBIAS}
 C {iopin.sym} 1500 60 0 0 {name=p4 lab=VDD}
 C {iopin.sym} 1500 90 0 0 {name=p5 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 -300 0 0 {name=MA l=1u w=7.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 -300 0 0 {name=MA l=1u w=3.75u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 -330 0 1 {name=l39 lab=H}
 C {lab_pin.sym} 380 -300 0 0 {name=l40 lab=H}
 C {lab_pin.sym} 420 -270 0 1 {name=l41 lab=VREF}
 C {lab_pin.sym} 420 -300 0 1 {name=l42 lab=VSS}
 T {diode on VREF, H sits one VGS above VREF whatever the load} 360 -380 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 700 -300 0 0 {name=MIH l=4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 700 -300 0 0 {name=MIH l=4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 720 -270 0 1 {name=l43 lab=H}
 C {lab_pin.sym} 680 -300 0 0 {name=l44 lab=PBIAS}
 C {lab_pin.sym} 720 -330 0 1 {name=l45 lab=VDD}
 C {lab_pin.sym} 720 -300 0 1 {name=l46 lab=VDD}
-T {1 uA from the bias cell} 660 -380 0 0 0.15 0.15 {}
+T {0.5 uA from the bias cell} 660 -380 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cpara.sym} 1200 30 0 0 {name=CW5 model=cparasitic C=3f spiceprefix=X}
 C {lab_pin.sym} 1200 0 0 0 {name=l47 lab=H}
 C {lab_pin.sym} 1200 60 0 0 {name=l48 lab=VSS}
