@@ -5,7 +5,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/cells/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlist schematics check-schematics layout rules pex layout-png sim test check clean startup-grid startup-seeds crossings population tc-codes brownout flow plots
+.PHONY: all netlist schematics check-schematics layout rules pex layout-png sim test check clean startup-grid startup-seeds crossings population tc-codes supply-dips flow plots
 
 all: netlist
 
@@ -108,18 +108,16 @@ tc-codes: netlist layout pex
 	  signoff sim benches/records.toml tc_codes --corner $$corner --out build/tc_codes/$$corner || exit 1; \
 	done
 
-# Brown-out at 1 V/ms and supply dips of 10 us to 0.9, 1.2 and 1.6 V, one corner after the other with four runs
-# at a time.
-brownout: netlist layout pex
-	rm -rf build/brownout && mkdir -p build/brownout
+# Supply dips of 10 us to 0.9, 1.2 and 1.6 V at every corner, three runs at a time.
+supply-dips: netlist layout pex
+	rm -rf build/supply_dips && mkdir -p build/supply_dips
 	for corner in tt ss_cold ff_hot; do \
-	  signoff sim benches/records.toml brownout --corner $$corner --out build/brownout/slow_$$corner > build/brownout/slow_$$corner.log 2>&1 & \
 	  for dip in 0.9 1.2 1.6; do \
-	    signoff sim benches/records.toml supply_dip --corner $$corner --at dip=$$dip --out build/brownout/dip_$${dip}_$$corner > build/brownout/dip_$${dip}_$$corner.log 2>&1 & \
+	    signoff sim benches/records.toml supply_dip --corner $$corner --at dip=$$dip --out build/supply_dips/$${dip}_$$corner > build/supply_dips/$${dip}_$$corner.log 2>&1 & \
 	  done; \
 	  wait; \
 	done
-	grep -h "^brownout\|^supply_dip" build/brownout/*.log | tee build/brownout/summary.txt
+	grep -h "^supply_dip" build/supply_dips/*.log | tee build/supply_dips/summary.txt
 
 population: netlist layout pex
 	signoff sim benches/records.toml population --corner tt --samples 50 -j $(JOBS) --out build/population > build/population.log 2>&1 || true

@@ -8,11 +8,11 @@ VREF feeds the brown-out comparator and is sampled by the ADC as an input channe
 |---|---|---|
 | MO | sg13_hv NMOS 160/1 um, 16 fingers | source half, drain on VDD, about 23 uA at tt |
 | MP | sg13_hv PMOS 64/1 um, 8 fingers, n-well on VREF | sink half, drain on VSS, about 6.9 uA at rest at tt |
-| MB | sg13_hv NMOS 8/1 um | level shift from G to N1, copies the VGS of MO |
+| MB | sg13_hv NMOS 7/1 um | level shift from G to N1, copies the VGS of MO |
 | MPD | sg13_hv PMOS 8/1 um, n-well on N1 | diode from N1 to P, copies the VSG of MP |
 | MIB | sg13_hv NMOS 1/4 um on NBIAS | about 1 uA through MB and MPD |
-| MA | sg13_hv NMOS 7.5/1 um, gate and drain on H, source on VREF | diode, H sits one VGS above VREF |
-| MIH | sg13_hv PMOS 2/4 um on PBIAS | about 1 uA into H |
+| MA | sg13_hv NMOS 3.75/1 um, gate and drain on H, source on VREF | diode, H sits one VGS above VREF |
+| MIH | sg13_hv PMOS 1/4 um on PBIAS | about 0.5 uA into H |
 | MZ | sg13_hv NMOS 30/1 um, 3 fingers, gate on H | replica of MA at the same current density, drives RZ for I4 |
 | MCL | sg13_hv NMOS 4/0.5 um, gate and drain on VREF, source on G | clamp, holds G below VREF by at most a few hundred mV more than a threshold |
 
@@ -20,11 +20,13 @@ The loop VGS(MO) + VSG(MP) = VGS(MB) + VSG(MPD) holds the product of the two out
 
 MCL conducts only when G falls more than a threshold below VREF. In operation G sits one VGS above VREF, so it is off. When a fast charge injection lifts VREF (a sample left at VDD), the current of the second stage flows out of VREF through MCL and G stays off VSS. The benches print the lowest G.
 
-The replica that sets I4 no longer hangs on G. G moves with the load (by 42 mV at tt for 20 uA returned), and a replica on G moved I4 by about 3%, Q4's V_BE by up to 1.1 mV and VREF by up to 2.5 mV at ff_hot under a held load. MZ now copies the VGS of the diode MA, whose source is on VREF and whose current comes from the bias cell, so REPL follows VREF whatever the load. MA's 1 uA flows into VREF and returns through the output.
+The replica that sets I4 no longer hangs on G. G moves with the load (by 42 mV at tt for 20 uA returned), and a replica on G moved I4 by about 3%, Q4's V_BE by up to 1.1 mV and VREF by up to 2.5 mV at ff_hot under a held load. MZ now copies the VGS of the diode MA, whose source is on VREF and whose current comes from the bias cell, so REPL follows VREF whatever the load. MA's 0.5 uA flows into VREF and returns through the output.
 
 The wider MO lowers its VGS, which gives the second stage more headroom at 2.7 V and -40 C.
 
-The Miller capacitor of the error amplifier is cut from 2 x 30 x 21.6 um (1.95 pF) to 2 x 30 x 14.4 um (1.30 pF) of cap_cmim. With the faster buffer pole this raises the crossover from about 280 kHz to 400 kHz at tt while keeping 45 degrees at 100 pF, and the ramp error of a returned current scales with the inverse of the crossover.
+The Miller capacitor of the error amplifier is cut from 2 x 30 x 21.6 um (1.95 pF) to 2 x 30 x 15.6 um (1.46 pF) of cap_cmim. With the faster buffer pole this raises the crossover from about 280 kHz to 370 kHz at tt while keeping 45 degrees at 100 pF, and the ramp error of a returned current scales with the inverse of the crossover. The read of node B in test mode sets the margin at 100 pF (47.4 degrees at ff_hot), because the test follower's input then loads the amplifier's inverting input. A cut to 1.30 pF left 45.05 degrees there.
+
+PBIAS is held to VDD by a cap_cmim of 50 x 50 um (3.8 pF) in the bias cell. Above the loop's crossover PBIAS would no longer follow VDD, and the PMOS sources on it (the bias cell, the amplifier's tail and second-stage load) would inject the supply ripple into G.
 
 ## Start-up re-arm
 
@@ -44,20 +46,22 @@ Outside test mode the test follower's input is parked away from node A, so that 
 
 | Branch | Current |
 |---|---|
-| MO (legs and Rtop/Rbot 17.3 uA, MP at rest 6.9 uA, less MA's 1 uA) | 23.2 uA |
+| MO (legs and Rtop/Rbot 17.3 uA, MP at rest, less MA's 0.5 uA) | 24 uA |
 | MB and MPD | 1.0 uA |
-| MA | 1.0 uA |
+| MA | 0.5 uA |
 | MZ and its copy into Q4 | 8.2 uA |
 | Error amplifier, bias cell, start-up, VDDD monitor and test follower bias | 16.6 uA |
-| Total, whole chip from a transient | 50.0 uA |
+| Total, whole chip from a transient (`supply` at tt on commit 5f68e92) | 50.3 uA |
 
-## First figures
+The total is 0.3 uA above the plan's aim of 50 uA. The narrower MB (7/1 um instead of 8/1 um) raises MP's rest current and costs about 0.4 uA. With it and the 1.46 pF Miller capacitor the node B read at ff_hot keeps 47.4 degrees at 100 pF, against 45.05 degrees with 8/1 um and 1.30 pF (commit 3399b2d). The two changes were not run apart.
 
-Whole chip at code 16, 20 pF and 1.2 MOhm, 20 uA ramped into VREF in 2 us, held 30 us and ramped off in 2 us (scratch bench, uncommitted working tree):
+## Results
 
-| Corner | Rise | Dip after release | G at rest, lowest | Supply |
-|---|---|---|---|---|
-| tt | 0.63% | 0.56% | 2.098 V, 2.056 V | 49.7 uA |
-| ss_cold | 0.82% | 0.72% | 2.192 V, 2.145 V | 39.6 uA |
+The rows of the rated load are in the README's results table, from run S7. The scratch runs that sized the stage, on the uncommitted trees before commit 3399b2d:
 
-Loop phase margin by Tian's probe at the follower output, normal mode at code 16 and with 20 uA returned: 71 to 73 degrees at 20 pF and 51 to 52 degrees at 100 pF at tt and ss_cold, crossover 360 to 400 kHz. The four test selects are not yet run on this cut.
+| Cut | Ramp of 20 uA in 2 us, tt / ss_cold | Phase margin at 100 pF, worst case run | Supply at tt |
+|---|---|---|---|
+| MO 40/1 um, MP 8/1 um, Miller 1.95 pF | 2.7% / 3.9% | | 44.9 uA |
+| MO 160/1 um, MP 32/1 um, Miller 1.95 pF | 1.11% / 1.48% | 56 to 57 degrees, normal mode | 48.2 uA |
+| the same, Miller 1.30 pF | 0.81% / 1.12% | 45 to 46 degrees, normal mode | 48.2 uA |
+| MP 64/1 um, MB 8/1 um, Miller 1.30 pF | 0.63% / 0.82% | 51 to 52 degrees, normal mode | 49.7 uA |
