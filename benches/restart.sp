@@ -34,6 +34,12 @@ meas tran t_settle when error=0 cross=last
 let restart_us = (t_settle - t_free)*1e6
 let rearmed = run_low lt @vdds[dc]/2
 
+* Time from the start of the pull until RUN falls, the start-up's qualification delay.
+let half = @vdds[dc]/2
+let t_rearm = -1
+meas tran t_rearm when v(xdut.xcore.run)=half fall=1 from=100u to=$&t_free
+let rearm_delay_us = (t_rearm - 100e-6)*1e6
+
 * The pull must have taken VREF below the re-arm level, and the chip must come back to the working state.
 let state_error_pct = abs(v_end - 1.2)/1.2*100
 let dvbe_mv = (a_end - c_end)*1000
@@ -50,6 +56,6 @@ end
 if rearmed < 1
   let restart_us = 1000
 end
-print v_before v_low rearmed released state_error_pct restart_us
+print v_before v_low rearmed rearm_delay_us released state_error_pct restart_us
 .endc
 .end

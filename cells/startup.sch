@@ -139,13 +139,13 @@ C {lab_pin.sym} 620 1280 0 1 {name=l83 lab=VSS}
 C {lab_pin.sym} 620 1250 0 1 {name=l84 lab=VSS}
 T {re-arms at once when VREF falls fast} 580 1295 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 300 0 0 {name=MP1 l=1u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 330 0 1 {name=l85 lab=RUN_N}
+C {lab_pin.sym} 20 330 0 1 {name=l85 lab=RN0}
 C {lab_pin.sym} -20 300 0 0 {name=l86 lab=GOOD}
-C {lab_pin.sym} 20 270 0 1 {name=l87 lab=QS}
+C {lab_pin.sym} 20 270 0 1 {name=l87 lab=VDD}
 C {lab_pin.sym} 20 300 0 1 {name=l88 lab=VDD}
 T {minimum inverters} -20 345 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 550 0 0 {name=MN1 l=1u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 520 0 1 {name=l89 lab=RUN_N}
+C {lab_pin.sym} 20 520 0 1 {name=l89 lab=RN0}
 C {lab_pin.sym} -20 550 0 0 {name=l90 lab=GOOD}
 C {lab_pin.sym} 20 580 0 1 {name=l91 lab=VSS}
 C {lab_pin.sym} 20 550 0 1 {name=l92 lab=VSS}
@@ -237,11 +237,39 @@ C {lab_pin.sym} 2120 330 0 1 {name=l149 lab=QS}
 C {lab_pin.sym} 2080 300 0 0 {name=l150 lab=PBIAS}
 C {lab_pin.sym} 2120 270 0 1 {name=l151 lab=VDD}
 C {lab_pin.sym} 2120 300 0 1 {name=l152 lab=VDD}
-T {about 120 nA, so RUN_N rises only after VREF stays low for 2 us} 2060 345 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2400 300 0 0 {name=CQ model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
+T {about 120 nA, so RUN_N rises only after GOOD stays low for about 4 us} 2060 345 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2400 300 0 0 {name=CQ model=cap_cmim w=14e-6 l=14e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2400 270 0 0 {name=l153 lab=RUN_N}
-C {lab_pin.sym} 2400 330 0 0 {name=l154 lab=VSS}
-T {0.15 pF, the re-arm delay} 2420 290 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2400 330 0 0 {name=l154 lab=VDD}
+T {0.3 pF to VDD, the re-arm delay of about 4 us; RUN_N rises with the supply ramp, so the start-up acts from power-up and RUN never starts high} 2420 290 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 2600 300 0 0 {name=CW14 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 2600 270 0 0 {name=l155 lab=QS}
 C {lab_pin.sym} 2600 330 0 0 {name=l156 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2100 600 0 0 {name=MP3 l=1u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2120 630 0 1 {name=l157 lab=GOOD2}
+C {lab_pin.sym} 2080 600 0 0 {name=l158 lab=RN0}
+C {lab_pin.sym} 2120 570 0 1 {name=l159 lab=VDD}
+C {lab_pin.sym} 2120 600 0 1 {name=l160 lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2100 800 0 0 {name=MN3 l=1u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2120 770 0 1 {name=l161 lab=GOOD2}
+C {lab_pin.sym} 2080 800 0 0 {name=l162 lab=RN0}
+C {lab_pin.sym} 2120 830 0 1 {name=l163 lab=VSS}
+C {lab_pin.sym} 2120 800 0 1 {name=l164 lab=VSS}
+T {GOOD restored to full swing, so the slow stage below switches at a fixed level} 2060 845 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2400 600 0 0 {name=MPD1 l=1u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2420 630 0 1 {name=l165 lab=RUN_N}
+C {lab_pin.sym} 2380 600 0 0 {name=l166 lab=GOOD2}
+C {lab_pin.sym} 2420 570 0 1 {name=l167 lab=QS}
+C {lab_pin.sym} 2420 600 0 1 {name=l168 lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2400 800 0 0 {name=MND1 l=1u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 770 0 1 {name=l169 lab=RUN_N}
+C {lab_pin.sym} 2380 800 0 0 {name=l170 lab=GOOD2}
+C {lab_pin.sym} 2420 830 0 1 {name=l171 lab=VSS}
+C {lab_pin.sym} 2420 800 0 1 {name=l172 lab=VSS}
+T {delay stage: RUN_N rises on MPQ's current, falls at once} 2360 845 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2700 300 0 0 {name=CW15 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 2700 270 0 0 {name=l173 lab=RN0}
+C {lab_pin.sym} 2700 330 0 0 {name=l174 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 2800 300 0 0 {name=CW16 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 2800 270 0 0 {name=l175 lab=GOOD2}
+C {lab_pin.sym} 2800 330 0 0 {name=l176 lab=VSS}

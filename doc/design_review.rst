@@ -278,8 +278,8 @@ Each row gives the case that failed on the signed-off chip, the fix, and the run
    * - U2
      - The start-up re-armed on any fast fall of VREF. Pulled to VSS for 0.5 us, the chip re-armed and took 14.2 us to come back within 0.1% at tt.
      - serious
-     - RUN_N is pulled up by 120 nA from the bias cell into 0.15 pF, so the start-up acts only when VREF has stayed below its re-arm level for about 2 us. Its release stays fast.
-     - ``glitch_rearm`` at every corner. ``restart`` (a pull of 10 us must still re-arm) and ``startup_trap``.
+     - GOOD is restored to full swing, and RUN_N is then pulled up by 120 nA from the bias cell into 0.3 pF tied to VDD, so the start-up acts only when VREF has stayed below its re-arm level for about 4 us, and from the first instant of a supply ramp. Its release stays fast. The plan's 2 us re-armed on a 0.5 us pull, because GOOD takes about 2 us to recover from such a dip (``doc/failures.md``).
+     - ``glitch_rearm`` at every corner. ``restart`` (a pull of 10 us must still re-arm, and it prints the delay) and ``startup_trap``. ``start_release`` and ``start_rearm``, which the first cut of the delay broke.
    * - U3
      - G fell to 0.029 V under the returned current, so the amplifier had to slew it back over 2 V while VREF discharged.
      - serious

@@ -1,6 +1,6 @@
 # CRIVET
 
-CRIVET is a curvature-corrected 1.200 V bandgap reference on IHP SG13G2 for the ADC and brown-out detector of a 3.3 V microcontroller. A Kuijk core of npn13G2 transistors (Q1 32 units, Q2 256 units, 1:8 emitter ratio) and rppd resistors is closed by a two-stage Miller amplifier with an sg13_hv PMOS input pair and drives the output through a class-AB source follower, an NMOS source whose PMOS sink follows the amplifier output through a translinear loop, so VREF takes back the charge that the ADC returns. A self-biased constant-gm cell biases the amplifier, the test follower and the start-up, so no bias hangs on the loop, and a replica on VREF sets the curvature current I4. A start-up steers the amplifier and holds I4 off until VREF passes about 1.0 V, and acts again whenever VREF stays below about 0.9 V for about 2 us. A curvature branch (Q4 at a temperature-independent current, joined to node B through Rc) cancels the T ln T term of V_BE. A 5-bit graded rppd tap string trims the output by plus and minus 4%, and the TRIM pins carry a two's-complement offset from the nominal tap (tap code = TRIM + 16 modulo 32), so a cleared register selects tap 16. A serial key puts the part in test mode, where a unity-gain follower brings node A, node B, node C or VREF out on the ATEST pin, and a tester procedure computes the trim code from those reads with a Python model of the core, fitted from block simulations.
+CRIVET is a curvature-corrected 1.200 V bandgap reference on IHP SG13G2 for the ADC and brown-out detector of a 3.3 V microcontroller. A Kuijk core of npn13G2 transistors (Q1 32 units, Q2 256 units, 1:8 emitter ratio) and rppd resistors is closed by a two-stage Miller amplifier with an sg13_hv PMOS input pair and drives the output through a class-AB source follower, an NMOS source whose PMOS sink follows the amplifier output through a translinear loop, so VREF takes back the charge that the ADC returns. A self-biased constant-gm cell biases the amplifier, the test follower and the start-up, so no bias hangs on the loop, and a replica on VREF sets the curvature current I4. A start-up steers the amplifier and holds I4 off until VREF passes about 1.0 V, and acts again whenever VREF stays below about 0.9 V for about 4 us. A curvature branch (Q4 at a temperature-independent current, joined to node B through Rc) cancels the T ln T term of V_BE. A 5-bit graded rppd tap string trims the output by plus and minus 4%, and the TRIM pins carry a two's-complement offset from the nominal tap (tap code = TRIM + 16 modulo 32), so a cleared register selects tap 16. A serial key puts the part in test mode, where a unity-gain follower brings node A, node B, node C or VREF out on the ATEST pin, and a tester procedure computes the trim code from those reads with a Python model of the core, fitted from block simulations.
 
 ```
  VDD ──┬──────────────────────────────────────────────────┬─────────────────────────┐

@@ -6,7 +6,7 @@ CRIVET is a curvature-corrected 1.200 V bandgap reference on IHP SG13G2 for the 
 
 The core is a Kuijk cell of npn13G2 transistors (Q1 32 units, Q2 256 units, 1:8 emitter ratio) and rppd resistors, closed by a two-stage Miller amplifier with an sg13_hv PMOS input pair. A class-AB source follower inside the loop drives VREF: an NMOS source (MO) and a PMOS sink (MP) whose gate follows the amplifier output through a translinear loop, so VREF takes back the charge that the ADC returns and the kick of the brown-out comparator. A curvature branch (Q4 at a temperature-independent current, joined to node B through Rc) cancels the T ln T term of V_BE. A 5-bit graded rppd tap string in leg A trims the output by about 4% each way in equal steps.
 
-A self-biased constant-gm cell biases the amplifier, the test follower and the start-up. The start-up steers the amplifier and holds the curvature current off until VREF passes about 1.0 V, and it acts again whenever VREF stays below about 0.9 V for about 2 us with VDD up, so a fast dip from an ADC sample never restarts the core.
+A self-biased constant-gm cell biases the amplifier, the test follower and the start-up. The start-up steers the amplifier and holds the curvature current off until VREF passes about 1.0 V, and it acts again whenever VREF stays below about 0.9 V for about 4 us with VDD up, so a fast dip from an ADC sample never restarts the core.
 
 The trim code and the test controls arrive on VDDD and reach the VDD domain through eight level shifters. A VDDD monitor holds every shifter at its default (test off, tap 16) while VDDD is low or absent. In test mode a decoder closes one of four sg13_hv transmission gates and a unity-gain follower drives node A, node B, node C or VREF onto ATEST. The serial test logic `crivet_test_ctrl` (SystemVerilog, on VDDD) decodes the tester's frames into the test enable and the 2-bit select.
 

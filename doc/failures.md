@@ -231,8 +231,18 @@ In that cut the replica MZ still took its gate from G, and G moves with the load
 
 ## Supply rejection at 1 MHz
 
-With the test follower parked and the class-AB output, the chip rejected 28.0 to 29.2 dB of supply ripple at 1 MHz, below the 30 dB aim. Above the crossover PBIAS no longer follows VDD, so the PMOS sources of the bias cell, the amplifier's tail and its second-stage load inject ripple into G (`doc/notes_supply_rejection.md`). A cap_cmim of 36 x 36 um from PBIAS to VDD gave 28.9 dB at tt, and 50 x 50 um (3.8 pF) gives 31.7 to 32.6 dB at the three corners. The larger capacitor slows the bias cell's start-up, so the start-up from the 10 us ramp at ss_cold and -40 C took 50.2 us against 44.3 us (`signoff sim` of the `startup` deck at ss_cold, commit of the capacitor).
+With the test follower parked and the class-AB output, the chip rejected 28.0 to 29.2 dB of supply ripple at 1 MHz, below the 30 dB aim. Above the crossover PBIAS no longer follows VDD, so the PMOS sources of the bias cell, the amplifier's tail and its second-stage load inject ripple into G (`doc/notes_supply_rejection.md`). A cap_cmim of 36 x 36 um from PBIAS to VDD gave 28.9 dB at tt, and 50 x 50 um (3.8 pF) gives 31.7 to 32.6 dB at the three corners. The larger capacitor slows the bias cell's start-up, so the start-up from the 10 us ramp at ss_cold and -40 C took 50.2 us against 44.3 us (`signoff sim` of the `startup` deck at ss_cold, before commit ce78189), and at tt VREF is within 1% from 32.0 us against 24.3 us before (`make plots` on commits ce78189 and 147bc27). The shape of the start-up is the same, shifted later. With the re-arm capacitor tied to VDD instead of VSS, so that the start-up acts from the first ns of the ramp, the start-up at tt took 32.4 us, so the re-arm delay is not what slows it (scratch run, not kept).
 
 ## Start-up peak grew with the wider follower
 
 From the 10 us ramp, VREF now peaks at 1.465 V at ss_cold and -40 C and 1.505 V at tt and -40 C, against 1.40 V and 1.34 V before the class-AB output. G rests at VDD while the start-up holds the amplifier, and the four times wider MO charges VREF faster while the amplifier slews D1 up after the release. The peak under 1.26 V stays an aim in `signoff/pending`. A clamp of G to VREF plus two thresholds was considered and not tried.
+
+## Re-arm delay moved the release level
+
+The first cut of the re-arm delay starved the pull-up of the inverter that GOOD drives (120 nA from the bias cell) and put 0.15 pF from RUN_N to VSS. Three faults came out of it:
+
+- RUN_N started at 0 V, so RUN was high (released, I4 on) for the first microseconds of every supply ramp. The `release` bench took that as the release and printed 0.3 to 0.6 uV, and `start_release` and `start_rearm` failed in a CI run on commit ce78189 (64 of 66 rows).
+- With the weak pull-up, the inverter switched when GOOD passed about 0.5 V instead of about 1.3 V. At ff_hot GOOD rests near 0.54 V with VREF at 0.80 V, so the start-up released there (`release` at ff_hot with the capacitor moved to VDD).
+- GOOD recovers slowly after a deep dip. After a 0.5 us pull of VREF to VSS it stayed near 1.0 V for about 2 us, so a 2 us delay re-armed the start-up at tt (`glitch`, after the inverter was restored).
+
+Now a normal inverter pair restores GOOD to full swing before the slow stage, CQ is 0.3 pF and tied to VDD, and the delay is about 4 us. `release` gives 1.009, 1.042 and 0.969 V for the release and 0.890, 0.911 and 0.868 V for the re-arm at tt, ss_cold and ff_hot, and `glitch` gives no re-arm at any corner.
