@@ -16,4 +16,4 @@ VDD falls in 1 us to the dip level, stays there for 10 us and returns in 1 us, w
 | ff_hot | 1.2 V | 0.586 V | 1.8 us |
 | ff_hot | 1.6 V | 0.871 V | 1.2 us |
 
-Every run ends in the working state, with the start-up released and I4 on, and the core is back within 22 us, well inside the 100 us of the start-up row. The bench does not record whether the start-up acted during the dip. On commit 5f68e92, with a re-arm delay of 2 us, the same runs recovered in 0.8 to 19.3 us; the dip to 1.6 V at ss_cold now takes 16.2 us instead of 0.8 us, as VREF stays below the re-arm level longer than the new delay and the core restarts.
+Every run ends in the working state, with the start-up released and I4 on, and the core is back within 22 us, well inside the 100 us of the start-up row. The bench does not record whether the start-up acted during the dip. On commit 5f68e92, with a re-arm delay of 2 us, the same runs recovered in 0.8 to 19.3 us; the dip to 1.6 V at ss_cold now takes 16.2 us instead of 0.8 us. The bench does not record whether the start-up acted, so the cause of that difference was not traced.
