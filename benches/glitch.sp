@@ -12,7 +12,7 @@ CRIVET VREF pulled to VSS for 0.5 us, shorter than the start-up's re-arm delay
 
 * DISTURBANCE
 * The wide NMOS of the restart bench pulls VREF to VSS for 0.5 us once the chip has settled, far beyond any rated
-* load. The start-up must not re-arm, because VREF is low for much less than its 4 us delay.
+* load. The start-up must not re-arm, because VREF is low for much less than its delay of 2 to 3 us.
 .param t_pull=80u t_held=0.5u
 VPULL pull_source 0 pwl(0 0 {t_pull} 0 {t_pull+10n} {vdd} {t_pull+t_held} {vdd} {t_pull+t_held+10n} 0)
 RPULL pull_source pull_gate 1k

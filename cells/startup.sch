@@ -237,11 +237,11 @@ C {lab_pin.sym} 2120 330 0 1 {name=l149 lab=QS}
 C {lab_pin.sym} 2080 300 0 0 {name=l150 lab=PBIAS}
 C {lab_pin.sym} 2120 270 0 1 {name=l151 lab=VDD}
 C {lab_pin.sym} 2120 300 0 1 {name=l152 lab=VDD}
-T {about 120 nA, so RUN_N rises only after GOOD stays low for about 4 us} 2060 345 0 0 0.2 0.2 {}
+T {about 120 nA, so RUN_N rises only after GOOD stays low for 2 to 3 us} 2060 345 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2400 300 0 0 {name=CQ model=cap_cmim w=14e-6 l=14e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2400 270 0 0 {name=l153 lab=RUN_N}
 C {lab_pin.sym} 2400 330 0 0 {name=l154 lab=VDD}
-T {0.3 pF to VDD, the re-arm delay of about 4 us; RUN_N rises with the supply ramp, so the start-up acts from power-up and RUN never starts high} 2420 290 0 0 0.2 0.2 {}
+T {0.3 pF to VDD, the re-arm delay; RUN_N rises with the supply ramp, so the start-up acts from power-up and RUN never starts high} 2420 290 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 2600 300 0 0 {name=CW14 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 2600 270 0 0 {name=l155 lab=QS}
 C {lab_pin.sym} 2600 330 0 0 {name=l156 lab=VSS}

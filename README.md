@@ -1,6 +1,6 @@
 # CRIVET
 
-CRIVET is a curvature-corrected 1.200 V bandgap reference on IHP SG13G2 for the ADC and brown-out detector of a 3.3 V microcontroller. A Kuijk core of npn13G2 transistors (Q1 32 units, Q2 256 units, 1:8 emitter ratio) and rppd resistors is closed by a two-stage Miller amplifier with an sg13_hv PMOS input pair and drives the output through a class-AB source follower, an NMOS source whose PMOS sink follows the amplifier output through a translinear loop, so VREF takes back the charge that the ADC returns. A self-biased constant-gm cell biases the amplifier, the test follower and the start-up, so no bias hangs on the loop, and a replica on VREF sets the curvature current I4. A start-up steers the amplifier and holds I4 off until VREF passes about 1.0 V, and acts again whenever VREF stays below about 0.9 V for about 4 us. A curvature branch (Q4 at a temperature-independent current, joined to node B through Rc) cancels the T ln T term of V_BE. A 5-bit graded rppd tap string trims the output by plus and minus 4%, and the TRIM pins carry a two's-complement offset from the nominal tap (tap code = TRIM + 16 modulo 32), so a cleared register selects tap 16. A serial key puts the part in test mode, where a unity-gain follower brings node A, node B, node C or VREF out on the ATEST pin, and a tester procedure computes the trim code from those reads with a Python model of the core, fitted from block simulations.
+CRIVET is a curvature-corrected 1.200 V bandgap reference on IHP SG13G2 for the ADC and brown-out detector of a 3.3 V microcontroller. A Kuijk core of npn13G2 transistors (Q1 32 units, Q2 256 units, 1:8 emitter ratio) and rppd resistors is closed by a two-stage Miller amplifier with an sg13_hv PMOS input pair and drives the output through a class-AB source follower, an NMOS source whose PMOS sink follows the amplifier output through a translinear loop, so VREF takes back the charge that the ADC returns. A self-biased constant-gm cell biases the amplifier, the test follower and the start-up, so no bias hangs on the loop, and a replica on VREF sets the curvature current I4. A start-up steers the amplifier and holds I4 off until VREF passes about 1.0 V, and acts again whenever VREF stays below about 0.9 V for about 2.5 us. A curvature branch (Q4 at a temperature-independent current, joined to node B through Rc) cancels the T ln T term of V_BE. A 5-bit graded rppd tap string trims the output by plus and minus 4%, and the TRIM pins carry a two's-complement offset from the nominal tap (tap code = TRIM + 16 modulo 32), so a cleared register selects tap 16. A serial key puts the part in test mode, where a unity-gain follower brings node A, node B, node C or VREF out on the ATEST pin, and a tester procedure computes the trim code from those reads with a Python model of the core, fitted from block simulations.
 
 ```
  VDD ──┬──────────────────────────────────────────────────┬─────────────────────────┐
@@ -18,37 +18,51 @@ CRIVET is a curvature-corrected 1.200 V bandgap reference on IHP SG13G2 for the 
 
 ## Results
 
-Figures of the chip are from run S6, the `.ci/run` of a clean clone of commit 644908d with HOME empty (54 min 6 s of wall time on 8 cores, packages, netlists, tests, layout, own rule checks and both sign-offs included, while a 50-seed population run shared the cores for its first 40 minutes). No circuit changed since run S5 on commit 5caa890, and every figure that both runs make is the same, except the model's, which now takes I4 from the bias mirror. Every bench that places the chip or the core simulates the four drawn leaves (`npn_array`, `core_res`, `trim_string`, `error_amp`) extracted, capacitance only, and the other leaves from their schematics, so signoff labels these runs "schematic". The drawn core alone is judged by `signoff/crivet_core.toml` in the same run: DRC and LVS clean on all four leaves, and `core_function` 0.0048% at tt, every cell extracted. Rows of blocks alone (`release`, `follower`, `vddd_monitor`, `test_logic_path`) are schematic. Where a row runs at two temperatures both are given as -40 / 125 C. A row that does not hold is listed in `signoff/pending` with its reason.
+Figures of the chip are from run S7, the `.ci/run` of a clean clone of commit f93498f with HOME empty (51 min 33 s of wall time on 8 cores, packages, netlists, tests, layout, own rule checks and both sign-offs included, while `make plots` and `make supply-dips` shared the cores for about 25 minutes). Every bench that places the chip or the core simulates the four drawn leaves (`npn_array`, `core_res`, `trim_string`, `error_amp`) extracted, capacitance only, and the other leaves from their schematics, so signoff labels these runs "schematic". The drawn core alone is judged by `signoff/crivet_core.toml` in the same run: DRC and LVS clean on all four leaves, and `core_function` 0.036% at tt, every cell extracted. Rows of blocks alone (`release`, `follower`, `vddd_monitor`, `test_logic_path`) are schematic. Where a row runs at two temperatures both are given as -40 / 125 C. A row that does not hold is listed in `signoff/pending` with its reason.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Output at code 16 after the test sequence, whole chip with logic (function_typ) | 1% max | 0.006% | | |
+| Output at code 16 after the test sequence, whole chip with logic (function_typ) | 1% max | 0.037% | | |
 | Largest ATEST read error over the sequence (function_corners) | 1 mV max | 0.064 mV | 0.041 mV | 0.113 mV |
-| Output after the tester procedure's code from the model, 27 C (trim_accuracy) | 0.25% max | 0.006% (code 16) | 0.003% (code 14) | 0.044% (code 17) |
-| Box-method TC, -40 to 125 C, after that trim (trim_tc) | 30 ppm/C max | 5.1 ppm/C | 5.4 ppm/C | 5.0 ppm/C |
-| VREF at 125 C less VREF at 100 C after trim (hot_rise) | 1.5 mV max | 0.91 mV | 1.01 mV | 0.81 mV |
-| Output sigma before trim, 50 seeds (untrimmed_sigma) | 8 mV max | 3.97 mV | | |
-| PSRR at 1 kHz, loaded output (psrr, psrr_target) | 40 dB min, 50 dB aim | 75.1 dB | 73.4 dB | 77.0 dB |
-| Supply current at 3.3 V, 27 C (supply_current) | 60 uA max | 42.4 uA | | |
-| Start-up from a 10 us ramp, code 16 (startup) | 100 us max | 31.7 / 15.2 us | 39.9 / 19.9 us | 24.3 / 11.2 us |
-| Start-up from a 10 us ramp, code 0 (startup_code0) | 100 us max | 32.1 / 15.0 us | 40.4 / 19.7 us | 24.5 / 11.5 us |
-| Start-up at 0 and 27 C, 2.7 and 3.6 V, worst (startup_inner) | 100 us max | 28.9 us | 35.6 us | 23.1 us |
-| Start-up from the trapped state (startup_from_trap) | 100 us max | 20.5 us | 32.8 us | 8.4 us |
-| Start-up with 2 mV of either sign at the amplifier input, worst (startup_with_offset) | 100 us max | 32.2 us | 40.4 us | 24.8 us |
-| Recovery after VREF is pulled to VSS for 10 us (restart) | 100 us max | 12.5 / 6.8 us | 17.6 / 9.1 us | 8.9 / 5.0 us |
+| Output after the tester procedure's code from the model, 27 C (trim_accuracy) | 0.25% max | 0.0371% (code 16) | 0.0385% (code 14) | 0.0158% (code 17) |
+| Box-method TC, -40 to 125 C, after that trim (trim_tc) | 30 ppm/C max | 6.9 ppm/C | 7.4 ppm/C | 4.8 ppm/C |
+| VREF at 125 C less VREF at 100 C after trim (hot_rise) | 1.5 mV max | 0.98 mV | 1.08 mV | 0.87 mV |
+| Output sigma before trim, 50 seeds (untrimmed_sigma) | 8 mV max | 4.04 mV | | |
+| PSRR at 1 kHz, loaded output (psrr, psrr_target) | 40 dB min, 50 dB aim | 79.4 dB | 79.3 dB | 79.9 dB |
+| PSRR at 100 kHz (psrr_100k) | 40 dB min | 55.0 dB | 56.7 dB | 55.3 dB |
+| PSRR at 1 MHz (psrr_1m) | 30 dB min | 33.1 dB | 33.1 dB | 32.3 dB |
+| PSRR at 10 MHz (psrr bench) | | 25.8 dB | 25.3 dB | 26.4 dB |
+| Supply current at 3.3 V, 27 C (supply_current) | 60 uA max | 50.3 uA | | |
+| Departure with 20 uA returned into VREF, ramped in 2 us, held 30 us (returned_current) | 1% max | 0.64% | 0.84% | 0.47% |
+| Recovery to 0.1% after 20 uA load steps of either sign in 10 ns (load_step_recovery) | 10 us max | 1.02 us | 1.23 us | 1.31 us |
+| Sampling time to 146 uV, 5 pF left at VSS or VDD (adc_sample_time) | 4 us max | 2.86 us | 2.07 us | 2.72 us |
+| Start-up re-armed by the returned current, the steps, the samples or a 0.5 us pull to VSS (returned_current_rearm, load_step_rearm, adc_sample_rearm, glitch_rearm) | 0 max | 0 | 0 | 0 |
+| Lowest G in those load benches (printed) | | 2.02 V | 2.12 V | 1.90 V |
+| Peak of VREF on the way back from a brown-out, 3.3 to 1.5 V at 1 V/ms (brownout_overshoot) | 5% max | 0.98% | 1.36% | 0.23% |
+| VDD where VREF leaves 0.1% on the way down (brownout bench) | | 2.122 V | 2.211 V | 2.036 V |
+| VREF with every input pin at 0 V (reset_code) | 1% max | 0.037% | 0.357% | 0.363% |
+| Start-up from a 10 us ramp, code 16 (startup) | 100 us max | 40.1 / 24.5 us | 52.4 / 31.6 us | 31.5 / 20.1 us |
+| Start-up from a 10 us ramp, code 0 (startup_code0) | 100 us max | 40.5 / 24.5 us | 53.0 / 31.6 us | 31.8 / 20.1 us |
+| Start-up at 0 and 27 C, 2.7 and 3.6 V, worst (startup_inner) | 100 us max | 38.2 us | 46.5 us | 31.3 us |
+| Peak of VREF during those start-ups, worst (startup bench) | 1.26 V aim | 1.487 V | 1.466 V | 1.510 V |
+| Start-up from the trapped state (startup_from_trap) | 100 us max | 26.5 us | 44.8 us | 13.4 us |
+| Start-up with 2 mV of either sign at the amplifier input, worst (startup_with_offset) | 100 us max | 40.6 us | 53.0 us | 31.9 us |
+| Recovery after VREF is pulled to VSS for 10 us (restart) | 100 us max | 11.9 / 6.0 us | 16.6 / 8.1 us | 8.5 / 4.5 us |
+| Re-arm delay in that pull (restart bench) | | 2.8 / 2.6 us | 3.0 / 2.8 us | 2.3 / 2.2 us |
 | Start-up release level (start_release) | 0.9 to 1.1 V | 1.009 V | 1.042 V | 0.969 V |
-| Start-up re-arm level (start_rearm) | 0.85 V min | 0.892 V | 0.913 V | 0.870 V |
+| Start-up re-arm level (start_rearm) | 0.85 V min | 0.889 V | 0.910 V | 0.868 V |
 | Start-up current after release (start_idle) | 0.5 uA max | 0.20 uA | 0.14 uA | 0.36 uA |
-| Rise margin with I4 off, loop open (rise_margin; 10 seeds at ss_cold) | 2.5 mV min | 17.8 mV | 5.02 mV (4.78 mV) | 18.8 mV |
-| Delta-V_BE from two ATEST reads (dvbe_readout) | 0.05 mV max | 0.0015 mV | 0.0010 mV | 0.0034 mV |
-| Largest npn collector-emitter voltage at 3.6 V, -40 to 125 C (npn_vce) | 1.5 V max | 0.73 V | 0.73 V | 0.73 V |
-| Trim span, code 0 and code 31 against codes 15/16 (trim_span) | -4% / +4% | -4.05% / +4.08% | -4.03% / +4.06% | -4.06% / +4.10% |
+| Rise margin with I4 off, loop open (rise_margin; 10 seeds at ss_cold) | 2.5 mV min | 17.7 mV | 5.04 mV (4.59 mV) | 18.7 mV |
+| Delta-V_BE from two ATEST reads (dvbe_readout) | 0.05 mV max | 0.0015 mV | 0.0010 mV | 0.0043 mV |
+| Largest npn collector-emitter voltage at 3.6 V, -40 to 125 C (npn_vce) | 1.5 V max | 0.73 V | 0.74 V | 0.73 V |
+| Trim span, code 0 and code 31 against codes 15/16 (trim_span) | -4% / +4% | -4.05% / +4.09% | -4.04% / +4.07% | -4.07% / +4.11% |
 | Largest step error (trim_steps) | 0.5 LSB max | 0.010 LSB | 0.008 LSB | 0.011 LSB |
-| Reference loop phase margin, worst of normal mode and the four test selects (loop_stability) | 50 deg min | 66.5 deg | 69.6 deg | 61.3 deg |
+| Reference loop phase margin at 20 pF, worst of normal mode, 20 uA returned and the four test selects (loop_stability) | 50 deg min | 65.5 deg | 68.6 deg | 60.9 deg |
+| The same at 100 pF (loop_stability_100p) | 45 deg min | 52.8 deg | 55.5 deg | 47.4 deg |
 | Test follower phase margin into 10 MOhm and 100 pF (follower_stability) | 50 deg min | 73.3 deg | 80.3 deg | 65.2 deg |
-| VREF departure while each test gate closes, worst code (test_gate_departure) | 40 mV max | 15.9 mV | 11.8 mV | 19.3 mV |
-| Recovery to 1 mV after a gate closes (test_gate_recovery) | 15 us max | 8.5 us | 2.1 us | 7.5 us |
-| Recovery to 0.1% after a 1 us VDD step of 0.9 V, either way (line_step_recovery) | 100 us max | 4.0 us | 4.5 us | 3.6 us |
+| VREF departure while each test gate closes, worst code (test_gate_departure) | 40 mV max | 13.8 mV | 12.2 mV | 20.5 mV |
+| Recovery to 1 mV after a gate closes (test_gate_recovery) | 15 us max | 10.2 us | 11.0 us | 8.1 us |
+| Recovery to 0.1% after a 1 us VDD step of 0.9 V, either way (line_step_recovery) | 100 us max | 3.4 us | 3.5 us | 3.2 us |
 | VDDD monitor release, over 2.7/3.6 V and -40/125 C (vddd_release) | 0.95 V max | 0.86 V | 0.90 V | 0.83 V |
 | VDDD monitor hold, over the same (vddd_hold) | 0.7 V min | 0.79 V | 0.82 V | 0.75 V |
 | Monitor release and hold over 20 seeds at its worst corner (vddd_release_mismatch, vddd_hold_mismatch) | 0.95 V max, 0.7 V min | | 0.918 V | 0.733 V |
@@ -56,24 +70,23 @@ Figures of the chip are from run S6, the `.ci/run` of a clean clone of commit 64
 | Failed checks after a VDD ramp with VDDD at 0, each latch preset wrong (supply_sequence) | 0 max | 0 | 0 | 0 |
 | Failed checks with VDDD removed while test mode reads VREF (vddd_removed) | 0 max | 0 | 0 | 0 |
 | Logic bench failures and unknown outputs after reset | 0 | 0 / 0 | | |
-| Die temperature that the tester finds from the model, less the bench's (tester_temperature) | 0.5 K max | 0.004 K | 0.003 K | 0.005 K |
+| Die temperature that the tester finds from the model, less the bench's (tester_temperature) | 0.5 K max | 0.010 K | 0.009 K | 0.010 K |
 | Model VREF against the transistors', -40 to 125 C at the trimmed code, drawn leaves extracted (model_agreement) | 0.5 mV max | 0.17 mV | 0.17 mV | 0.18 mV |
-| The same at code 0, where the tester solves the model (model bench) | | 0.33 mV | 0.28 mV | 0.45 mV |
-| Box TC after trim, model against transistors (model bench) | | 5.8 / 5.1 ppm/C | 5.7 / 5.4 ppm/C | 5.3 / 5.0 ppm/C |
-| Noise 10 Hz to 100 kHz, model against transistors, core alone (model bench) | | 118.7 / 118.7 uVrms | 105.4 / 105.4 uVrms | 135.0 / 135.0 uVrms |
+| The same at code 0, where the tester solves the model (model bench) | | 0.24 mV | 0.20 mV | 0.37 mV |
 | Codes between the model's trim code and either end of the span (trim_headroom) | 4 min | 15 | 14 | 14 |
 | Routing DRC and antenna violations of the test logic (flow_violations) | 0 max | 0 | | |
 | Worst setup slack of the test logic, slow and fast, 5% derate (flow_setup) | 0 ns min | 18.55 ns | | |
 | Worst hold slack of the test logic, slow and fast, 5% derate (flow_hold) | 0 ns min | 0.103 ns | | |
-| VREF departure on that supply step (stretch, aim) | 1% | 1.43%, missed | 1.41%, missed | 1.46%, missed |
-| Output noise 10 Hz to 100 kHz (stretch) | 50 uVrms | 119 uVrms, missed | | |
-| TC after trim (stretch) | 12 ppm/C | 5.1 ppm/C | | |
+| VREF departure on that supply step (stretch, aim) | 1% | 0.34% | 0.28% | 0.40% |
+| Output noise 10 Hz to 100 kHz (stretch) | 50 uVrms | 117.0 uVrms, missed | | |
+| Output noise 10 Hz to 1 MHz and to 10 MHz (noise bench) | | 251 / 284 uVrms |  |  |
+| TC after trim (stretch) | 12 ppm/C | 6.9 ppm/C | | |
 
-Over 50 fixed mismatch seeds at tt the model-based tester procedure trims 49 parts within 0.154% and 14.8 ppm/C, and the model fitted to each die gives its trimmed error within 0.0033% and its TC within 0.9 ppm/C of the transistors' (`make population` on commit 6ee07db, `doc/population.md`). Seed 40 has no figures, because the chip's operating point at its code 13 failed before the temperature sweep. Read at 17 and 37 C at tt, the procedure picks the code that it picks at 27 C (`doc/notes_tester.md`). At the crossings of the ranges every block works and every row holds (`make crossings` on commit 6352d72, `doc/crossings.md`). The start-up settles at all 126 points of the temperature and supply grid (`doc/startup_grid.md`). The supply-step departure grew from 1.00 to 1.10% in run S3 (commit 18b2ce9, drawn leaves from their schematics) to 1.41 to 1.46% in run S4. The extraction of the drawn leaves and the new VDDD monitor came in between, and we have not separated their shares. It is a stretch row and stays missed.
+The load rows come from benches that place the whole chip at code 16 on its static load of 20 pF and 1.2 MOhm and load VREF as its users do: `returned_current` ramps 20 uA into VREF, `load_step` draws and returns 20 uA in 10 ns, `adc_sample` connects a 5 pF capacitor left at VSS or at VDD through a 1 kOhm switch, `glitch` pulls VREF to VSS for 0.5 us, and `brownout` takes VDD from 3.3 V to 1.5 V and back at 1 V/ms. The first departure on a 10 ns step (29 to 36 mV) is set by the output stage's own conductance and is not bounded. The start-up peak from the 10 us ramp (1.466 to 1.510 V) is above the plan's aim of 1.26 V and stands in `signoff/pending`, as does the supply current's aim of 50 uA (50.3 uA). The supply-step departure, a stretch aim of 1% that earlier runs missed, is now 0.28 to 0.40%.
 
-After run S6 the trim pins became a two's-complement offset (commit 4b96c83). TRIM4 now enters its shifter uninverted, and the sg13g2_inv_1 before it is gone. The benches whose pin drive changed were rerun alone with `signoff sim` at tt on that commit and gave the figures of run S6 again: trim_span -4.05% and +4.08% with a step error of 0.0095 LSB, function_typ 0.006%, function_corners 0.064 mV, supply_sequence and vddd_removed 0 failed checks, test_gate_departure 15.9 mV and test_gate_recovery 8.5 us at taps 0 and 16, line_step_recovery 4.0 us, and vddd_release 0.86 V and vddd_hold 0.79 V (the monitor bench, whose load lost the inverter too). The new row `reset_code` (VREF after a supply ramp with every input pin at 0 V, 1% max) gives 0.006% at tt, 0.334% at ss_cold and 0.408% at ff_hot, and 4.17% at tt on a copy with the inverter put back. The whole `.ci/run` has not been rerun since. Removing the inverter's two MOS can shift every later mismatch draw, because draws follow netlist order, so the fixed-seed figures (untrimmed_sigma, the monitor's 20 seeds, the 50-seed population) belong to their earlier commits and were not rerun.
+The records made outside CI describe earlier circuits and have not been rerun on this one: the 50-seed population (`make population` on commit 6ee07db, `doc/population.md`: 49 of 50 seeds within 0.154% and 14.8 ppm/C, seed 40 without figures), the crossings of the ranges (`make crossings` on commit 6352d72, `doc/crossings.md`), the start-up grid and seeds (`doc/startup_grid.md`, `doc/startup_seeds.md`), and the tester's reads at 17 and 37 C (`doc/notes_tester.md`). The supply dips (`make supply-dips` on commit f93498f, `doc/supply_dips.md`) and the datasheet's plots (`make plots` on commit f93498f) are on this circuit. The class-AB output, the replica diode, the re-arm delay and the parked test follower add devices before later blocks in the netlist, so the fixed-seed mismatch draws of earlier runs do not carry over.
 
-The datasheet for integration is `doc/datasheet.md`, with its plots from `make plots`. The model's equations and fits are in `doc/notes_model.md`, the tester procedure in `doc/notes_tester.md`, and the test logic's flow in `doc/notes_flow.md`. Both sign-offs of run S6 end in `SIGNOFF PASS`, because every row is met and the four planted faults are caught. What the revised plan adds for VREF as its users load it (a sinking output and the rated load, supply rejection and noise at high frequency, the start-up peak) and the layout review's substrate ties and interleave are not built yet and stand in `signoff/pending`, so the IP is not released. The design failures met on the way are in `doc/failures.md`, the review of the plan, of the revised bias and start-up and of the fourteen repairs of the first cut in `doc/design_review.rst`, and the layout in `doc/notes_layout.md`.
+The datasheet for integration is `doc/datasheet.md`, with its plots from `make plots`. The output stage, its sizing and its budget are in `doc/notes_output_stage.md`, the supply rejection in `doc/notes_supply_rejection.md`, the model's equations and fits in `doc/notes_model.md`, the tester procedure and the trim pins in `doc/notes_tester.md`, and the test logic's flow in `doc/notes_flow.md`. The layout review's substrate ties, trunks and interleave are not built yet and stand in `signoff/pending` with the aims above, so the IP is not released. The design failures met on the way are in `doc/failures.md`, and the reviews of the plan, of the revised bias and start-up, of the first cut and of the output as its users load it in `doc/design_review.rst`. The layout is in `doc/notes_layout.md`.
 
 ## Sign-off
 
@@ -93,8 +106,9 @@ The machine image provides ngspice, xschem, Magic, Icarus Verilog, the OpenROAD-
 | `make flow` | takes the test logic through the stock OpenROAD flow for ihp-sg13g2 into `build/flow/` (about 50 s), then prints its routing DRC and antenna violations and its worst setup and hold slack at the slow and fast corners with a 5% derate, as the bench `flow` does |
 | `make crossings`, `make population` | the shortest bench of each block at the crossings of the ranges, and the 50-seed trimmed population with the model fitted to each die, outside CI |
 | `make plots` | runs the benches behind the datasheet's plots into `build/plots/`, three at a time, and redraws the PNGs in `doc/` (about 7 minutes), outside CI |
+| `make supply-dips` | VDD dipped for 10 us to 0.9, 1.2 and 1.6 V at every corner, three runs at a time, outside CI (`doc/supply_dips.md`) |
 
-A whole `.ci/run` on a clean clone of commit 644908d (run S6) took 54 min 6 s of wall time on 8 cores with HOME empty, beside a population run for its first 40 minutes; run S5 took 27 min 47 s alone. It ended in `SIGNOFF PASS` for both `signoff/crivet.toml` and `signoff/crivet_core.toml`; the parts listed in `signoff/pending` are not built yet.
+A whole `.ci/run` on a clean clone of commit f93498f (run S7) took 51 min 33 s of wall time on 8 cores with HOME empty, of which 43 min 35 s in the rows of `signoff/crivet.toml` and 6 min 22 s in its planted faults, while `make plots` and `make supply-dips` shared the cores for about 25 minutes. That is well above the 30 minutes that CI aims at: the new load benches, the loop bench's extra case and load, and the trim bench's settled sweep start added to it, and no bench has yet been moved to a make target to bring it back. It ended in `SIGNOFF PASS` for both `signoff/crivet.toml` (66 of 66 rows, 3 of 3 faults) and `signoff/crivet_core.toml` (1 of 1 fault); the parts listed in `signoff/pending` are not built yet.
 
 ## Layout of the repository
 

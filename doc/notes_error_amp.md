@@ -8,7 +8,7 @@ The error amplifier is a two-stage Miller amplifier on 12 uA. OUT rises when INP
 |---|---|---|
 | INP | input | non-inverting input (V_BE level, 0.40 to 0.90 V) |
 | INN | input | inverting input |
-| OUT | output | drives the gates of the output follower Mo and its replica Mz |
+| OUT | output | drives G, the gates of the output follower MO and its level shift MB |
 | D1 | output | first-stage output, pulled down by 0.3 uA from the start-up while it holds the core |
 | PBIAS | input | gate of the shared sg13_hv PMOS bias from the constant-gm cell (8u/4u per 4 uA at tt) |
 | VDD | supply | 2.7 to 3.6 V |
@@ -19,7 +19,7 @@ The error amplifier is a two-stage Miller amplifier on 12 uA. OUT rises when INP
 - The pair bodies are tied to TAIL, so the wells follow the inputs and not VDD (see supply rejection). Without the body effect TAIL sits lower, so the load mirror is wide enough to keep D1 and D2 low: at ff, 125 C and 2.7 V TAIL sits at 0.92 V and D1 at 0.75 V, and the pair stays in saturation.
 - The load is a long NMOS mirror ML1/ML2 (32u/40u). The long channel keeps the load's share of the offset small. The width was raised from 8u when the bodies moved to TAIL, to bring D1 and D2 down.
 - The second stage MS (24u/8u) is a common source with the PMOS source MP (16u/4u, 8 uA) from PBIAS. It grew with the mirror so that V(D1) still equals V(D2).
-- Compensation is CC, two cap_cmim of 30u x 21.6u in parallel (about 2 pF, the largest that Magic draws is 30 um a side), with RZ, a 1u x 150u rppd (about 39 kOhm) in series. RZ is larger than 1/gm of MS, so the Miller zero sits in the left half plane.
+- Compensation is CC, two cap_cmim of 30u x 15.6u in parallel (1.46 pF; 30u x 21.6u, 1.95 pF, in the first cut, cut down with the class-AB output so that the loop crosses over near 370 kHz, `doc/notes_output_stage.md`; the largest that Magic draws is 30 um a side), with RZ, a 1u x 150u rppd (about 39 kOhm) in series. RZ is larger than 1/gm of MS, so the Miller zero sits in the left half plane.
 
 The amplifier is drawn (`layout/error_amp.tcl`, `doc/notes_layout.md`), so its wiring comes from extraction and the schematic carries no wire loads.
 
@@ -47,7 +47,7 @@ The offset sigma was estimated from the operating point, not from a mismatch run
 
 ## Testbench
 
-`benches/error_amp_ac.sp` loads OUT with the real gates of the follower Mo (w=20u l=1u ng=2) and its replica Mz (w=10u l=1u). Their sources sit at about 1.2 V through rppd resistors, with 20 pF (cap_cmim) and 1.2 MOhm on the follower output. A divider from the follower output to INN closes the loop. Its rppd resistors total 100 kOhm, and a cap_cmim across the top resistor (1.2 pF or 0.54 pF) flattens the divider against the input capacitance of the pair, standing in for the feed-forward capacitor of the core. INP is fed from a 0.65 V source through a 10 kOhm rppd. Two copies run side by side, one with a feedback factor of 0.15 (highest crossover, least phase margin) and one with 0.07 (least loop gain). Each has its own bias diode.
+`benches/error_amp_ac.sp` loads OUT with the real gates of the first cut's follower Mo (w=20u l=1u ng=2) and its replica Mz (w=10u l=1u). OUT now drives the class-AB output (MO 160/1 um, MB 7/1 um, `doc/notes_output_stage.md`), and this block bench was not rerun with that load; the loop bench judges the loop with the real output. Their sources sit at about 1.2 V through rppd resistors, with 20 pF (cap_cmim) and 1.2 MOhm on the follower output. A divider from the follower output to INN closes the loop. Its rppd resistors total 100 kOhm, and a cap_cmim across the top resistor (1.2 pF or 0.54 pF) flattens the divider against the input capacitance of the pair, standing in for the feed-forward capacitor of the core. INP is fed from a 0.65 V source through a 10 kOhm rppd. Two copies run side by side, one with a feedback factor of 0.15 (highest crossover, least phase margin) and one with 0.07 (least loop gain). Each has its own bias diode.
 
 The loop gain is read with a Middlebrook double-injection probe (a series voltage source and a shunt current source at INN, two AC runs). The open-loop gain is -v(OUT)/v(INN) from the voltage-injection run, with the real load on OUT. A measure that finds nothing stops the run with exit code 1.
 

@@ -68,13 +68,13 @@ The bias cell's own noise (MP1, RS, MN1, MP2) reaches VREF above 100 kHz by the 
 
 ## Candidate fixes
 
-None of these is in the design, because the bias cell, the amplifier and the output follower are being redesigned.
+The first is now in the design, with 50 x 50 um (3.8 pF) to hold the 30 dB aim at 1 MHz beside the class-AB output (`doc/notes_output_stage.md`); run S7 of the README gives 55.0 to 56.7 dB at 100 kHz and 32.3 to 33.1 dB at 1 MHz. The others were not tried.
 
 - A capacitor from PBIAS to VDD, so that PBIAS follows VDD above the diode's corner. A scratch copy with a 36 x 36 um cap_cmim (about 2 pF) from PBIAS to VDD in the bias cell gave 90.4, 77.5, 52.2, 32.9 and 37.7 dB at 1 kHz, 10 kHz, 100 kHz, 1 MHz and 10 MHz, against 90.4, 77.4, 48.5, 24.4 and 31.9 dB without it (psrr deck at tt, trim mux at w 1u). That meets the aim of 30 dB at 1 MHz. It should also lower the bias cell's noise above 100 kHz, which was not simulated. The bias cell's start-up and stability with the capacitor were not checked.
-- The class-AB output that is being designed moves the Mo drain path. A cascode on Mo's drain or a separate filtered drain supply would remove it, at the cost of headroom at 2.7 V.
+- The class-AB output moves the Mo drain path. A cascode on Mo's drain or a separate filtered drain supply would remove it, at the cost of headroom at 2.7 V.
 - Routing the amplifier's tail and PBIAS away from VDD, or shielding them with VSS, removes the wiring path (-43 dB at 1 MHz).
 - The trim mux's gate coupling could only be lowered by quieter select levels, for example select lines that sit at an internal regulated level rather than VDD. It sets the rejection at 1 kHz with 4 um switches.
 
 ## Not run
 
-These figures are at tt only. The psrr and noise benches at ss_cold and ff_hot were not run with the parked follower or the 2 um mux.
+The tables above are at tt only, on the circuit before the class-AB output. The psrr bench at every corner and the noise bench at tt on the final circuit are in run S7.
