@@ -22,7 +22,7 @@ MCL conducts only when G falls more than a threshold below VREF. In operation G 
 
 The replica that sets I4 no longer hangs on G. G moves with the load (by 42 mV at tt for 20 uA returned), and a replica on G moved I4 by about 3%, Q4's V_BE by up to 1.1 mV and VREF by up to 2.5 mV at ff_hot under a held load. MZ now copies the VGS of the diode MA, whose source is on VREF and whose current comes from the bias cell, so REPL follows VREF whatever the load. MA's 0.5 uA flows into VREF and returns through the output.
 
-The wider MO lowers its VGS, which gives the second stage more headroom at 2.7 V and -40 C.
+The wider MO lowers its VGS, which gives the second stage more headroom at 2.7 V and -40 C. With 20 uA drawn from VREF at ss_cold, MO's largest rated current, G rises to 2.218 V at most, which leaves 0.48 V on the 2.7 V supply for the second stage's PMOS load (the `load_step` deck with the highest G measured, on the circuits of commit f93498f).
 
 The Miller capacitor of the error amplifier is cut from 2 x 30 x 21.6 um (1.95 pF) to 2 x 30 x 15.6 um (1.46 pF) of cap_cmim. With the faster buffer pole this raises the crossover from about 280 kHz to 370 kHz at tt while keeping 45 degrees at 100 pF, and the ramp error of a returned current scales with the inverse of the crossover. The read of node B in test mode sets the margin at 100 pF (47.4 degrees at ff_hot), because the test follower's input then loads the amplifier's inverting input. A cut to 1.30 pF left 45.05 degrees there.
 
