@@ -22,7 +22,7 @@ VTARGET target 0 {1.2*(1 + 0.08*(trim - 15.5)/31)}
 RTARGET target 0 1meg
 .control
 save vref vdd xdut.a xdut.c xdut.xcore.g xdut.xcore.run xdut.xcore.i4_n
-tran 0.01u 140u
+tran 0.05u 140u
 meas tran v_before avg v(vref) from=70u to=80u
 meas tran v_high max v(vref) from=80u to=140u
 meas tran v_low min v(vref) from=80u to=140u
