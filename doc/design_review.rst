@@ -238,8 +238,8 @@ The signed-off chip was loaded as its users load it: the ADC samples VREF as an 
    * - L3
      - The clamp MCL (1/1 um) held G off VSS only below about 1 uA, while the second stage can sink hundreds of uA.
      - minor
-     - MCL is 4/0.5 um. In every rated case the class-AB sink takes the current before G moves far: the lowest G is printed by ``returned_current``, ``load_step`` and ``adc_sample`` and stays at 1.90 V or above in run S7, so MCL does not conduct there. Beyond the rated load (VREF forced far above its level) G can still fall towards VSS with MCL carrying the second stage's current, which is not characterised.
-     - ``g_low_v`` of those benches at every corner in run S7.
+     - MCL is 4/0.5 um. In every rated case the class-AB sink takes the current before G moves far: the lowest G is printed by ``returned_current``, ``load_step`` and ``adc_sample`` and stays at 1.90 V or above in run S8, so MCL does not conduct there. Beyond the rated load (VREF forced far above its level) G can still fall towards VSS with MCL carrying the second stage's current, which is not characterised.
+     - ``g_low_v`` of those benches at every corner in run S8.
    * - L4
      - The trim span is not symmetric about the reset code. Tap 16 sits half a step (0.131%) above the mid-code output, so from pins 00000 the span is +3.93% and -4.19%.
      - minor
@@ -259,7 +259,7 @@ The signed-off chip was loaded as its users load it: the ADC samples VREF as an 
 Repairs of the chip under its users' load
 -----------------------------------------
 
-Each row gives the case that failed on the signed-off chip, the fix, and the run that fails without it. The failing cases are the new benches run on the circuits of commit 59d8e2e, unless the row names another run. Figures after the fix are from run S7 of the README.
+Each row gives the case that failed on the signed-off chip, the fix, and the run that fails without it. The failing cases are the new benches run on the circuits of commit 59d8e2e, unless the row names another run. Figures after the fix are from run S8 of the README.
 
 .. list-table::
    :header-rows: 1
@@ -273,12 +273,12 @@ Each row gives the case that failed on the signed-off chip, the fix, and the run
    * - U1
      - The output only sources. 20 uA ramped into VREF in 2 us and held 30 us lifted VREF to 1.336 V while G fell to 0.029 V, then VREF fell to 0.441 V when the current stopped and the start-up re-armed: a departure of 63.2% at tt. From VDD, a 5 pF sample took 4.2 us to settle within 146 uV.
      - serious
-     - A class-AB follower: MO (160/1 um) sources, MP (64/1 um, own n-well on VREF) sinks, and a translinear loop (MB, MPD, 1 uA from the bias cell) makes MP's current rise as G falls. MO and MP work near weak inversion, and the Miller capacitor is 1.30 pF, which raises the crossover to about 400 kHz and keeps the ramp error under 1%. Supply current 50.3 uA at tt. In run S7 the departure is 0.47 to 0.84%, the step recovery 1.0 to 1.3 us, the sampling time 2.1 to 2.9 us and the margin at 100 pF 47.4 to 55.5 degrees.
+     - A class-AB follower: MO (160/1 um) sources, MP (64/1 um, own n-well on VREF) sinks, and a translinear loop (MB, MPD, 1 uA from the bias cell) makes MP's current rise as G falls. MO and MP work near weak inversion, and the Miller capacitor is 1.30 pF, which raises the crossover to about 400 kHz and keeps the ramp error under 1%. Supply current 50.3 uA at tt. In run S8 the departure is 0.47 to 0.84%, the step recovery 1.0 to 1.4 us, the sampling time 2.1 to 2.9 us and the margin at 100 pF 47.4 to 55.5 degrees.
      - ``returned_current`` (departure, 1% at most) and ``returned_current_rearm``, ``load_step_recovery`` (10 us at most) and ``load_step_rearm``, ``adc_sample_time`` (4 us at most) and ``adc_sample_rearm``, ``loop_stability_100p`` (45 degrees at 100 pF, with 20 uA returned among the cases), ``supply_current``, at every corner.
    * - U2
      - The start-up re-armed on any fast fall of VREF. Pulled to VSS for 0.5 us, the chip re-armed and took 14.2 us to come back within 0.1% at tt.
      - serious
-     - GOOD is restored to full swing, and RUN_N is then pulled up by 120 nA from the bias cell into 0.3 pF tied to VDD, so the start-up acts only when VREF has stayed below its re-arm level for 2.2 to 3.0 us (run S7), and from the first instant of a supply ramp. Its release stays fast. Half that capacitance re-armed on a 0.5 us pull, because GOOD takes about 2 us to recover from such a dip (``doc/failures.md``).
+     - GOOD is restored to full swing, and RUN_N is then pulled up by 120 nA from the bias cell into 0.3 pF tied to VDD, so the start-up acts only when VREF has stayed below its re-arm level for 2.2 to 3.0 us (run S8), and from the first instant of a supply ramp. Its release stays fast. Half that capacitance re-armed on a 0.5 us pull, because GOOD takes about 2 us to recover from such a dip (``doc/failures.md``).
      - ``glitch_rearm`` at every corner. ``restart`` (a pull of 10 us must still re-arm, and it prints the delay) and ``startup_trap``. ``start_release`` and ``start_rearm``, which the first cut of the delay broke.
    * - U3
      - G fell to 0.029 V under the returned current, so the amplifier had to slew it back over 2 V while VREF discharged.
@@ -288,22 +288,22 @@ Each row gives the case that failed on the signed-off chip, the fix, and the run
    * - U4
      - Supply rejection above the crossover: 36.0 dB at 100 kHz and 25.0 dB at 1 MHz at tt, because the test follower's input rested on node A and its pair's n-well on VDD coupled the supply into the core.
      - serious
-     - The follower's input is parked on its own bias node outside test mode (MPK, MINE), which gave 48.5 dB at 100 kHz at tt with the old output. With the class-AB output, 1 MHz was then set by the PMOS sources on PBIAS, which no longer follows VDD there, and a 3.8 pF cap_cmim from PBIAS to VDD lifts it from 28.9 to 32.5 dB at tt. In run S7: 55.0 to 56.7 dB at 100 kHz and 32.3 to 33.1 dB at 1 MHz.
+     - The follower's input is parked on its own bias node outside test mode (MPK, MINE), which gave 48.5 dB at 100 kHz at tt with the old output. With the class-AB output, 1 MHz was then set by the PMOS sources on PBIAS, which no longer follows VDD there, and a 3.8 pF cap_cmim from PBIAS to VDD lifts it from 28.9 to 32.5 dB at tt. In run S8: 55.0 to 56.7 dB at 100 kHz and 32.3 to 33.1 dB at 1 MHz.
      - ``psrr_100k`` (40 dB at least) and ``psrr_1m`` (30 dB at least) at every corner. ``psrr`` also prints 10 MHz. The parking alone is in ``doc/notes_supply_rejection.md``.
    * - U5
      - Noise in the ADC's band was not printed. The chip gave 272 uVrms to 1 MHz and 297 uVrms to 10 MHz at tt, with the trim tree's pass gates third in rank.
      - medium
-     - ``noise`` prints the noise to 1 MHz and 10 MHz beside the stretch row: 251 and 284 uVrms at tt in run S7, 117.0 uVrms to 100 kHz. The pass gates are 2/0.45 um; wider gates couple more VDD into the tap through their select lines. The noise to 1 MHz comes mostly from the loop's peak near its crossover.
+     - ``noise`` prints the noise to 1 MHz and 10 MHz beside the stretch row: 251 and 284 uVrms at tt in run S8, 117.0 uVrms to 100 kHz. The pass gates are 2/0.45 um; wider gates couple more VDD into the tap through their select lines. The noise to 1 MHz comes mostly from the loop's peak near its crossover.
      - ``noise`` at every corner, the stretch row ``noise_stretch`` printed.
    * - U6
      - Pins at 00000, the reset value of an MCU register, selected tap 0: VREF 1.1500 V at tt (4.17% low), 147 ppm/C.
      - serious
      - The pins are a two's-complement offset, tap = pins + 16 modulo 32: TRIM4 enters its shifter uninverted and S4 is its OUT_N. The tester writes its reads at tap 0 as pins 10000 and the trim bench checks that the shifters hold tap 0 during the reads.
-     - ``reset_code`` (every pin at 0 V, VREF within 1% of 1.200 V) at every corner: 0.037, 0.357 and 0.363% in run S7; on the old top level it gives 4.17% at tt. ``tests/test_pins.py``.
+     - ``reset_code`` (every pin at 0 V, VREF within 1% of 1.200 V) at every corner: 0.037, 0.357 and 0.363% in run S8; on the old top level it gives 4.17% at tt. ``tests/test_pins.py``.
    * - U7
      - From the 10 us ramp VREF peaks well above 1.26 V, and after a brown-out it overshoots by 1.1 to 1.5%, because G rests at VDD until the release.
      - minor
-     - The start-up peak is not repaired: ``startup`` prints it, 1.466 to 1.510 V at worst in run S7, and the wider follower made it higher (``doc/failures.md``). The brown-out overshoot is 0.23 to 1.36% in run S7, under the aim of 5%, and is now the row ``brownout_overshoot``.
+     - The start-up peak is not repaired: ``startup`` prints it, 1.466 to 1.510 V at worst in run S8, and the wider follower made it higher (``doc/failures.md``). The brown-out overshoot is 0.23 to 1.36% in run S8, under the aim of 5%, and is now the row ``brownout_overshoot``.
      - ``startup_peak`` in ``signoff/pending`` with its figure, ``brownout_overshoot`` at every corner.
    * - U8
      - The trim bench's sweep started from a bare operating point, which fails at ss_cold at code 15 and stopped the population's seed 40; ``vref_error_pct`` was read at the bench's temperature; the model's notes gave another collector law than its code.

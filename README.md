@@ -18,7 +18,7 @@ CRIVET is a curvature-corrected 1.200 V bandgap reference on IHP SG13G2 for the 
 
 ## Results
 
-Figures of the chip are from run S7, the `.ci/run` of a clean clone of commit f93498f with HOME empty (51 min 33 s of wall time on 8 cores, packages, netlists, tests, layout, own rule checks and both sign-offs included, while `make plots` and `make supply-dips` shared the cores for about 25 minutes). Every bench that places the chip or the core simulates the four drawn leaves (`npn_array`, `core_res`, `trim_string`, `error_amp`) extracted, capacitance only, and the other leaves from their schematics, so signoff labels these runs "schematic". The drawn core alone is judged by `signoff/crivet_core.toml` in the same run: DRC and LVS clean on all four leaves, and `core_function` 0.036% at tt, every cell extracted. Rows of blocks alone (`release`, `follower`, `vddd_monitor`, `test_logic_path`) are schematic. Where a row runs at two temperatures both are given as -40 / 125 C. A row that does not hold is listed in `signoff/pending` with its reason.
+Figures of the chip are from run S8, the `.ci/run` of a clean clone of commit 4393052 with HOME empty (41 min 30 s of wall time on 8 cores, packages, netlists, tests, layout, own rule checks and both sign-offs included). Every bench that places the chip or the core simulates the four drawn leaves (`npn_array`, `core_res`, `trim_string`, `error_amp`) extracted, capacitance only, and the other leaves from their schematics, so signoff labels these runs "schematic". The drawn core alone is judged by `signoff/crivet_core.toml` in the same run: DRC and LVS clean on all four leaves, and `core_function` 0.036% at tt, every cell extracted. Rows of blocks alone (`release`, `follower`, `vddd_monitor`, `test_logic_path`) are schematic. Where a row runs at two temperatures both are given as -40 / 125 C. A row that does not hold is listed in `signoff/pending` with its reason.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -34,8 +34,8 @@ Figures of the chip are from run S7, the `.ci/run` of a clean clone of commit f9
 | PSRR at 10 MHz (psrr bench) | | 25.8 dB | 25.3 dB | 26.4 dB |
 | Supply current at 3.3 V, 27 C (supply_current) | 60 uA max | 50.3 uA | | |
 | Departure with 20 uA returned into VREF, ramped in 2 us, held 30 us (returned_current) | 1% max | 0.64% | 0.84% | 0.47% |
-| Recovery to 0.1% after 20 uA load steps of either sign in 10 ns (load_step_recovery) | 10 us max | 1.02 us | 1.23 us | 1.31 us |
-| Sampling time to 146 uV, 5 pF left at VSS or VDD (adc_sample_time) | 4 us max | 2.86 us | 2.07 us | 2.72 us |
+| Recovery to 0.1% after 20 uA load steps of either sign in 10 ns (load_step_recovery) | 10 us max | 1.01 us | 1.23 us | 1.40 us |
+| Sampling time to 146 uV, 5 pF left at VSS or VDD (adc_sample_time) | 4 us max | 2.87 us | 2.06 us | 2.71 us |
 | Start-up re-armed by the returned current, the steps, the samples or a 0.5 us pull to VSS (returned_current_rearm, load_step_rearm, adc_sample_rearm, glitch_rearm) | 0 max | 0 | 0 | 0 |
 | Lowest G in those load benches (printed) | | 2.02 V | 2.12 V | 1.90 V |
 | Peak of VREF on the way back from a brown-out, 3.3 to 1.5 V at 1 V/ms (brownout_overshoot) | 5% max | 0.98% | 1.36% | 0.23% |
@@ -108,7 +108,7 @@ The machine image provides ngspice, xschem, Magic, Icarus Verilog, the OpenROAD-
 | `make plots` | runs the benches behind the datasheet's plots into `build/plots/`, three at a time, and redraws the PNGs in `doc/` (about 7 minutes), outside CI |
 | `make supply-dips` | VDD dipped for 10 us to 0.9, 1.2 and 1.6 V at every corner, three runs at a time, outside CI (`doc/supply_dips.md`) |
 
-A whole `.ci/run` on a clean clone of commit f93498f (run S7) took 51 min 33 s of wall time on 8 cores with HOME empty, of which 43 min 35 s in the rows of `signoff/crivet.toml` and 6 min 22 s in its planted faults, while `make plots` and `make supply-dips` shared the cores for about 25 minutes. That is well above the 30 minutes that CI aims at: the new load benches, the loop bench's extra case and load, and the trim bench's settled sweep start added to it, and no bench has yet been moved to a make target to bring it back. It ended in `SIGNOFF PASS` for both `signoff/crivet.toml` (66 of 66 rows, 3 of 3 faults) and `signoff/crivet_core.toml` (1 of 1 fault); the parts listed in `signoff/pending` are not built yet.
+A whole `.ci/run` on a clean clone of commit 4393052 (run S8) took 41 min 30 s of wall time on 8 cores with HOME empty and nothing else running, of which 33 min 57 s in the rows of `signoff/crivet.toml` and 6 min 16 s in its planted faults. That is above the 30 minutes that CI aims at: the new load benches, the loop bench's extra case and load, and the trim bench's settled sweep start added to it, and no bench has yet been moved to a make target to bring it back. It ended in `SIGNOFF PASS` for both `signoff/crivet.toml` (66 of 66 rows, 3 of 3 faults) and `signoff/crivet_core.toml` (1 of 1 fault); the parts listed in `signoff/pending` are not built yet. Run S7, on commit f93498f, gave the same figures except for the three benches whose largest step commit 4393052 changed (load step, ADC sample and glitch, by at most 0.09 us).
 
 ## Layout of the repository
 

@@ -235,7 +235,7 @@ With the test follower parked and the class-AB output, the chip rejected 28.0 to
 
 ## Start-up peak grew with the wider follower
 
-From the 10 us ramp, VREF now peaks at up to 1.487 V at tt, 1.466 V at ss_cold and 1.510 V at ff_hot over the start-up rows (run S7), against 1.342 V at tt and 27 C before the class-AB output (`make plots` on commit 147bc27), where the same run now gives 1.383 V (`make plots` on commit f93498f). G rests at VDD while the start-up holds the amplifier, and the four times wider MO charges VREF faster while the amplifier slews D1 up after the release. The peak under 1.26 V stays an aim in `signoff/pending`. A clamp of G to VREF plus two thresholds was considered and not tried.
+From the 10 us ramp, VREF now peaks at up to 1.487 V at tt, 1.466 V at ss_cold and 1.510 V at ff_hot over the start-up rows (run S8), against 1.342 V at tt and 27 C before the class-AB output (`make plots` on commit 147bc27), where the same run now gives 1.383 V (`make plots` on commit f93498f). G rests at VDD while the start-up holds the amplifier, and the four times wider MO charges VREF faster while the amplifier slews D1 up after the release. The peak under 1.26 V stays an aim in `signoff/pending`. A clamp of G to VREF plus two thresholds was considered and not tried.
 
 ## Re-arm delay moved the release level
 
@@ -245,4 +245,4 @@ The first cut of the re-arm delay starved the pull-up of the inverter that GOOD 
 - With the weak pull-up, the inverter switched when GOOD passed about 0.5 V instead of about 1.3 V. At ff_hot GOOD rests near 0.54 V with VREF at 0.80 V, so the start-up released there (`release` at ff_hot with the capacitor moved to VDD).
 - GOOD recovers slowly after a deep dip. After a 0.5 us pull of VREF to VSS it stayed near 1.0 V for about 2 us, so the delay of 0.15 pF re-armed the start-up at tt (`glitch`, after the inverter was restored).
 
-Now a normal inverter pair restores GOOD to full swing before the slow stage, and CQ is 0.3 pF and tied to VDD. The delay is then 2.2 to 3.0 us (`restart` in run S7). `release` gives 1.009, 1.042 and 0.969 V for the release and 0.890, 0.911 and 0.868 V for the re-arm at tt, ss_cold and ff_hot, and `glitch` gives no re-arm at any corner.
+Now a normal inverter pair restores GOOD to full swing before the slow stage, and CQ is 0.3 pF and tied to VDD. The delay is then 2.2 to 3.0 us (`restart` in run S8). `release` gives 1.009, 1.042 and 0.969 V for the release and 0.890, 0.911 and 0.868 V for the re-arm at tt, ss_cold and ff_hot, and `glitch` gives no re-arm at any corner.

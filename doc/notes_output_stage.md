@@ -30,7 +30,7 @@ PBIAS is held to VDD by a cap_cmim of 50 x 50 um (3.8 pF) in the bias cell. Abov
 
 ## Start-up re-arm
 
-The start-up's comparator output GOOD still switches on VREF in a few ns when VREF falls. A normal inverter pair restores GOOD to full swing (GOOD2), and a last stage drives RUN_N: its pull-down is immediate, and its pull-up is a 120 nA source (MPQ, 0.3/5 um on PBIAS) into 0.3 pF (CQ). RUN_N therefore reaches the next inverter's threshold, and the start-up acts, only when GOOD has stayed low for 2.2 to 3.0 us (`rearm_delay_us` of the `restart` bench in run S7, at -40 and 125 C at every corner). The release stays fast. A trapped state, or a VREF held low as the `restart` bench does for 10 us, always lasts longer than that, so it re-arms as before. A charge-sharing dip from an ADC sample lasts well under 1 us and does not reach the re-arm level at all.
+The start-up's comparator output GOOD still switches on VREF in a few ns when VREF falls. A normal inverter pair restores GOOD to full swing (GOOD2), and a last stage drives RUN_N: its pull-down is immediate, and its pull-up is a 120 nA source (MPQ, 0.3/5 um on PBIAS) into 0.3 pF (CQ). RUN_N therefore reaches the next inverter's threshold, and the start-up acts, only when GOOD has stayed low for 2.2 to 3.0 us (`rearm_delay_us` of the `restart` bench in run S8, at -40 and 125 C at every corner). The release stays fast. A trapped state, or a VREF held low as the `restart` bench does for 10 us, always lasts longer than that, so it re-arms as before. A charge-sharing dip from an ADC sample lasts well under 1 us and does not reach the re-arm level at all.
 
 With 0.15 pF a pull of VREF to VSS for 0.5 us re-armed the start-up at tt, because GOOD takes about 2 us after such a deep dip to climb back through its inverter's threshold, so CQ is 0.3 pF. A first cut starved the inverter on GOOD directly. That moved its threshold down to about 0.5 V, and at ff_hot the start-up released at 0.80 V instead of 0.97 V (`doc/failures.md`).
 
@@ -61,7 +61,7 @@ The total is 0.3 uA above the plan's aim of 50 uA. The narrower MB (7/1 um inste
 
 ## Results
 
-The rows of the rated load are in the README's results table, from run S7. The scratch runs that sized the stage, on the uncommitted trees before commit 3399b2d:
+The rows of the rated load are in the README's results table, from run S8. The scratch runs that sized the stage, on the uncommitted trees before commit 3399b2d:
 
 | Cut | Ramp of 20 uA in 2 us, tt / ss_cold | Phase margin at 100 pF, worst case run | Supply at tt |
 |---|---|---|---|

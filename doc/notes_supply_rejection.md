@@ -68,7 +68,7 @@ The bias cell's own noise (MP1, RS, MN1, MP2) reaches VREF above 100 kHz by the 
 
 ## Candidate fixes
 
-The first is now in the design, with 50 x 50 um (3.8 pF) to hold the 30 dB aim at 1 MHz beside the class-AB output (`doc/notes_output_stage.md`); run S7 of the README gives 55.0 to 56.7 dB at 100 kHz and 32.3 to 33.1 dB at 1 MHz. The others were not tried.
+The first is now in the design, with 50 x 50 um (3.8 pF) to hold the 30 dB aim at 1 MHz beside the class-AB output (`doc/notes_output_stage.md`); run S8 of the README gives 55.0 to 56.7 dB at 100 kHz and 32.3 to 33.1 dB at 1 MHz. The others were not tried.
 
 - A capacitor from PBIAS to VDD, so that PBIAS follows VDD above the diode's corner. A scratch copy with a 36 x 36 um cap_cmim (about 2 pF) from PBIAS to VDD in the bias cell gave 90.4, 77.5, 52.2, 32.9 and 37.7 dB at 1 kHz, 10 kHz, 100 kHz, 1 MHz and 10 MHz, against 90.4, 77.4, 48.5, 24.4 and 31.9 dB without it (psrr deck at tt, trim mux at w 1u). That meets the aim of 30 dB at 1 MHz. It should also lower the bias cell's noise above 100 kHz, which was not simulated. The bias cell's start-up and stability with the capacitor were not checked.
 - The class-AB output moves the Mo drain path. A cascode on Mo's drain or a separate filtered drain supply would remove it, at the cost of headroom at 2.7 V.
@@ -77,4 +77,4 @@ The first is now in the design, with 50 x 50 um (3.8 pF) to hold the 30 dB aim a
 
 ## Not run
 
-The tables above are at tt only, on the circuit before the class-AB output. The psrr bench at every corner and the noise bench at tt on the final circuit are in run S7.
+The tables above are at tt only, on the circuit before the class-AB output. The psrr bench at every corner and the noise bench at tt on the final circuit are in run S8.
