@@ -49,7 +49,7 @@ C {lab_pin.sym} 1320 270 0 1 {name=l31 lab=VREF}
 C {lab_pin.sym} 1280 300 0 0 {name=l32 lab=VREF}
 C {lab_pin.sym} 1320 330 0 1 {name=l33 lab=G}
 C {lab_pin.sym} 1320 300 0 1 {name=l34 lab=VSS}
-T {holds G within a threshold of VREF} 1260 220 0 0 0.15 0.15 {}
+T {keeps G above VREF less one threshold} 1260 220 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cpara.sym} 800 30 0 0 {name=CW1 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 800 0 0 0 {name=l11 lab=REPL}
 C {lab_pin.sym} 800 60 0 0 {name=l12 lab=VSS}
